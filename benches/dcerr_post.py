@@ -27,7 +27,7 @@ CASES = [("err_12p5_mv", 1, 0.125), ("err_25_mv", 2, 0.25), ("err_50_mv", 3, 0.5
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    lad = sizes.ladder()
+    lad = ladder.design()
     names = []
     for _, i, _ in CASES:
         names += [f"v(vout{i})", f"v(x{i}.xa.xcore.na)", f"v(x{i}.xa.n1)", f"v(x{i}.xa.n2)", f"v(x{i}.xa.n3)"]

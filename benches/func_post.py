@@ -26,7 +26,7 @@ def main():
     v = rec["v(vout)"]
     before = measure.frame_mean(t, v, 0.0)
     after = measure.frame_mean(t, v, FRAMES * ladder.FRAME)
-    ideal_before, ideal_after = measure.ideal_step_means(sizes.ladder(), 0.25, 0.5, vdd, FRAMES)
+    ideal_before, ideal_after = measure.ideal_step_means(ladder.design(), 0.25, 0.5, vdd, FRAMES)
     print(f"vout_25_mean_v = {before:.6f}")
     print(f"vout_50_f16_mean_v = {after:.6f}")
     print(f"ideal_step_v = {ideal_after - ideal_before:.6f}")

@@ -44,8 +44,8 @@ def main():
     rc_scale = (r_aa / sizes.RAA) * (cu / sizes.CU)
     if not 0.5 < rc_scale < 2.0:
         raise SystemExit(f"tau1: the corner's R_aa ({r_aa:.4g} ohm) or Cu ({cu:.4g} F) is not plausible")
-    lad = sizes.ladder_with(raa=sizes.RAA * rc_scale)
-    design_lad = sizes.ladder()
+    lad = ladder.design(raa=sizes.RAA * rc_scale)
+    design_lad = ladder.design()
     up = rec["time"] >= POWERUP_END
     phases = (t[up], rec["v(p1)"][up], rec["v(p2)"][up], vdd, rec["v(p1b)"][up], rec["v(p2b)"][up])
     tau1 = measure.fit_tau1(v1, vdd, lad, phases=phases)

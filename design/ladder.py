@@ -24,9 +24,10 @@ import math
 
 import numpy as np
 
+import sizes
+
 T_CLK = 1 / 256e3          # clock period, s (256 kHz)
 FRAME = 32                 # clock periods in one 8 kHz PWM frame
-CU = 0.5e-12               # unit capacitor, F (the plan: 18.3 um square cap_cmim)
 NS = 7                     # state size
 X = [0, 1, 2, 3]           # indices of the boundary state x in s
 
@@ -35,8 +36,8 @@ X = [0, 1, 2, 3]           # indices of the boundary state x in s
 class Ladder:
     """Capacitors in F, R_aa in ohm (0: no anti-alias RC, NA is VIN itself), times in s."""
 
-    cs: tuple = (CU, CU, CU)
-    c: tuple = (78 * CU, 78 * CU, 78 * CU)
+    cs: tuple
+    c: tuple
     caa: float = 0.0
     raa: float = 0.0
     period: float = T_CLK
@@ -274,7 +275,7 @@ def corner_hz(lad, low=1.0, high=None):
     def gain(f):
         return abs(h_of_z(lad, np.exp(2j * np.pi * f * lad.period))[0])
 
-    target = gain(low / 10) / math.sqrt(2)
+    target = abs(h_of_z(lad, 1.0)[0]) / math.sqrt(2)      # normalised to the DC gain
     if not gain(low) > target > gain(high):
         raise ValueError("the response does not cross -3 dB between the bounds")
     for _ in range(80):
@@ -300,17 +301,32 @@ def tau_periods(pole):
     return -1.0 / math.log(pole)
 
 
-def tau1_periods(lad):
-    """First-section time constant in clock periods: C1 over its total series conductance.
+def first_section(lad):
+    """The first section alone behind the anti-alias node: R_aa, C_aa, Cs1 and C1, with sections 2
+    and 3 cut off (their switched units made negligible)."""
+    return dataclasses.replace(lad, cs=(lad.cs[0], 1e-30, 1e-30), c=(lad.c[0], 1.0, 1.0))
 
-    T/Cs1 + R_aa in series (the review's case: R_aa carries all the first section's charge), so
-    tau1 = (T/Cs1 + R_aa) C1 / T; with R_aa = 0 it is the lone section's -1/ln(C1/(C1+Cs1))."""
-    return tau_periods(section_pole(lad.c[0], lad.cs[0])) + lad.raa * lad.c[0] / lad.period
+
+def tau1_periods(lad):
+    """First-section time constant in clock periods: the slow mode of the first section behind the
+    exact anti-alias node, from its frame map (design review R7): tau1 = -FRAME / ln(lambda_max) of
+    the (VA, V1) block.  With R_aa = 0 it is the lone section's -1/ln(C1/(C1+Cs1))."""
+    sub = frame_phi(first_section(lad))[:2, :2]
+    lam = max(abs(np.linalg.eigvals(sub)))
+    if not 0 < lam < 1:
+        raise ValueError("the first section has no decaying slow mode")
+    return -FRAME / math.log(lam)
 
 
 # ---- Design: the ratio routine -----------------------------------------------------------------
 
-def design_units(target_hz=100.0, stagger=(1, 1, 1), cs_units=(1, 1, 1), cu=CU, raa=0.0, caa=0.0):
+def design(cu=sizes.CU, raa=sizes.RAA, period=T_CLK):
+    """The ladder as built, from the unit counts of design/sizes.py (Cu and R_aa may be a corner's)."""
+    return Ladder(cs=tuple(n * cu for n in sizes.CS_UNITS), c=tuple(n * cu for n in sizes.C_UNITS),
+                  caa=sizes.CAA_UNITS * cu, raa=raa, period=period)
+
+
+def design_units(target_hz=100.0, stagger=(1, 1, 1), cs_units=(1, 1, 1), cu=sizes.CU, raa=0.0, caa=0.0):
     """Integer unit counts N*stagger_k of C_k whose corner is nearest target_hz (equal Cs units)."""
     best = None
     for n in range(10, 400):
@@ -346,11 +362,10 @@ def decaying_part(lad, e0, times, frame=FRAME):
 def main():
     """Print the design figures for the chosen sizes (the model: ideal ladder)."""
     import argparse
-    import sizes
 
     ap = argparse.ArgumentParser(description=main.__doc__)
     ap.parse_args()
-    lad = sizes.ladder()
+    lad = design()
     print(f"units C_k = {sizes.C_UNITS}, Cs = {sizes.CS_UNITS}, C_aa = {sizes.CAA_UNITS} Cu, R_aa = {sizes.RAA/1e3:.1f} kohm")
     print(f"corner_hz = {corner_hz(lad):.3f}")
     print(f"dc_gain = {dc_gain(lad):.6f}")

@@ -1,7 +1,7 @@
 """The chosen sizes of the leifilt ladder: the one place the unit counts are written.
 
-design/gen_core.py types the lf_core netlist from these counts, and design/ladder.py reads them
-for the design figures.  The reasons (the plan, section "Ladder", and the design review):
+design/gen_core.py types the lf_core netlist from these counts, and design/ladder.py builds the
+design's ladder from them (ladder.design()); this module imports nothing of the project.  The reasons (the plan, section "Ladder", and the design review):
 
 - CU: 0.5 pF unit cap_cmim (18.26 um square), set by charge injection: a residual of 0.25 fC an
   opening moves V3 by 9 Q/Cu = 4.5 mV (design review DR1).
@@ -15,9 +15,7 @@ for the design figures.  The reasons (the plan, section "Ladder", and the design
   resistor lowers the corner, and 76 brings it back to 99.6 Hz by the exact equations.
 """
 
-import ladder as _ladder_module
-
-CU = _ladder_module.CU
+CU = 0.5e-12                # F, unit cap_cmim
 CS_UNITS = (1, 1, 1)
 C_UNITS = (76, 76, 76)
 CAA_UNITS = 180
@@ -25,12 +23,3 @@ RAA = 390e3                 # ohm, rppd (260 ohm/sq): w 0.5 um, 750 um of length
 RAA_W_UM = 0.5
 RAA_L_UM = 750.0
 CU_SIDE_UM = 18.26          # 18.26^2 um^2 x 1.5 fF/um^2 = 0.500 pF
-
-
-def ladder_with(cu=CU, raa=RAA, period=_ladder_module.T_CLK):
-    return _ladder_module.Ladder(cs=tuple(n * cu for n in CS_UNITS), c=tuple(n * cu for n in C_UNITS),
-                         caa=CAA_UNITS * cu, raa=raa, period=period)
-
-
-def ladder():
-    return ladder_with()

@@ -8,7 +8,7 @@ import pytest
 import ladder
 import sizes
 
-CU = ladder.CU
+CU = sizes.CU
 
 
 @pytest.mark.parametrize("c_int, c_s", [(78 * CU, CU), (20 * CU, 2 * CU), (5 * CU, 3 * CU)])
@@ -21,8 +21,8 @@ def test_section_pole_order_matters():
     assert ladder.section_pole(10 * CU, CU) != pytest.approx(ladder.section_pole(CU, 10 * CU), rel=1e-3)
 
 
-@pytest.mark.parametrize("lad", [sizes.ladder(),
-                                 ladder.Ladder(),
+@pytest.mark.parametrize("lad", [ladder.design(),
+                                 ladder.Ladder(cs=(CU, CU, CU), c=(78 * CU, 78 * CU, 78 * CU)),
                                  ladder.Ladder(cs=(CU, 2 * CU, CU), c=(90 * CU, 50 * CU, 30 * CU),
                                                caa=20 * CU, raa=1e6)])
 def test_unity_dc_gain(lad):
@@ -30,26 +30,45 @@ def test_unity_dc_gain(lad):
 
 
 def test_corner_of_the_chosen_sizes():
-    assert 99.0 < ladder.corner_hz(sizes.ladder()) < 100.5
+    assert 99.0 < ladder.corner_hz(ladder.design()) < 100.5
 
 
 def test_corner_falls_with_raa():
     # the second review's case 1: R_aa in series with the first switched resistor lowers the corner
-    lad = sizes.ladder()
+    lad = ladder.design()
     big = dataclasses.replace(lad, raa=8 * lad.raa, caa=lad.caa / 8)
     assert ladder.corner_hz(big) < ladder.corner_hz(lad) - 3
 
 
-def test_tau1_counts_raa():
-    lad = sizes.ladder()
+def test_tau1_is_the_exact_slow_mode_of_the_first_section():
+    # design review R7: tau1 is the slow mode of the first section behind the exact anti-alias node
+    lad = ladder.design()
     bare = dataclasses.replace(lad, raa=0.0, caa=0.0)
     assert ladder.tau1_periods(bare) == pytest.approx(-1 / np.log(76 / 77), rel=1e-8)
-    assert ladder.tau1_periods(lad) - ladder.tau1_periods(bare) == pytest.approx(
-        sizes.RAA * lad.c[0] / lad.period, rel=1e-9)
+    # the slow mode read independently: the step response of the first section alone, period by
+    # period; far into the step the deviation from the final value shrinks by lambda a period
+    phi, w = ladder.clock_map(ladder.first_section(lad))
+    x, dev = np.zeros(4), []
+    for _ in range(600):
+        x = phi @ x + w
+        dev.append(1.0 - x[1])
+    lam = dev[-1] / dev[-2]
+    assert ladder.tau1_periods(lad) == pytest.approx(-1 / np.log(lam), rel=1e-6)
+    assert ladder.tau1_periods(lad) == pytest.approx(80.80, abs=0.01)     # the plan's figure
+    # the first cut's sum C1/Cs + R_aa C1 / T read 0.62 % short of it
+    old = ladder.tau1_periods(bare) + sizes.RAA * lad.c[0] / lad.period
+    assert old / ladder.tau1_periods(lad) - 1 == pytest.approx(-0.0062, abs=0.0005)
+
+
+def test_corner_is_normalised_to_dc():
+    lad = ladder.design()
+    f = ladder.corner_hz(lad)
+    g = abs(ladder.h_of_z(lad, np.exp(2j * np.pi * f * lad.period))[0])
+    assert g == pytest.approx(ladder.dc_gain(lad) / np.sqrt(2), rel=1e-9)
 
 
 def test_periodic_state_is_periodic_and_its_mean_is_duty_times_vdd():
-    lad = sizes.ladder()
+    lad = ladder.design()
     pwm = ladder.Pwm(0.25, 3.3)
     x = ladder.periodic_state(lad, pwm)
     phi, beta = ladder.frame_affine(lad, pwm)
@@ -58,14 +77,14 @@ def test_periodic_state_is_periodic_and_its_mean_is_duty_times_vdd():
 
 
 def test_frame_eigenvalues_are_the_slow_modes():
-    ev = ladder.eigen_frame(sizes.ladder())
+    ev = ladder.eigen_frame(ladder.design())
     assert 0.90 < ev[0] < 0.94 and ev[1] < 0.6
 
 
 @pytest.mark.parametrize("vdd", [3.0, 3.3, 3.6])
 def test_ideal_ripple_within_budget(vdd):
     # the plan's budget: ideal ripple <= 1.22 mV at 3.6 V leaves margin under the 2 mV row
-    r = ladder.ripple_pp(sizes.ladder(), ladder.Pwm(0.5, vdd, rise=0.0))
+    r = ladder.ripple_pp(ladder.design(), ladder.Pwm(0.5, vdd, rise=0.0))
     assert 0.3e-3 < r < 1.22e-3
 
 
@@ -78,18 +97,18 @@ def _worst_offgrid(lad, vdd=3.3):
 
 
 def test_dr2_offgrid_error_with_the_rc_is_within_1p5_mv():
-    lad = sizes.ladder()
+    lad = ladder.design()
     assert 8 <= lad.tau_aa / lad.period <= 9.5
     assert _worst_offgrid(lad) <= 1.5e-3
 
 
 def test_dr2_offgrid_error_without_the_rc_reaches_tens_of_mv():
-    bare = dataclasses.replace(sizes.ladder(), raa=0.0, caa=0.0)
+    bare = dataclasses.replace(ladder.design(), raa=0.0, caa=0.0)
     assert _worst_offgrid(bare) >= 20e-3
 
 
 def test_grid_duty_without_rc_is_exact_and_off_grid_counts_whole_periods():
-    bare = dataclasses.replace(sizes.ladder(), raa=0.0, caa=0.0)
+    bare = dataclasses.replace(ladder.design(), raa=0.0, caa=0.0)
     assert abs(ladder.dc_error(bare, ladder.Pwm(0.25, 3.3, rise=0.0))) < 1e-6
     # 40 % is 12.8 clocks: the bare ladder counts 13 (sampled at the end of phi1)
     assert ladder.dc_error(bare, ladder.Pwm(0.4, 3.3, rise=0.0)) == pytest.approx(0.2 / 32 * 3.3, rel=1e-6)
@@ -99,7 +118,7 @@ def test_bad_ladders_and_inputs_fail():
     with pytest.raises(ValueError):
         ladder.Ladder(cs=(CU, CU), c=(CU, CU, CU))
     with pytest.raises(ValueError):
-        ladder.Ladder(caa=CU, raa=0.0)
+        ladder.Ladder(cs=(CU, CU, CU), c=(CU, CU, CU), caa=CU, raa=0.0)
     with pytest.raises(ValueError):
         ladder.Pwm(1.5, 3.3)
     with pytest.raises(ValueError):

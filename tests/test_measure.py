@@ -10,7 +10,7 @@ import ladder
 import measure
 import sizes
 
-LAD = sizes.ladder()
+LAD = ladder.design()
 
 
 # ---- read_wrdata ----------------------------------------------------------------------------------
