@@ -4,15 +4,15 @@ startup: lf_bias start-up from ENH rising and from a supply ramp with ENH high, 
 *     output), and switch back off at 35 us.
 * (b) a second bias + OTA whose VDD ramps from 0 to {vdd} in 1 us from 5 us, ENH following VDD
 *     through 2 kOhm, ENHB held at 0 through 2 kOhm.
+* (r) the reference: a third bias + OTA, enabled from the start, whose core is kicked by a bench
+*     current pulse into VBN (1-2 us), so it runs whatever its own start-up does; its settled tail
+*     current is the expected running current (design review R1).
 * Each OTA is the unity-gain buffer into 10 pF, its INP on 38 pF fed through 1 MOhm (50 % VDD).
-* The bias current that counts is the one delivered: the OTA tail (2 units of the bias
-* reference), read from the tail device XMT inside lf_ota. Start-up time = the time after the
-* start (ENH edge in (a), ramp start in (b), so (b) includes the 1 us ramp) from which the tail
-* current stays within +-10 % of its settled value (stricter than reaching 90 %).
-* Prints startup_en_us, startup_ramp_us, startup_us (the worse), ibias_ua (the settled supply
-* current of lf_bias alone, (a)); for information itail_ua (settled tail, (a)), iota_ua (settled
-* supply of lf_ota, (a)), and ibias_off_na / iota_off_na (supply currents 10-15 us after ENH
-* falls in (a)).
+* The current that counts is the one delivered: the OTA tail (2 units of the bias reference),
+* read from the tail device XMT inside lf_ota.  benches/startup_post.py prints startup_en_us,
+* startup_ramp_us, startup_us (the worse: time from the start until the tail stays above 90 % of
+* the expected running current), itail_ua, itail_ref_ua and itail_ratio (settled tail of (a)
+* over the reference's), and the supply currents of (a) on and off.
 .include ip/lf_bias.spice
 .include ip/lf_ota.spice
 
@@ -45,43 +45,29 @@ RIB ib_s inpb 1meg
 CIB inpb 0 38p
 CLB outb 0 10p
 
+* --- (r) reference, started by a bench current pulse ---
+VDDC vdc 0 {vdd}
+VENC enc_s 0 {vdd}
+RENC enc_s enc 2k
+RENBC 0 enbc 2k
+XBC vdc 0 enc enbc vbpc lf_bias
+XOC vdc 0 enc enbc vbpc inpc outc outc lf_ota
+IKICK 0 xbc.vbn pwl(0 0 1u 0 1.01u 5u 2u 5u 2.01u 0)
+VIC ic_s 0 {0.5*vdd}
+RIC ic_s inpc 1meg
+CIC inpc 0 38p
+CLC outc 0 10p
+
 .control
-save i(VMBA) i(VMOA) @n.xoa.xmt.nsg13_hv_pmos[ids] @n.xob.xmt.nsg13_hv_pmos[ids]
+set wr_singlescale
+set wr_vecnames
+save i(VMBA) i(VMOA) @n.xoa.xmt.nsg13_hv_pmos[ids] @n.xob.xmt.nsg13_hv_pmos[ids] @n.xoc.xmt.nsg13_hv_pmos[ids]
 tran 10n 50u 0 10n
 let ita = @n.xoa.xmt.nsg13_hv_pmos[ids]
 let itb = @n.xob.xmt.nsg13_hv_pmos[ids]
+let itr = @n.xoc.xmt.nsg13_hv_pmos[ids]
 let iba = i(VMBA)
 let ioa = i(VMOA)
-meas tran ita_set avg ita from=28u to=30u
-meas tran itb_set avg itb from=28u to=30u
-meas tran iba_set avg iba from=28u to=30u
-meas tran ioa_set avg ioa from=28u to=30u
-meas tran iba_off avg iba from=45u to=50u
-meas tran ioa_off avg ioa from=45u to=50u
-* distance from the settled tail current, relative; the last time it leaves the 10 % band
-let dev_a = abs(ita/ita_set-1)
-let dev_b = abs(itb/itb_set-1)
-meas tran ta_last when dev_a=0.1 cross=last from=5u to=30u
-meas tran tb_last when dev_b=0.1 cross=last from=5u to=30u
-let t_en = (ta_last-5u)*1e6
-let t_ramp = (tb_last-5u)*1e6
-if t_en > t_ramp
-  let t_worst = t_en
-else
-  let t_worst = t_ramp
-end
-let ibias = iba_set*1e6
-let itail = ita_set*1e6
-let iota = ioa_set*1e6
-let ibias_off = iba_off*1e9
-let iota_off = ioa_off*1e9
-echo "startup_en_us = $&t_en"
-echo "startup_ramp_us = $&t_ramp"
-echo "startup_us = $&t_worst"
-echo "ibias_ua = $&ibias"
-echo "itail_ua = $&itail"
-echo "iota_ua = $&iota"
-echo "ibias_off_na = $&ibias_off"
-echo "iota_off_na = $&iota_off"
+wrdata startup_rec.txt ita itb itr iba ioa
 .endc
 .end

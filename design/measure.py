@@ -15,6 +15,8 @@ return a number it could not measure.  Times are in clock periods unless a name 
 - rising_crossing:  the first rising crossing of a level after an instant (release and ready times).
 - window_mean:      the time-weighted mean of a record over a window (sleep current).
 - step_ratio:       the output step over the ideal ladder's.
+- start_time:       time from a start until a current stays above a share of its expected value.
+- clock_gaps:       non-overlap gaps of a two-phase clock, valid only with every phase present.
 """
 
 from __future__ import annotations
@@ -286,3 +288,93 @@ def ideal_step_means(lad, duty0, duty1, vdd, frames):
     for _ in range(frames - 1):
         x = phi @ x + beta
     return before, ladder.frame_mean_v3(lad, p1, x)
+
+
+# ---- Start-up ------------------------------------------------------------------------------------
+
+def start_time(t, i, start, stop, expected, share=0.9):
+    """Time from start until i stays at or above share x expected up to stop (design review R1).
+
+    expected is the running current the block should deliver (not the record's own end), so a
+    block that never starts, or settles low, fails: ValueError if i is below the level at stop."""
+    t, i = _finite(t, i)
+    _increasing(t)
+    if not (expected > 0 and 0 < share <= 1 and t[0] <= start < stop <= t[-1]):
+        raise ValueError("start_time: bad expected current, share or window")
+    level = share * expected
+    inside = (t >= start) & (t <= stop)
+    tt, ii = t[inside], i[inside]
+    if np.interp(stop, t, i) < level:
+        raise ValueError(f"the current ends at {np.interp(stop, t, i):.4g}, below {level:.4g}: not started")
+    low = np.nonzero(ii < level)[0]
+    if low.size == 0:
+        return 0.0
+    k = low[-1]
+    if k + 1 >= tt.size:
+        raise ValueError("the current is below the level at the window's end")
+    a, b = ii[k] - level, ii[k + 1] - level
+    return float(tt[k] + (-a / (b - a)) * (tt[k + 1] - tt[k]) - start)
+
+
+# ---- Two-phase clock ----------------------------------------------------------------------------
+
+def on_pulses(t, v, level, active_low=False):
+    """[(start, stop)] of every whole pulse where v is on (above level, or below it if active_low),
+    crossings interpolated; a pulse cut by the record's start or end is left out."""
+    t, v = _finite(t, v)
+    _increasing(t)
+    on = (v < level) if active_low else (v > level)
+    edges = np.nonzero(on[1:] != on[:-1])[0]
+    times = t[edges] + (level - v[edges]) / (v[edges + 1] - v[edges]) * (t[edges + 1] - t[edges])
+    pulses, start = [], None
+    for k, tc in zip(edges, times):
+        if on[k + 1]:
+            start = tc
+        elif start is not None:
+            pulses.append((float(start), float(tc)))
+            start = None
+    return pulses
+
+
+def clock_gaps(t, nets, run, vdd, expected, min_width):
+    """Non-overlap gaps of a two-phase clock (design review R2).
+
+    nets: {'p1', 'p1b', 'p2', 'p2b'} gate nets (p* on when high, p*b on when low); run: RUN at the
+    clock generator (VDD levels); expected: whole pulses each net must show; min_width: the
+    shortest legal pulse.  The gap from one phase's net switching off to the other phase's net
+    switching on is taken over every pulse and every pair of nets (an overlap is negative).
+    Returns {'gap', 'gap_12', 'gap_21', 'gap_n', 'gap_p', 'gap_x'}, in t's unit.  Fails (ValueError)
+    where a net shows a pulse count other than expected, a runt (shorter than min_width), or a
+    pulse that starts while RUN is low: then no gap is valid."""
+    if set(nets) != {"p1", "p1b", "p2", "p2b"} or not vdd > 0 or not expected > 0 or not min_width > 0:
+        raise ValueError("clock_gaps takes the four nets p1 p1b p2 p2b, a positive vdd, count and width")
+    t, run = _finite(t, run, name="run")
+    pulses = {n: on_pulses(t, v, vdd / 2, active_low=n.endswith("b")) for n, v in nets.items()}
+    for n, ps in pulses.items():
+        if len(ps) != expected:
+            raise ValueError(f"{n}: {len(ps)} whole pulses, {expected} expected")
+        for a, b in ps:
+            if b - a < min_width:
+                raise ValueError(f"{n}: runt of {b - a:.3g} at {a:.6g}")
+            if np.interp(a, t, run) < vdd / 2:
+                raise ValueError(f"{n}: a pulse starts at {a:.6g} while RUN is low")
+
+    def worst(first, second):
+        gaps = []
+        for a0, _ in pulses[second]:
+            before = [(a, b) for a, b in pulses[first] if a < a0]
+            if before:
+                gaps.append(a0 - max(before)[1])
+        if not gaps:
+            raise ValueError(f"no {first} pulse before a {second} pulse")
+        return min(gaps)
+
+    out = {}
+    pairs = {"n": [("p1", "p2")], "p": [("p1b", "p2b")], "x": [("p1", "p2b"), ("p1b", "p2")]}
+    every = [pair for group in pairs.values() for pair in group]
+    out["gap_12"] = min(worst(a, b) for a, b in every)
+    out["gap_21"] = min(worst(b, a) for a, b in every)
+    for name, group in pairs.items():
+        out[f"gap_{name}"] = min(min(worst(a, b), worst(b, a)) for a, b in group)
+    out["gap"] = min(out["gap_12"], out["gap_21"])
+    return out

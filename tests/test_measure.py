@@ -298,3 +298,98 @@ def test_tau1_bench_copies_r_aa_and_cu_as_the_core_draws_them():
     cm = re.findall(r"^XCM \S+ \S+ cap_cmim (w=\S+ l=\S+)$", deck, flags=re.M)
     assert cm == [f"w={sizes.CU_SIDE_UM:g}u l={sizes.CU_SIDE_UM:g}u"]
     assert cm[0] in core
+
+
+# ---- start_time (design review R1) ----------------------------------------------------------------
+
+def _rising(t, t_on, tau, final):
+    return np.where(t < t_on, 0.0, final * (1 - np.exp(-(t - t_on) / tau)))
+
+
+def test_start_time_known_answer():
+    t = np.linspace(0, 30e-6, 30001)
+    i = _rising(t, 5e-6, 1e-6, 2e-6)
+    # 90 % of the expected 2 uA is reached after ln(10) tau
+    assert measure.start_time(t, i, 5e-6, 30e-6, 2e-6) == pytest.approx(math.log(10) * 1e-6, rel=1e-3)
+    # against an expected current of 2.1 uA, 90 % (1.89 uA) takes longer: -tau ln(1 - 1.89/2)
+    assert measure.start_time(t, i, 5e-6, 30e-6, 2.1e-6) == pytest.approx(-1e-6 * math.log(1 - 1.89 / 2), rel=1e-3)
+
+
+def test_start_time_dead_or_low_block_fails():
+    t = np.linspace(0, 30e-6, 3001)
+    with pytest.raises(ValueError):
+        measure.start_time(t, np.full_like(t, 5.7e-18), 5e-6, 30e-6, 2e-6)   # never started
+    with pytest.raises(ValueError):
+        measure.start_time(t, _rising(t, 5e-6, 1e-6, 1.5e-6), 5e-6, 30e-6, 2e-6)   # settles at 75 %
+
+
+def test_start_time_bad_input_fails():
+    t = np.linspace(0, 30e-6, 3001)
+    i = _rising(t, 5e-6, 1e-6, 2e-6)
+    for args in [(t, i, 5e-6, 40e-6, 2e-6), (t, i, 5e-6, 30e-6, 0.0), (t, i[:-1], 5e-6, 30e-6, 2e-6),
+                 (t, np.where(t > 1e-5, np.nan, i), 5e-6, 30e-6, 2e-6)]:
+        with pytest.raises(ValueError):
+            measure.start_time(*args)
+
+
+# ---- clock_gaps (design review R2) ----------------------------------------------------------------
+
+def _clock(gap1=0.02, gap2=0.03, drop=None, runt_at=None, sleep_pulse=False, vdd=3.3, n=20000):
+    """Two phases over periods 0-2 and 6-8 (RUN up there), phi1 in the first half; gap1 from phi1
+    off to phi2 on, gap2 from phi2 off to phi1 on (fractions of a period); runt_at: period whose
+    phi1 is cut to 0.01 T.  PB nets are the
+    inverses, 1e-3 T later."""
+    t = np.linspace(-0.5, 9.8, n)
+    run = np.where(((t > -0.1) & (t < 3)) | ((t > 5.9) & (t < 9.2)), vdd, 0.0)
+    p1 = np.zeros_like(t)
+    p2 = np.zeros_like(t)
+    for k in [0, 1, 2, 6, 7, 8]:
+        if drop != ("p1", k):
+            p1[(t > k + gap2) & (t < (k + gap2 + 0.01 if runt_at == k else k + 0.5))] = vdd
+        if drop != ("p2", k):
+            p2[(t > k + 0.5 + gap1) & (t < k + 1)] = vdd
+    if sleep_pulse:
+        p1[(t > 4.0) & (t < 4.4)] = vdd
+    lag = 1e-3
+    p1b = vdd - np.interp(t - lag, t, p1)
+    p2b = vdd - np.interp(t - lag, t, p2)
+    return t, {"p1": p1, "p1b": p1b, "p2": p2, "p2b": p2b}, run, vdd
+
+
+def test_clock_gaps_known_answer():
+    t, nets, run, vdd = _clock(0.02, 0.03)
+    g = measure.clock_gaps(t, nets, run, vdd, 6, 0.2)
+    assert g["gap_12"] == pytest.approx(0.02 - 1e-3, abs=2e-3)      # p1b trails p1 by 1e-3 T
+    assert g["gap_21"] == pytest.approx(0.03 - 1e-3, abs=2e-3)
+    assert g["gap"] == pytest.approx(min(g["gap_12"], g["gap_21"]))
+    # the worse direction is picked in both orders
+    g2 = measure.clock_gaps(*_clock(0.03, 0.02), 6, 0.2)
+    assert g2["gap_12"] == pytest.approx(0.03 - 1e-3, abs=2e-3) and g2["gap"] == pytest.approx(0.02 - 1e-3, abs=2e-3)
+
+
+def test_clock_gaps_overlap_is_negative():
+    t, nets, run, vdd = _clock(-0.01, 0.03)
+    assert measure.clock_gaps(t, nets, run, vdd, 6, 0.2)["gap_n"] == pytest.approx(-0.01, abs=2e-3)
+
+
+@pytest.mark.parametrize("kw", [{"drop": ("p2", 7)}, {"drop": ("p1", 0)}, {"runt_at": 7}, {"sleep_pulse": True}])
+def test_clock_gaps_broken_clock_fails(kw):
+    with pytest.raises(ValueError):
+        measure.clock_gaps(*_clock(**kw), 6, 0.2)
+
+
+def test_clock_gaps_dead_phase_fails():
+    # design review R2's case: phi2 never fires
+    t, nets, run, vdd = _clock()
+    nets["p2"] = np.zeros_like(t)
+    nets["p2b"] = np.full_like(t, vdd)
+    with pytest.raises(ValueError):
+        measure.clock_gaps(t, nets, run, vdd, 6, 0.2)
+
+
+def test_clock_gaps_bad_input_fails():
+    t, nets, run, vdd = _clock()
+    with pytest.raises(ValueError):
+        measure.clock_gaps(t, {"p1": nets["p1"]}, run, vdd, 6, 0.2)
+    with pytest.raises(ValueError):
+        measure.clock_gaps(t, nets, run[:-1], vdd, 6, 0.2)
