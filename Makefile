@@ -9,13 +9,23 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: main test pytest check-generated signoff netlists seq-rtl seq-gl
+.PHONY: main test deps tools pytest check-generated signoff netlists seq-rtl seq-gl
 
-main:
-	signoff sim signoff/leifilt.toml func --corner tt
-	PYTHONPATH=design $(PYTHON) design/plot_vout.py build/signoff/leifilt.sim.func/spec/func/tt/func_rec.txt build/vout_func_tt.png
+# Python packages first (installed if missing), then the tools this machine must have
+deps:
+	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib"
 
-test: pytest check-generated signoff
+tools:
+	@for t in ngspice signoff iverilog vvp yosys; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
+
+main: deps tools
+	mkdir -p build
+	$(PYTHON) design/progress.py signoff sim signoff/leifilt.toml func --corner tt
+	$(PYTHON) design/plot_vout.py build/signoff/leifilt.sim.func/spec/func/tt/func_rec.txt build/vout_func_tt.png
+
+test: deps tools pytest check-generated signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,11 @@
 """Post script of the dcerr bench: settled DC errors, off-grid error and ripple.
 
-Reads dcerr_rec.txt that benches/dcerr.sp wrote in $SIGNOFF_DIR; VDD from $SIGNOFF_VDD.  For each
-copy, the boundary states x_1, x_2 (VA, V1, V2, V3 just before the first CK rising edge of frames
-1 and 2) and VOUT's mean over frame 1 give the settled DC error through the frame map
-(design/measure.py, settled_error).  The 50 % copy's ripple is the peak-to-peak of VOUT's periodic
-part over frame 1 (design review DR4).
+Reads dcerr_rec.txt that benches/dcerr.sp wrote in $SIGNOFF_DIR, with the deck's t0 beside it; VDD
+from $SIGNOFF_VDD.  For each channel, the boundary states (VA, V1, V2, V3 just before the CK rising
+edges 12 and 44 periods after t0) and VOUT's mean over that 32-period window give the settled DC
+error through the frame map (design/measure.py, settled_error; the frame map of 32 periods is the
+same from any clock of the frame).  The 50 % channel's ripple is the peak-to-peak of VOUT's
+periodic part over the window (design review DR4).
 """
 
 import os
@@ -18,8 +19,7 @@ import ladder  # noqa: E402
 import measure  # noqa: E402
 import sizes  # noqa: E402
 
-T0 = 4e-6
-K = 1                       # the frame whose drift is converted (the record holds frames 0 and 1)
+START = 12                  # periods from t0 to the window whose drift is converted (fast modes gone)
 EARLY = 0.02                # sample the state this many periods before the CK edge (end of phi2)
 CASES = [("err_12p5_mv", 1, 0.125), ("err_25_mv", 2, 0.25), ("err_50_mv", 3, 0.5), ("err_offgrid_mv", 4, 0.4)]
 
@@ -30,23 +30,23 @@ def main():
     lad = ladder.design()
     names = []
     for _, i, _ in CASES:
-        names += [f"v(vout{i})", f"v(x{i}.xa.xcore.na)", f"v(x{i}.xa.n1)", f"v(x{i}.xa.n2)", f"v(x{i}.xa.n3)"]
-    rec = measure.read_wrdata(run / "dcerr_rec.txt", names)
-    t = (rec["time"] - T0) / ladder.T_CLK
+        names += [f"v(vout{i})", f"v(x{i}.xch.xcore.na)", f"v(x{i}.xch.n1)", f"v(x{i}.xch.n2)", f"v(x{i}.xch.n3)"]
+    rec = measure.read_wrdata(run / "dcerr_rec.txt", names + ["t0v"])
+    t = (rec["time"] - measure.deck_t0(rec)) / ladder.T_CLK
     f = ladder.FRAME
     for figure, i, duty in CASES:
-        nodes = [f"v(x{i}.xa.xcore.na)", f"v(x{i}.xa.n1)", f"v(x{i}.xa.n2)", f"v(x{i}.xa.n3)"]
-        x_k = np.array([measure.sample_at(t, rec[n], [K * f - EARLY])[0] for n in nodes])
-        x_n = np.array([measure.sample_at(t, rec[n], [(K + 1) * f - EARLY])[0] for n in nodes])
+        nodes = [f"v(x{i}.xch.xcore.na)", f"v(x{i}.xch.n1)", f"v(x{i}.xch.n2)", f"v(x{i}.xch.n3)"]
+        x_k = np.array([measure.sample_at(t, rec[n], [START - EARLY])[0] for n in nodes])
+        x_n = np.array([measure.sample_at(t, rec[n], [START + f - EARLY])[0] for n in nodes])
         vout = rec[f"v(vout{i})"]
-        mean_k = measure.frame_mean(t, vout, K * f)
+        mean_k = measure.frame_mean(t, vout, START)
         err, x_ss = measure.settled_error(lad, x_k, x_n, mean_k, duty * vdd)
         print(f"{figure.replace('_mv', '')}_raw_mv = {1e3 * (mean_k - duty * vdd):.4f}")
         print(f"{figure.replace('_mv', '')}_drift_mv = {1e3 * (x_n[3] - x_k[3]):.4f}")
         print(f"{figure} = {1e3 * err:.4f}")
         if duty == 0.5:
-            ripple = measure.periodic_ripple(lad, t, vout, x_k, x_ss, K * f)
-            print(f"ripple_raw_mv = {1e3 * np.ptp(vout[(t >= K * f) & (t < (K + 1) * f)]):.4f}")
+            ripple = measure.periodic_ripple(lad, t, vout, x_k, x_ss, START)
+            print(f"ripple_raw_mv = {1e3 * np.ptp(vout[(t >= START) & (t < START + f)]):.4f}")
             print(f"ripple_mv = {1e3 * ripple:.4f}")
 
 

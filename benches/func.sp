@@ -2,23 +2,16 @@ leifilt func: the whole analog part filters the PWM at a duty step from 25 % to 
 * EN and RUN come from bench sources through the real level shifters (design review DR6); CLK, PWM,
 * EN and RUN are 1.2 V-domain signals with 1 ns edges through 1 kohm.  States are preset to the
 * model's 25 % periodic state at the first CK rising edge (t0), where RUN rises and the first phi1
-* begins.  Frame 0 runs at 25 %, frames 1..16 at 50 %.  The post script compares the step of the
-* output's frame mean (frame 16 against frame 0) with the ideal ladder's (benches/func_post.py).
-* Length: 17 frames = 544 clock periods.
+* begins.  Frame 0 runs at 25 %, frames 1..8 at 50 %.  The post script compares the step of the
+* output's frame mean (frame 8 against frame 0) with the ideal ladder's (benches/func_post.py).
+* Length: 9 frames = 288 clock periods.
 
-.include ip/lf_lvlshift.spice
-.include ip/lf_clkgen.spice
-.include ip/lf_tgate.spice
-.include ip/lf_core.spice
-.include ip/lf_bias.spice
-.include ip/lf_ota.spice
-.include ip/lf_analog.spice
 .include benches/presets.inc
-.include benches/powerup.inc
 .include benches/stim_func.inc
 
 .param tck = 3.90625u
 .param t0 = 4u
+.csparam t0 = {t0}
 
 VDD vdd 0 pwl(0 0 0.2u {vdd})
 VDDL vddl 0 pwl(0 0 0.2u {vddl})
@@ -31,27 +24,25 @@ VEN en_s 0 pwl(0 0 0.2u {vddl})
 REN en_s en 1k
 * PWM (VPWM, benches/stim_func.inc): 25 % in frame 0, 50 % from frame 1 on
 RPWM pwm_s pwm 1k
+* the inputs' wire from their 1.2 V drivers
+CWCLK clk 0 100f
+CWRUN run 0 100f
+CWEN en 0 100f
+CWPWM pwm 0 100f
 
 XDUT vdd 0 vddl clk pwm en run vout lf_analog
 * the VCO's control input
 CLOAD vout 0 10p
 
+XPRE xdut.xch.xcore.na xdut.xch.n1 xdut.xch.n2 xdut.xch.n3 xdut.xch.xcore.s1 xdut.xch.xcore.s2 xdut.xch.xcore.s3 vdd lf_state_p25
 
-* states preset to the model's 25 % periodic state (benches/powerup.inc)
-XPRENA xdut.xcore.na vdd lf_preset p={p25_va}
-XPREN1 xdut.n1 vdd lf_preset p={p25_v1}
-XPREN2 xdut.n2 vdd lf_preset p={p25_v2}
-XPREN3 xdut.n3 vdd lf_preset p={p25_v3}
-XPRES1 xdut.xcore.s1 vdd lf_preset p={p25_v1}
-XPRES2 xdut.xcore.s2 vdd lf_preset p={p25_v2}
-XPRES3 xdut.xcore.s3 vdd lf_preset p={p25_v3}
-
-.save v(vout) v(xdut.n3)
+.save v(vout) v(xdut.xch.n3)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 2130.4u 0 0.5u uic
-wrdata func_rec.txt v(vout) v(xdut.n3)
+tran 1u 1130.2u 0 0.5u uic
+let t0v = t0 + 0*time
+wrdata func_rec.txt v(vout) v(xdut.xch.n3) t0v
 .endc
 .end

@@ -4,17 +4,7 @@ leifilt idd: active supply current, VDD and VDDL together, at 50 % duty
 * state at t0.  2 frames (64 periods); the currents of the VDD and VDDL sources are averaged over
 * the second frame.  The bench's own drivers (CLK, PWM, SLEEP, RST_N) are not counted.
 
-.include ip/lf_lvlshift.spice
-.include ip/lf_clkgen.spice
-.include ip/lf_tgate.spice
-.include ip/lf_core.spice
-.include ip/lf_bias.spice
-.include ip/lf_ota.spice
-.include ip/lf_seq.spice
-.include ip/lf_analog.spice
-.include ip/leifilt.spice
 .include benches/presets.inc
-.include benches/powerup.inc
 .include benches/stim_idd.inc
 
 .param tck = 3.90625u
@@ -33,14 +23,7 @@ XDUT vdd 0 vddl clk pwm sleep rst_n vout ready leifilt
 CLOAD vout 0 10p
 CREADY ready 0 5f
 
-* states preset to the model's 50 % periodic state (benches/powerup.inc)
-XPRENA xdut.xana.xcore.na vdd lf_preset p={p50_va}
-XPREN1 xdut.xana.n1 vdd lf_preset p={p50_v1}
-XPREN2 xdut.xana.n2 vdd lf_preset p={p50_v2}
-XPREN3 xdut.xana.n3 vdd lf_preset p={p50_v3}
-XPRES1 xdut.xana.xcore.s1 vdd lf_preset p={p50_v1}
-XPRES2 xdut.xana.xcore.s2 vdd lf_preset p={p50_v2}
-XPRES3 xdut.xana.xcore.s3 vdd lf_preset p={p50_v3}
+XPRE xdut.xana.xch.xcore.na xdut.xana.xch.n1 xdut.xana.xch.n2 xdut.xana.xch.n3 xdut.xana.xch.xcore.s1 xdut.xana.xch.xcore.s2 xdut.xana.xch.xcore.s3 vdd lf_state_p50
 
 .save i(vdd) i(vddl) v(vout)
 

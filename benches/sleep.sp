@@ -10,17 +10,7 @@ leifilt sleep: hold through 2 ms of sleep and wake, the whole circuit with the s
 * benches/sleep_post.py prints step_mv, settle_us and the release, ready, bias and buffer times.
 * The rows judge it at 85 C.
 
-.include ip/lf_lvlshift.spice
-.include ip/lf_clkgen.spice
-.include ip/lf_tgate.spice
-.include ip/lf_core.spice
-.include ip/lf_bias.spice
-.include ip/lf_ota.spice
-.include ip/lf_seq.spice
-.include ip/lf_analog.spice
-.include ip/leifilt.spice
 .include benches/presets.inc
-.include benches/powerup.inc
 .include benches/stim_sleep.inc
 
 .param tck = 3.90625u
@@ -42,21 +32,14 @@ CLOAD vout 0 10p
 * READY goes to the user's logic: one gate input and its route
 CREADY ready 0 5f
 
-* states preset to the model's 50 % periodic state (benches/powerup.inc)
-XPRENA xdut.xana.xcore.na vdd lf_preset p={p50_va}
-XPREN1 xdut.xana.n1 vdd lf_preset p={p50_v1}
-XPREN2 xdut.xana.n2 vdd lf_preset p={p50_v2}
-XPREN3 xdut.xana.n3 vdd lf_preset p={p50_v3}
-XPRES1 xdut.xana.xcore.s1 vdd lf_preset p={p50_v1}
-XPRES2 xdut.xana.xcore.s2 vdd lf_preset p={p50_v2}
-XPRES3 xdut.xana.xcore.s3 vdd lf_preset p={p50_v3}
+XPRE xdut.xana.xch.xcore.na xdut.xana.xch.n1 xdut.xana.xch.n2 xdut.xana.xch.n3 xdut.xana.xch.xcore.s1 xdut.xana.xch.xcore.s2 xdut.xana.xch.xcore.s3 vdd lf_state_p50
 
-.save v(vout) v(xdut.xana.n3) v(xdut.run) v(ready) v(xdut.en) v(xdut.xana.vbp) i(vdd) i(vddl)
+.save v(vout) v(xdut.xana.xch.n3) v(xdut.run) v(ready) v(xdut.en) v(xdut.xana.xch.vbp) i(vdd) i(vddl)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1u 2.1962m 0 0.5u uic
-wrdata sleep_rec.txt v(vout) v(xdut.xana.n3) v(xdut.run) v(ready) v(xdut.en) v(xdut.xana.vbp) i(vdd) i(vddl)
+wrdata sleep_rec.txt v(vout) v(xdut.xana.xch.n3) v(xdut.run) v(ready) v(xdut.en) v(xdut.xana.xch.vbp) i(vdd) i(vddl)
 .endc
 .end

@@ -38,11 +38,11 @@ def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    names = ["v(vout)", "v(xdut.xana.n3)", "v(xdut.run)", "v(ready)", "v(xdut.en)", "v(xdut.xana.vbp)",
+    names = ["v(vout)", "v(xdut.xana.xch.n3)", "v(xdut.run)", "v(ready)", "v(xdut.en)", "v(xdut.xana.xch.vbp)",
              "i(vdd)", "i(vddl)"]
     rec = measure.read_wrdata(run / "sleep_rec.txt", names)
     t = (rec["time"] - T0) / T
-    vout, n3 = rec["v(vout)"], rec["v(xdut.xana.n3)"]
+    vout, n3 = rec["v(vout)"], rec["v(xdut.xana.xch.n3)"]
     v_before, v_after = measure.sample_at(t, vout, [FROZEN, BEFORE_PHI1])
     n3_before, n3_after = measure.sample_at(t, n3, [FROZEN, BEFORE_PHI1])
     inside = (t >= SETTLED[0]) & (t <= SETTLED[1])
@@ -50,7 +50,7 @@ def main():
     settle = measure.settle_time(t, vout, WAKE, settled, 1e-3) * T
     release = (measure.rising_crossing(t, rec["v(xdut.run)"], vddl / 2, WAKE) - WAKE) * T
     ready = (measure.rising_crossing(t, rec["v(ready)"], vddl / 2, WAKE) - WAKE) * T
-    vbp_gap = vdd - rec["v(xdut.xana.vbp)"]
+    vbp_gap = vdd - rec["v(xdut.xana.xch.vbp)"]
     vbp_final = float(np.mean(vbp_gap[inside]))
     bias_ready = measure.settle_time(t, vbp_gap, WAKE, vbp_final, 0.02 * vbp_final) * T
     offset_before = v_before - n3_before

@@ -1,16 +1,12 @@
 leifilt tau1: first-section time constant of lf_core after an input step
 * lf_core driven by lf_clkgen; CK, RUN and the input come through lf_lvlshift instances from 1.2 V
 * bench sources (1 ns edges, 1 kohm), phase nets carry their estimated 100 fF of wire.  Every state
-* starts at 0 (V), preset as benches/powerup.inc says; at the first CK rising edge t0 RUN rises and VIN steps to VDD.  Node 1 is sampled
+* starts at 0 (V), as benches/presets.inc's power-up says; at the first CK rising edge t0 RUN rises and VIN steps to VDD.  Node 1 is sampled
 * just before every CK rising edge (end of phi2) for 64 clock periods; benches/tau1_post.py checks
 * that the phases never overlap and fits tau1 with the exact ladder equations (anti-alias RC
 * included).
 
-.include ip/lf_lvlshift.spice
-.include ip/lf_clkgen.spice
-.include ip/lf_tgate.spice
-.include ip/lf_core.spice
-.include benches/powerup.inc
+.include benches/presets.inc
 .include benches/stim_tau1.inc
 
 .param tck = 3.90625u
@@ -59,7 +55,7 @@ XRM10 rm9 0 0 rppd w=0.5u l=75u b=0 ps=0.18u
 VCM cm 0 pwl(0 0 10u 0 250u 3)
 XCM cm 0 cap_cmim w=18.26u l=18.26u
 
-* states preset to 0 V (benches/powerup.inc)
+* states preset to 0 V (benches/presets.inc)
 XPRENA xcore.na vdd lf_preset p=0
 XPREN1 n1 vdd lf_preset p=0
 XPREN2 n2 vdd lf_preset p=0

@@ -23,7 +23,7 @@ import measure  # noqa: E402
 import sizes  # noqa: E402
 
 T0 = 4e-6
-# end of the bench's power-up (benches/powerup.inc): supplies ramp to 0.2 us, presets fade by 1 us;
+# end of the bench's power-up (benches/presets.inc): supplies ramp to 0.2 us, presets fade by 1 us;
 # the phases are checked from here on (during the ramp their gates are below VDD / 2 by design)
 POWERUP_END = 1e-6
 PERIODS = 64

@@ -72,10 +72,10 @@ def stimuli():
     # again from the period that starts at t0 + 542 T (541.75 T): grid periods 36 .. 542 are left out
     sleep_skip = range(36, 543)
     return {
-        "func": [source("VCLK", "clk_s", clock(t_a, 546)),
-                 source("VPWM", "pwm_s", pwm(t_a, 18, lambda k: 8 if k == 0 else 16))],
-        "dcerr": [source("VCLK", "clk_s", clock(t_a, 66))]
-                 + [source(f"VP{i}", f"pwm{i}", pwm(t_a, 3, lambda k, h=h: h, rise=r))
+        "func": [source("VCLK", "clk_s", clock(t_a, 9 * FRAME + 2)),
+                 source("VPWM", "pwm_s", pwm(t_a, 10, lambda k: 8 if k == 0 else 16))],
+        "dcerr": [source("VCLK", "clk_s", clock(t_a, 46))]
+                 + [source(f"VP{i}", f"pwm{i}", pwm(t_a, 2, lambda k, h=h: h, rise=r))
                     for i, (h, r) in enumerate(((4, 0.0), (8, 0.0), (16, 0.0), (12.8, 0.37)), start=1)],
         "tau1": [source("VCLK", "clk_s", clock(t_a, 66))],
         "sleep": [source("VCLK", "clk_s", clock(t_b, 564, skip=sleep_skip)),

@@ -5,6 +5,7 @@ return a number it could not measure.  Times are in clock periods unless a name 
 
 - read_wrdata:      the table that ngspice's wrdata writes (one scale, named vectors).
 - check_phases:     the two clock phases never overlap (phi1 and phi2 both on), at either polarity.
+- deck_t0:          the deck's t0 (its first CK rising edge with RUN up), from the record's t0v column.
 - sample_at:        a record's values at given instants (linear interpolation).
 - fit_tau1:         the first-section time constant from node 1 after an input step, fitted with the
                     exact ladder equations (anti-alias RC included); rejects overlapping phases.
@@ -104,6 +105,16 @@ def check_phases(t, p1, p2, vdd, p1b=None, p2b=None):
             both = a & b
             if np.any(both):
                 raise ValueError(f"clock phases overlap at t = {t[np.argmax(both)]:.6g}")
+
+
+def deck_t0(rec):
+    """The deck's t0 from the constant column t0v that the deck writes beside its record."""
+    if "t0v" not in rec:
+        raise ValueError("the record has no t0v column")
+    (col,) = _finite(rec["t0v"], name="t0v")
+    if not (col[0] > 0 and np.all(col == col[0])):
+        raise ValueError("t0v must be one positive constant")
+    return float(col[0])
 
 
 def sample_at(t, v, instants):

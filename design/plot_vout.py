@@ -11,19 +11,19 @@ import matplotlib.pyplot as plt  # noqa: E402
 import ladder  # noqa: E402
 import measure  # noqa: E402
 
-T0 = 4e-6    # the func bench's first CK rising edge (RUN rises); before it the bench powers up
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    rec = measure.read_wrdata(sys.argv[1], ["v(vout)", "v(xdut.n3)"])
-    run = rec["time"] >= T0
+    rec = measure.read_wrdata(sys.argv[1], ["v(vout)", "v(xdut.xch.n3)", "t0v"])
+    t0 = measure.deck_t0(rec)       # the first CK rising edge (RUN rises); before it the bench powers up
+    run = rec["time"] >= t0
     t = rec["time"][run] * 1e3
-    step = (T0 + ladder.FRAME * ladder.T_CLK) * 1e3
+    step = (t0 + ladder.FRAME * ladder.T_CLK) * 1e3
     fig, ax = plt.subplots(figsize=(7, 3.6), dpi=100)
     ax.plot(t, rec["v(vout)"][run], lw=0.8, label="VOUT")
-    ax.plot(t, rec["v(xdut.n3)"][run], lw=0.8, ls="--", label="N3 (held node 3)")
+    ax.plot(t, rec["v(xdut.xch.n3)"][run], lw=0.8, ls="--", label="N3 (held node 3)")
     ax.set_xlabel("time (ms)")
     ax.set_ylabel("V")
     ax.axvline(step, color="grey", lw=0.6)

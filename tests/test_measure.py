@@ -393,3 +393,10 @@ def test_clock_gaps_bad_input_fails():
         measure.clock_gaps(t, {"p1": nets["p1"]}, run, vdd, 6, 0.2)
     with pytest.raises(ValueError):
         measure.clock_gaps(t, nets, run[:-1], vdd, 6, 0.2)
+
+
+def test_deck_t0():
+    assert measure.deck_t0({"t0v": np.full(5, 4e-6)}) == 4e-6
+    for rec in [{}, {"t0v": np.array([4e-6, 5e-6])}, {"t0v": np.zeros(3)}, {"t0v": np.array([])}]:
+        with pytest.raises(ValueError):
+            measure.deck_t0(rec)
