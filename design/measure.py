@@ -17,6 +17,8 @@ return a number it could not measure.  Times are in clock periods unless a name 
 - window_mean:      the time-weighted mean of a record over a window (sleep current).
 - step_ratio:       the output step over the ideal ladder's.
 - start_time:       time from a start until a current stays above a share of its expected value.
+- wake_deviation:   frame-mean deviation after a sleep's restart against the orbit that the ladder
+                    followed before it, projected through the frame map (design review R3, R4).
 - clock_gaps:       non-overlap gaps of a two-phase clock, valid only with every phase present.
 """
 
@@ -389,3 +391,44 @@ def clock_gaps(t, nets, run, vdd, expected, min_width):
         out[f"gap_{name}"] = min(min(worst(a, b), worst(b, a)) for a, b in group)
     out["gap"] = min(out["gap_12"], out["gap_21"])
     return out
+
+
+# ---- Wake deviation ------------------------------------------------------------------------------
+
+def wake_deviation(lad, x_pre, x_stop, mean_pre, x_after, means_after, frames=200, frame=ladder.FRAME):
+    """Peak frame-mean deviation of the output after a sleep, against the orbit before it (R3, R4).
+
+    Boundaries are taken at the clock of the frame where the ladder stopped: x_pre one frame before
+    the stop and x_stop at the stop, mean_pre the output's mean over the frame between them; x_after
+    the states at the restart and k = 1, 2, ... frames after it (k >= 2), means_after the output's
+    means over the frames between them (k of them).  The ladder is linear and its input periodic, so
+    two successive boundary states fix the orbit they head for (settled_state), and a frame from x
+    has the mean m + g . (x - x_m) against a measured frame (m from x_m; g: the mean gain).
+    Reference: the orbit before the sleep, continued from x_stop.  After the restart: the measured
+    frames, then the last two states' own orbit carried on for `frames` more frames, which also
+    holds where the restart slipped against the input.  Returns (peak deviation with its sign, the
+    measured frames' deviations)."""
+    x_after = np.asarray(x_after, float)
+    means_after = np.asarray(means_after, float)
+    if x_after.ndim != 2 or x_after.shape[1] != 4 or x_after.shape[0] < 3 \
+            or means_after.shape != (x_after.shape[0] - 1,) or not np.all(np.isfinite(x_after)) \
+            or not np.all(np.isfinite(means_after)) or not math.isfinite(mean_pre):
+        raise ValueError("wake_deviation takes k+1 >= 3 finite states after the restart and k frame means")
+    phi = ladder.frame_phi(lad, ladder.Pwm(0.0, 0.0, frame=frame))
+    g = ladder.mean_gain(lad, frame)
+    x_pre, x_stop = np.asarray(x_pre, float), np.asarray(x_stop, float)
+    ref_ss = ladder.settled_state(phi, x_pre, x_stop)
+    new_ss = ladder.settled_state(phi, x_after[-2], x_after[-1])
+
+    def reference(k):        # the mean of the k-th frame from the stop, had there been no sleep
+        x = ref_ss + np.linalg.matrix_power(phi, k) @ (x_stop - ref_ss)
+        return mean_pre + g @ (x - x_pre)
+
+    n = len(means_after)
+    devs = [float(m - reference(k)) for k, m in enumerate(means_after)]
+    measured = list(devs)
+    x = x_after[-1]
+    for k in range(n, n + frames):
+        devs.append(float(means_after[-1] + g @ (x - x_after[-2]) - reference(k)))
+        x = new_ss + phi @ (x - new_ss)
+    return max(devs, key=abs), measured

@@ -400,3 +400,58 @@ def test_deck_t0():
     for rec in [{}, {"t0v": np.array([4e-6, 5e-6])}, {"t0v": np.zeros(3)}, {"t0v": np.array([])}]:
         with pytest.raises(ValueError):
             measure.deck_t0(rec)
+
+
+# ---- wake_deviation (design review R3, R4) --------------------------------------------------------
+
+def _sleep_case(na_error=0.0, slip=0, frames_after=2, vdd=3.3):
+    """Ideal ladder, 50 % duty, boundaries at the stop's clock (16 into the frame), a little off its
+    orbit before the sleep; after the restart NA is off by na_error and the input slipped by `slip`
+    clocks.  Returns the arguments of wake_deviation and the true peak from 200 simulated frames."""
+    pwm = ladder.Pwm(0.5, vdd, rise=16)
+    x_pre = ladder.periodic_state(LAD, pwm) + np.array([2e-3, 1e-3, -1e-3, 3e-3])
+    phi, beta = ladder.frame_affine(LAD, pwm)
+    x_stop = phi @ x_pre + beta
+    mean_pre = ladder.frame_mean_v3(LAD, pwm, x_pre)
+    after = ladder.Pwm(0.5, vdd, rise=16 - slip)
+    phi_a, beta_a = ladder.frame_affine(LAD, after)
+    x, xr = x_stop + np.array([na_error, 0, 0, 0]), x_stop
+    xs, means, true = [x], [], []
+    for k in range(200):
+        m, ref = ladder.frame_mean_v3(LAD, after, x), ladder.frame_mean_v3(LAD, pwm, xr)
+        true.append(m - ref)
+        if k < frames_after:
+            means.append(m)
+        x, xr = phi_a @ x + beta_a, phi @ xr + beta
+        if k < frames_after:
+            xs.append(x)
+    return (LAD, x_pre, x_stop, mean_pre, np.array(xs), np.array(means)), max(true, key=abs)
+
+
+def test_wake_deviation_perfect_hold_is_zero():
+    args, truth = _sleep_case()
+    peak, measured = measure.wake_deviation(*args)
+    assert abs(truth) < 1e-9 and abs(peak) < 1e-6 and max(map(abs, measured)) < 1e-6
+
+
+@pytest.mark.parametrize("case", [{"na_error": 0.05}, {"na_error": -0.02}, {"slip": 1}, {"slip": -3}])
+def test_wake_deviation_matches_simulated_frames(case):
+    args, truth = _sleep_case(**case)
+    peak, _ = measure.wake_deviation(*args)
+    assert abs(truth) > 2e-4
+    assert peak == pytest.approx(truth, rel=1e-4, abs=2e-6)
+
+
+def test_wake_deviation_sign_follows_the_error():
+    up, _ = _sleep_case(na_error=0.05)
+    down, _ = _sleep_case(na_error=-0.05)
+    assert measure.wake_deviation(*up)[0] > 0 > measure.wake_deviation(*down)[0]
+
+
+def test_wake_deviation_bad_input_fails():
+    args, _ = _sleep_case()
+    lad, x_pre, x_stop, mean_pre, xs, means = args
+    for bad in [(lad, x_pre, x_stop, mean_pre, xs[:2], means[:1]), (lad, x_pre, x_stop, mean_pre, xs, means[:1]),
+                (lad, x_pre, x_stop, float("nan"), xs, means), (lad, x_pre, x_stop, mean_pre, xs[:, :3], means)]:
+        with pytest.raises(ValueError):
+            measure.wake_deviation(*bad)
