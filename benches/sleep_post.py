@@ -1,17 +1,19 @@
-"""Post script of the sleep bench: hold step, wake settling, release and ready times.
+"""Post script of the sleep bench: hold, wake, ready time, restart phase and NA's hold.
 
-Reads sleep_rec.txt that benches/sleep.sp wrote in $SIGNOFF_DIR; VDD from $SIGNOFF_VDD, VDDL from
-$SIGNOFF_VDDL.  Times of the bench in clock periods from t0 = 1 us + T (see the deck).
-  step_mv       VOUT just before the first phi1 after wake (544.95 T; the ladder is still frozen)
-                less VOUT after the ladder froze before sleep (33.9 T; the buffer still on).
-  settle_us     from SLEEP falling (543.5 T) until VOUT stays within 1 mV of its settled value, the
-                mean over the 8 periods from 553 T (8 clocks after the first phi1) to 561 T.
-  release_us    RUN rising (VDDL/2) after SLEEP falling; ready_us: READY rising likewise.
-  bias_ready_us VDD - VBP within 2 % of its settled value; buffer_ready_us: VOUT - N3 back within
-                1 mV of its value before sleep.  Both from SLEEP falling.
-Also: held_n3_mv, the drift of the held node N3 over the sleep; en_asleep_max_v, the highest EN
-while CLK is stopped (second review, case 3: CLK stops after READY falls, so EN must be low), and
-idd_sleep_ua, the mean current of VDD and VDDL together over that time.
+Reads sleep_rec.txt that benches/sleep.sp wrote in $SIGNOFF_DIR, with the CLK grid's start tg
+beside it; VDD and VDDL from $SIGNOFF_VDD, $SIGNOFF_VDDL.  Times in clock periods from tg; the
+schedule is design/gen_stimuli.py's (RUN falls at edge STOP, rises again at edge RESTART).
+  step_mv         VOUT just before the restart less VOUT just after the ladder froze (hold_step).
+  settle_us       from SLEEP falling until VOUT stays within 1 mV of its value held before the
+                  restart (its mean over the 4 periods before it) (wake_settle).
+  ready_us        READY rising (VDDL/2) after SLEEP falling.
+  wake_dev_mv     peak frame-mean deviation of VOUT after the restart against the orbit before the
+                  sleep: the two frames observed and the last state's orbit carried on through the
+                  frame map (design/measure.py, wake_deviation; design review R3, R4).
+  na_drift_mv     the anti-alias node NA at the restart less NA at the stop.
+  en_asleep_max_v the highest EN while CLK is stopped (EN low once READY fell).
+Also: held_n3_mv, bias_ready_us (VDD - VBP within 2 % of its running value), buffer_ready_us
+(VOUT - N3 back within 1 mV of its value before sleep), idd_sleep_ua, the restart edge seen.
 """
 
 import os
@@ -21,49 +23,66 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "design"))
+import gen_stimuli as sched  # noqa: E402
 import ladder  # noqa: E402
 import measure  # noqa: E402
 
 T = ladder.T_CLK
-T0 = 1e-6 + T
-WAKE = 543.5
-FROZEN = 33.9
-BEFORE_PHI1 = 544.95
-SETTLED = (553.0, 561.0)
-# asleep with CLK stopped: from 1 period after CLK stops (34.75 T) to 1 period before it runs again
-ASLEEP = (35.75, 540.75)
+F = ladder.FRAME
+STOP = 52                    # RUN falls at this CLK edge
+RESTART = STOP + 18 * F      # and rises again at this one (the same clock of the frame)
+EARLY = 0.02                 # boundary states are read this many periods before an edge
+FROZEN = STOP + 0.9          # the ladder is frozen, the buffer still on
+ASLEEP = (sched.CLK_STOP + 1, sched.CLK_RESUME - 1)     # CLK stopped and READY low
 
 
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    names = ["v(vout)", "v(xdut.xana.xch.n3)", "v(xdut.run)", "v(ready)", "v(xdut.en)", "v(xdut.xana.xch.vbp)",
-             "i(vdd)", "i(vddl)"]
+    ch = "xdut.xana.xch."
+    nodes = [f"v({ch}xcore.na)", f"v({ch}n1)", f"v({ch}n2)", f"v({ch}n3)"]
+    names = ["v(vout)", *nodes, "v(xdut.run)", "v(ready)", "v(xdut.en)", f"v({ch}vbp)", "i(vdd)", "i(vddl)", "t0v"]
     rec = measure.read_wrdata(run / "sleep_rec.txt", names)
-    t = (rec["time"] - T0) / T
-    vout, n3 = rec["v(vout)"], rec["v(xdut.xana.xch.n3)"]
-    v_before, v_after = measure.sample_at(t, vout, [FROZEN, BEFORE_PHI1])
-    n3_before, n3_after = measure.sample_at(t, n3, [FROZEN, BEFORE_PHI1])
-    inside = (t >= SETTLED[0]) & (t <= SETTLED[1])
-    settled = float(np.mean(vout[inside]))
-    settle = measure.settle_time(t, vout, WAKE, settled, 1e-3) * T
-    release = (measure.rising_crossing(t, rec["v(xdut.run)"], vddl / 2, WAKE) - WAKE) * T
-    ready = (measure.rising_crossing(t, rec["v(ready)"], vddl / 2, WAKE) - WAKE) * T
-    vbp_gap = vdd - rec["v(xdut.xana.xch.vbp)"]
-    vbp_final = float(np.mean(vbp_gap[inside]))
-    bias_ready = measure.settle_time(t, vbp_gap, WAKE, vbp_final, 0.02 * vbp_final) * T
-    offset_before = v_before - n3_before
-    buffer_ready = measure.settle_time(t, vout - n3, WAKE, offset_before, 1e-3) * T
+    t = (rec["time"] - measure.deck_t0(rec)) / T
+    vout, n3, na = rec["v(vout)"], rec[f"v({ch}n3)"], rec[f"v({ch}xcore.na)"]
+    wake = sched.WAKE_AT
+    restart_seen = measure.rising_crossing(t, rec["v(xdut.run)"], vddl / 2, wake)
+    if abs(restart_seen - RESTART) > 0.1:
+        raise SystemExit(f"sleep: RUN rose again at {restart_seen:.3f} T, not at edge {RESTART}: the schedule broke")
+
+    def state(edge):
+        return np.array([measure.sample_at(t, rec[n], [edge - EARLY])[0] for n in nodes])
+
+    x_pre, x_stop = state(STOP - F), state(STOP)
+    x_after = np.array([state(RESTART + k * F) for k in range(3)])
+    mean_pre = measure.frame_mean(t, vout, STOP - F)
+    means_after = [measure.frame_mean(t, vout, RESTART + k * F) for k in range(2)]
+    wake_dev, measured = measure.wake_deviation(ladder.design(), x_pre, x_stop, mean_pre, x_after, means_after)
+
+    before = RESTART - EARLY
+    v_frozen, v_held = measure.sample_at(t, vout, [FROZEN, before])
+    n3_frozen, n3_held = measure.sample_at(t, n3, [FROZEN, before])
+    na_stop, na_restart = measure.sample_at(t, na, [FROZEN, before])
+    held = measure.window_mean(t, vout, RESTART - 4.0, before)
+    settle = measure.settle_time(t[t < before], vout[t < before], wake, held, 1e-3) * T
+    ready = (measure.rising_crossing(t, rec["v(ready)"], vddl / 2, wake) - wake) * T
+    vbp_gap = vdd - rec[f"v({ch}vbp)"]
+    running = measure.window_mean(t, vbp_gap, RESTART - 4.0, before)
+    bias_ready = measure.settle_time(t[t < before], vbp_gap[t < before], wake, running, 0.02 * running) * T
+    buffer_ready = measure.settle_time(t[t < before], (vout - n3)[t < before], wake, v_frozen - n3_frozen, 1e-3) * T
     asleep = (t >= ASLEEP[0]) & (t <= ASLEEP[1])
     en_max = float(np.max(rec["v(xdut.en)"][asleep]))
     idd_sleep = -measure.window_mean(t, rec["i(vdd)"] + rec["i(vddl)"], *ASLEEP)
-    print(f"held_n3_mv = {1e3 * (n3_after - n3_before):.4f}")
-    print(f"step_mv = {1e3 * (v_after - v_before):.4f}")
+    print(f"step_mv = {1e3 * (v_held - v_frozen):.4f}")
+    print(f"held_n3_mv = {1e3 * (n3_held - n3_frozen):.4f}")
     print(f"settle_us = {1e6 * settle:.4f}")
-    print(f"release_us = {1e6 * max(release, ready):.4f}")
-    print(f"run_up_us = {1e6 * release:.4f}")
     print(f"ready_us = {1e6 * ready:.4f}")
+    print(f"restart_edge = {restart_seen:.3f}")
+    print(f"wake_dev_mv = {1e3 * wake_dev:.4f}")
+    print(f"wake_dev_f0_mv = {1e3 * measured[0]:.4f}")
+    print(f"wake_dev_f1_mv = {1e3 * measured[1]:.4f}")
+    print(f"na_drift_mv = {1e3 * (na_restart - na_stop):.4f}")
     print(f"bias_ready_us = {1e6 * bias_ready:.4f}")
     print(f"buffer_ready_us = {1e6 * buffer_ready:.4f}")
     print(f"en_asleep_max_v = {en_max:.4f}")

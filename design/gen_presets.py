@@ -26,6 +26,7 @@ CASES = {
     "p25": (0.25, 0.0),
     "p50": (0.5, 0.0),
     "p40o": (0.4, 0.37),     # off the clock grid: 12.8 clocks high, rising 0.37 T after a CK edge
+    "p50s": (0.5, 28.25),    # the sequencer's start: PWM rose 3.75 T before the first phi1 (sleep, idd)
 }
 
 POWERUP = """\

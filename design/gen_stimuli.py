@@ -64,13 +64,36 @@ def source(name, node, pts):
     return "\n".join(lines)
 
 
+# The sleep bench, in clock periods of the CLK grid (rising edges at 1 us + n T); the sequencer
+# restarts RUN 4 edges after the CLK edge before a PWM rise (two synchroniser flops, the history
+# flop, the counter), so with PWM rising 0.25 T after edge 4 RUN first rises at edge 8 (t0).
+SEQ_PWM_RISE = 4.25          # first PWM rising edge; frames every 32 T after it
+SLEEP_AT = 50.5              # SLEEP rises (PWM's high half): RUN falls at edge 52 (stop phase 12)
+CLK_STOP = 55                # last CLK rising edge 54: CLK stops in the low half after READY fell
+CLK_RESUME = 582             # CLK runs again from edge 582
+WAKE_AT = SEQ_PWM_RISE + 18 * FRAME + 4     # 584.25: SLEEP falls in PWM's high half, 533.75 T asleep
+SLEEP_END = 693              # RUN rises again at edge 628; two frames observed to edge 692
+
+
+def sleep_pwm(t_grid):
+    """PWM of the sleep bench: 50 %, stopped high from SLEEP, resumed at its old phase before the
+    wake (one long high pulse from the rise before SLEEP to the natural fall of the wake's frame)."""
+    highs = []
+    for k in range(int(SLEEP_END // FRAME) + 1):
+        rise = SEQ_PWM_RISE + k * FRAME
+        if SLEEP_AT < rise < WAKE_AT:
+            continue                               # stuck high: the pulse of SLEEP's frame goes on
+        if rise < SLEEP_AT < rise + FRAME:         # SLEEP's frame: high until the wake frame's fall
+            wake_frame = SEQ_PWM_RISE + ((WAKE_AT - SEQ_PWM_RISE) // FRAME) * FRAME
+            highs.append((rise, wake_frame + FRAME / 2))
+        elif rise < SLEEP_END:
+            highs.append((rise, rise + FRAME / 2))
+    return pulses([(t_grid + a * T, t_grid + b * T) for a, b in highs])
+
+
 def stimuli():
     t_a = 4e-6               # func, dcerr, tau1: first CK rising edge (t0), where RUN rises
-    t_b = 1e-6               # sleep, idd: CLK grid from 1 us; RUN rises at t0 = 1 us + T
-    t0_b = t_b + T
-    # sleep: CLK stops after the period that starts at t0 + 34 T (in the low half, 34.75 T) and runs
-    # again from the period that starts at t0 + 542 T (541.75 T): grid periods 36 .. 542 are left out
-    sleep_skip = range(36, 543)
+    t_b = 1e-6               # sleep, idd: CLK grid from 1 us; RUN rises at edge 8 (t0 = 1 us + 8 T)
     return {
         "func": [source("VCLK", "clk_s", clock(t_a, 9 * FRAME + 2)),
                  source("VPWM", "pwm_s", pwm(t_a, 10, lambda k: 8 if k == 0 else 16))],
@@ -78,10 +101,10 @@ def stimuli():
                  + [source(f"VP{i}", f"pwm{i}", pwm(t_a, 2, lambda k, h=h: h, rise=r))
                     for i, (h, r) in enumerate(((4, 0.0), (8, 0.0), (16, 0.0), (12.8, 0.37)), start=1)],
         "tau1": [source("VCLK", "clk_s", clock(t_a, 66))],
-        "sleep": [source("VCLK", "clk_s", clock(t_b, 564, skip=sleep_skip)),
-                  source("VPWM", "pwm_s", pwm(t0_b, 18, lambda k: 16))],
-        "idd": [source("VCLK", "clk_s", clock(t_b, 67)),
-                source("VPWM", "pwm_s", pwm(t0_b, 3, lambda k: 16))],
+        "sleep": [source("VCLK", "clk_s", clock(t_b, SLEEP_END, skip=range(CLK_STOP, CLK_RESUME))),
+                  source("VPWM", "pwm_s", sleep_pwm(t_b))],
+        "idd": [source("VCLK", "clk_s", clock(t_b, 8 + 2 * FRAME + 2)),
+                source("VPWM", "pwm_s", pwm(t_b, 3, lambda k: 16, rise=SEQ_PWM_RISE))],
     }
 
 
