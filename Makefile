@@ -49,8 +49,12 @@ seq-rtl:
 	iverilog -g2012 -o build/lf_seq/tb_rtl.vvp rtl/lf_seq.sv rtl/tb_lf_seq.sv
 	vvp -n build/lf_seq/tb_rtl.vvp
 
-seq-gl:
-	$(PYTHON) design/gen_seq.py
+# the gate netlist checked against ip/lf_seq.spice (fails if stale), then the same bench on it
+seq-gl: seq-check
 	iverilog -g2012 -o build/lf_seq/tb_gl.vvp rtl/tb_lf_seq.sv build/lf_seq/lf_seq_gl.v \
 	    $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
 	vvp -n build/lf_seq/tb_gl.vvp
+
+.PHONY: seq-check
+seq-check:
+	$(PYTHON) design/gen_seq.py --check
