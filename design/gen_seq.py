@@ -279,7 +279,7 @@ def main(argv):
             + ", ".join(f"{n} {t.replace('sg13g2_', '')}" for t, n in sorted(counts.items())))
     text = spice_text(cells, spice_pins, stat)
     write_verilog(cells, BUILD / "lf_seq_gl.v")
-    rel = OUT_SPICE.relative_to(ROOT)
+    rel = OUT_SPICE.relative_to(ROOT) if OUT_SPICE.is_relative_to(ROOT) else OUT_SPICE
     if check:
         if not OUT_SPICE.is_file():
             raise GenError(f"{rel} is missing")
