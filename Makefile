@@ -25,7 +25,7 @@ main: deps tools
 	$(PYTHON) design/progress.py signoff sim signoff/leifilt.toml func --corner tt
 	$(PYTHON) design/plot_vout.py build/signoff/leifilt.sim.func/spec/func/tt/func_rec.txt build/vout_func_tt.png
 
-test: deps tools pytest check-generated signoff
+test: deps tools pytest check-generated seq-rtl seq-gl signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -103,8 +103,8 @@ def stimuli():
         "tau1": [source("VCLK", "clk_s", clock(t_a, 66))],
         "sleep": [source("VCLK", "clk_s", clock(t_b, SLEEP_END, skip=range(CLK_STOP, CLK_RESUME))),
                   source("VPWM", "pwm_s", sleep_pwm(t_b))],
-        "idd": [source("VCLK", "clk_s", clock(t_b, 8 + 2 * FRAME + 2)),
-                source("VPWM", "pwm_s", pwm(t_b, 3, lambda k: 16, rise=SEQ_PWM_RISE))],
+        "idd": [source("VCLK", "clk_s", clock(t_b, 8 + FRAME + 4)),
+                source("VPWM", "pwm_s", pwm(t_b, 2, lambda k: 16, rise=SEQ_PWM_RISE))],
     }
 
 
