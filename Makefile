@@ -54,3 +54,10 @@ seq-gl:
 	iverilog -g2012 -o build/lf_seq/tb_gl.vvp rtl/tb_lf_seq.sv build/lf_seq/lf_seq_gl.v \
 	    $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
 	vvp -n build/lf_seq/tb_gl.vvp
+
+# crossings: each block's shortest bench at the corner crossings (crossings/crossings.toml), two runs
+# at a time; writes doc/crossings.md.  Run once, outside CI.  One case by name:
+#   make crossings ONLY="dcerr:ss_hot_hi"
+.PHONY: crossings
+crossings:
+	$(PYTHON) design/crossings.py $(if $(ONLY),--only $(ONLY))
