@@ -43,16 +43,23 @@ def command(bench, corner):
 def parse(text, bench, corner, returncode):
     """Rows of one run's output: a list of dicts (row, verdict, value, unit, limit, source).
 
-    A run whose command failed, or that printed no row for its corner, gives one entry with
-    verdict 'not run' and the output's last line as the reason."""
+    A row line that does not read as met or missed (e.g. 'not measured') is kept as 'not run'
+    with its own words.  A run that printed no row for its corner, or that failed (non-zero exit)
+    with no missed row to explain it, gives one 'not run' entry with the output's last line."""
     rows = []
     for line in text.splitlines():
-        m = ROW_RE.match(line.strip())
+        line = line.strip()
+        m = ROW_RE.match(line)
         if m and m.group("corner") == corner:
             rows.append({"row": m.group("row"), "verdict": m.group("verdict"),
                          "value": m.group("value"), "unit": m.group("unit").strip(),
                          "limit": m.group("limit"), "source": m.group("src")})
-    if returncode != 0 or not rows:
+        elif not m and line.startswith("row ") and "," in line:
+            name, _, rest = line[4:].partition(",")
+            rows.append({"row": name, "verdict": "not run", "value": "-", "unit": "",
+                         "limit": "-", "source": "-", "reason": rest.strip()[:160]})
+    missed = any(r["verdict"] == "missed" for r in rows)
+    if not rows or (returncode != 0 and not missed):
         last = [ln for ln in text.splitlines() if ln.strip()]
         reason = last[-1] if last else "no output"
         if returncode != 0:
