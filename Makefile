@@ -68,3 +68,10 @@ seq-gl: seq-check
 .PHONY: seq-check
 seq-check:
 	$(PYTHON) design/gen_seq.py --check
+
+# crossings: each block's shortest bench at the corner crossings (crossings/crossings.toml), two runs
+# at a time; writes doc/crossings.md.  Run once, outside CI.  One case by name:
+#   make crossings ONLY="dcerr:ss_hot_hi"
+.PHONY: crossings
+crossings:
+	$(PYTHON) design/crossings.py $(if $(ONLY),--only $(ONLY))

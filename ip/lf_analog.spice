@@ -26,12 +26,15 @@ CWENB ENHB VSS 20f
 * lf_chan: the PWM path, the ladder core, bias and buffer
 .subckt lf_chan VDD VSS VDDL PWM RUNH RUNHB ENH ENHB P1 P1B P2 P2B VOUT
 XLSPWM VDDL VDD VSS PWM VINH VINHB lf_lvlshift
-XCORE VDD VSS VINH P1 P1B P2 P2B N1 N2 N3 lf_core
+* matched, three-state while RUNH is low: NA holds through sleep
+XDRV VDD VSS VINH RUNH RUNHB VIN lf_pwmdrv
+XCORE VDD VSS VIN P1 P1B P2 P2B N1 N2 N3 lf_core
 XBIAS VDD VSS ENH ENHB VBP lf_bias
 XBUF VDD VSS ENH ENHB VBP N3 VOUT VOUT lf_ota
 * WIRE LOADS (estimated, ~200 um each)
 CWVBP VBP VSS 20f
-CWVIN VINH VSS 20f
+CWVINH VINH VSS 20f
+CWVIN VIN VSS 20f
 CWN3 N3 VSS 20f
 CWOUT VOUT VSS 20f
 .ends lf_chan
