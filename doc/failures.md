@@ -73,7 +73,7 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   without the corner's R_aa C (tests/test_measure.py).
 - **Run:** `signoff sim signoff/leifilt.toml tau1 --corner CORNER` for tt, ss_cold, ff_hot.
 
-## VOUT moves after a sleep of 16.5 frames (open)
+## VOUT moves after a sleep of 16.5 frames (fixed: frame-aligned restart)
 - **Failed:** a scratch copy of the sleep deck (tt, 85 C, schematic; PWM at 50 % running through
   sleep; SLEEP high for 16.5 frames instead of 16; the record runs 1 ms past wake) moved VOUT's
   mean over each frame after wake by -1.3, -7.2, -12.1, -14.7, -15.7, -15.8, -15.4, -14.8 mV from
@@ -83,8 +83,66 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   later in it: V1, which ripples within the frame, restarts off its periodic state, and the error
   reaches N3 over some hundreds of microseconds.  The hold_step row reads VOUT within microseconds of
   wake and cannot see it.
-- **Fix:** not made yet (pending row sleep_phase): restart the clocks at the PWM phase at which they
-  stopped (the sequencer would need PWM), or specify PWM in sleep; then a 16.5-frame sleep bench
-  observed 1 ms after wake as a row.
+- **Fix:** the sequencer takes PWM, keeps the frame phase at which RUN fell and restarts RUN at
+  the same clock of a later frame (the plan, Sleep and wake; design review R3, R10-R12); the
+  sleep bench sleeps 16.7 frames with PWM stopped high and judges the frame-mean deviation after
+  the restart (row wake_phase) and NA's hold (row na_hold).
 - **Run:** scratch decks made from the sleep bench's signoff deck (CLK and SLEEP moved by 16
   periods), 18 min each.
+
+## The sequencer's bench read known outputs as unknown (Icarus)
+- **Failed:** rtl/tb_lf_seq.sv reported unknown outputs while EN, RUN and READY all read 1
+  (151,780 false failures).
+- **Cause:** in Icarus 13, `$isunknown` on a concatenation of wires flagged known values.
+- **Fix:** the bench tests the reduction XOR of the outputs against x.
+- **Run:** `make seq-rtl`.
+
+## A zero-width reset pulse in the sequencer's bench
+- **Failed:** the reset-in-sleep case slipped the restart by 2-16 clocks.
+- **Cause:** the bench scheduled the reset pulse at times already past, so it had zero width, and
+  the RTL flops took an update with no clock edge.
+- **Fix:** the pulse is placed after the clock stops, and a bench event scheduled in the past
+  counts as a failure.
+- **Run:** `make seq-rtl`.
+
+## The stale-edge case first passed a sequencer without its fix
+- **Failed:** a scratch sequencer without the history flop following the synchroniser while READY
+  is low (design review R12) passed the case "CLK stopped in PWM's low half, woken in its high half".
+- **Cause:** CLK restarted a clock before SLEEP fell, so the stale edge was used up before READY rose.
+- **Fix:** half the sweeps restart CLK at the first edge after SLEEP falls; the case then catches
+  the missing fix (48 failures).
+- **Run:** `make seq-rtl` on a scratch copy of the RTL.
+
+## The whole circuit with the new sequencer stopped at a CLK edge
+- **Failed:** idd at tt stopped with "Timestep too small ... trouble with node clk" at 61.5 us
+  (and at 106 us in a second run), with the frame-aligned sequencer's gate netlist (80 cells).
+- **Cause:** the bench inputs fed through 1 kohm had only gate capacitance (the failure the tau1
+  bench met earlier); 20 fF of wire on CLK (and PWM) did not cure it.
+- **Fix:** 100 fF of input wire on each bench input of the whole-circuit decks (clk, pwm, rst_n,
+  sleep, en, run), as the tau1 bench had.
+- **Run:** `signoff sim signoff/leifilt.toml idd --corner tt` and scratch copies cut to 90 us.
+
+## The driver bench stopped at a PWM edge
+- **Failed:** the drv bench stopped with "timestep too small" at a PWM edge at ss_cold and tt, with
+  the RUN and PWM level shifters fed through 1 kohm and 100 fF; 5 ns edges alone did not cure it.
+- **Cause:** the same fast, lightly loaded input nodes as above.
+- **Fix:** the driver bench drives IN with a VDD-level PWL through 1 kohm and holds RUNH/RUNHB static.
+- **Run:** `signoff sim signoff/leifilt.toml drv --corner tt|ss_cold`.
+
+## The buffer's offset moved at the bottom of the input range (design review R6)
+- **Failed:** the unity-gain offset at 12.5 % of 3.0 V differed from its mid-range value by
+  -0.81 mV at sf, 85 C, 3.0 V (bufdc, schematic); the first cut's mirror (w 6 um, l 16 um) had a
+  Vgs that pushed the input pair toward triode.
+- **Fix:** mirror W/L 2 (w 12 um, l 6 um, two fingers): -0.0002 mV there, phase margin 75.8-79.3 deg
+  over the crossings.
+- **Run:** `make crossings` (bufdc, pm), `signoff sim signoff/leifilt.toml bufdc --corner CORNER`.
+
+## The driver's three-state leaks onto NA when hot (gate-induced drain leakage)
+- **Failed:** with RUNH low, the driver's output leaked 261 pA at ff_hot with OUT at 12.5 % of VDD
+  (37-102 pA at sf and ff, 85 C), against 18 pA (0.4 mV on NA's 90 pF in 2 ms): about 6 mV of NA
+  drift in a sleep at 12.5 % duty (drv bench, schematic).
+- **Cause:** gate-induced drain leakage of the 47 um three-state PMOS (gate at VDD in sleep); it
+  grows with VDD - V(OUT) and with width (about 5.6 pA/um at ff_hot), and a PMOS narrow enough
+  would spoil the legs' matching within 3.9 kohm.
+- **Fix:** see the next entry.
+- **Run:** `signoff sim signoff/leifilt.toml drv --corner ff_hot`, `make crossings`.
