@@ -17,7 +17,6 @@ import sizes  # noqa: E402
 
 OUT = HERE.parent / "ip" / "lf_core.spice"
 RAA_SEGMENTS = 10            # R_aa drawn as 10 equal rppd strips in series
-S_WIRE_F = 2e-15             # estimated route of a switched node: one 20 um pitch at ~0.1 fF/um
 
 
 def unit(name, plus):
@@ -36,7 +35,8 @@ def netlist():
         f"* Cu = {sizes.CU*1e12:.2f} pF ({sizes.CU_SIDE_UM} um square): charge injection sets it (design review DR1).",
         f"* Cs units {sizes.CS_UNITS}, C_k units {sizes.C_UNITS}: 76 (not 78) recentres the corner with R_aa in",
         f"* series (second review, case 1); C_aa {sizes.CAA_UNITS} units and R_aa {sizes.RAA/1e3:.0f} kohm: tau_aa = 9 T",
-        "* (design review DR2) with R_aa 1/20 of T/Cu.  Sk carries an estimated route of 2 fF until drawn.",
+        "* (design review DR2) with R_aa 1/20 of T/Cu.  Drawn by layout/lf_core.py: the routes' capacitance",
+        "* is in the extracted netlist, not here (an ideal capacitor fails LVS).",
         "",
         ".subckt lf_core VDD VSS VIN P1 P1B P2 P2B N1 N2 N3",
     ]
@@ -54,9 +54,8 @@ def netlist():
         lines.append(f"XT{k+1}A {prev[k]} S{k+1} P1 P1B VDD VSS lf_tgate")
         lines.append(f"XT{k+1}B N{k+1} S{k+1} P2 P2B VDD VSS lf_tgate")
     for k in range(3):
-        lines.append(f"* Cs{k+1}: {sizes.CS_UNITS[k]} unit(s) at S{k+1}, and its estimated route")
+        lines.append(f"* Cs{k+1}: {sizes.CS_UNITS[k]} unit(s) at S{k+1}")
         lines += [unit(f"CS{k+1}_{i+1}", f"S{k+1}") for i in range(sizes.CS_UNITS[k])]
-        lines.append(f"CWS{k+1} S{k+1} VSS {S_WIRE_F:g}")
     for k in range(3):
         lines.append(f"* C{k+1}: {sizes.C_UNITS[k]} units at N{k+1}")
         lines += [unit(f"C{k+1}_{i+1:03d}", f"N{k+1}") for i in range(sizes.C_UNITS[k])]
