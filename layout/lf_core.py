@@ -34,6 +34,7 @@ HALF = ["AA", "N1", "AA", "N3", "AA", "N2", "AA", "pN3", "pN2", "pAA", "pN1"]
 COLS = HALF + HALF[::-1]
 ROWS = 21
 CS_COL = {"S1": 8, "S2": 10, "S3": 12}   # first-row sites (partial columns, dummy neighbours)
+DROP_DX = 14.0                # each Cs drop: TopMetal2 over its ring dummy, clear of the Metal5 bridges
 
 
 def partial_rows(c):
@@ -110,6 +111,7 @@ def draw_array(d, sites):
     adjacent dummies; Metal5 bridges join all bottom plates (VSS).  Returns each column's top
     active unit per node, for the straps up to the buses."""
     node_at = {}
+    bare = {c + 1 for c in CS_COL.values()}  # ring sites under the Cs drops: the PCell's plates only
     for i in range(NI):
         for j in range(NJ):
             c, r = i - 1, j - 1
@@ -117,7 +119,7 @@ def draw_array(d, sites):
             if 0 < i < NI - 1 and 0 < j < NJ - 1:
                 d.pcell("cmim", i * PITCH, j * PITCH, w=CU_SIDE, l=CU_SIDE)
             else:
-                draw_ring_dummy(d, i, j)
+                draw_ring_dummy(d, i, j, full=not (j == 0 and i in bare))
     tm_lo, tm_hi = 0.31, 17.95          # the PCell's TopMetal1 plate within a site
     m5_lo, m5_hi = -0.6, 18.86
     for (i, j), n in node_at.items():
@@ -133,14 +135,32 @@ def draw_array(d, sites):
         if up is not None and up == n and (n == "DUM" or not n.startswith("S")):
             d.box("TM1", x + 2.0, y + tm_hi - 0.1, x + 16.26, y + PITCH + tm_lo + 0.1)
         if right == "DUM" and n == "DUM":
-            d.box("TM1", x + tm_hi - 0.1, y + 2.0, x + PITCH + tm_lo + 0.1, y + 16.26)
+            y1 = 8.0 if j == 0 else 2.0      # the bottom ring's PCell plates start at 6.57
+            d.box("TM1", x + tm_hi - 0.1, y + y1, x + PITCH + tm_lo + 0.1, y + 16.26)
+    check_dummies_joined(node_at)
     return node_at
+
+
+def check_dummies_joined(node_at):
+    """Every dummy's top plate must reach the ring's bottom left corner through the bridges."""
+    dums = {k for k, n in node_at.items() if n == "DUM"}
+    seen, todo = {(0, 0)}, [(0, 0)]
+    while todo:
+        i, j = todo.pop()
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            q = (i + di, j + dj)
+            if q not in dums or q in seen:
+                continue
+            seen.add(q)
+            todo.append(q)
+    if seen != dums:
+        sys.exit(f"lf_core.py: {len(dums - seen)} dummies are not joined to VSS")
 
 
 RING_MIM = 12.0               # um: the ring's MIM depth (see draw_ring_dummy)
 
 
-def draw_ring_dummy(d, i, j):
+def draw_ring_dummy(d, i, j, full=True):
     """A ring site: the unit's full Metal5 and TopMetal1 plates (VSS), with a MIM RING_MIM deep
     whose edge facing the grid lies where a unit's would, so the outer grid units see the same
     neighbour at the same gap.  Full-size ring MIMs would bring the total MIM area to 184,052
@@ -152,6 +172,8 @@ def draw_ring_dummy(d, i, j):
     w = RING_MIM if i in (0, NI - 1) else side
     h = RING_MIM if j in (0, NJ - 1) else side
     d.pcell("cmim", x + dx, y + dy, w=f"{w:g}u", l=f"{h:g}u")
+    if not full:                # under a Cs drop: no plate beyond the PCell's
+        return
     d.box("M5", x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
     d.box("TM1", x + 0.31, y + 0.31, x + side - 0.31, y + side - 0.31)
 
@@ -167,10 +189,13 @@ def column_tops(node_at):
 
 # ---- transmission gates ----------------------------------------------------------------------
 # One lf_tgate (A held side, B switched unit): main NMOS and its half-width dummy in the NMOS row,
-# main PMOS and its dummy in the PMOS row (one n-well for the whole row), 0.8 um to the right so
-# that the gate straps (Metal2) pass each other.  Local x: A joins at the left, B at the right
-# (x = 4.0, shared with the mirrored partner).  Local y: NMOS row at 0, PMOS row at YP.
+# main PMOS and its dummy in the PMOS row (one n-well for the whole row), 2.4 um to the right so
+# that the NMOS gate straps (Metal2) pass it.  Local x: A joins at the left, B at BX (shared with
+# the mirrored partner).  B runs in Metal2 with Metal1 only on its contacts, so that the switched
+# node carries the least Metal1 (the extraction books a node's Metal1 as junction area of a
+# dummy whose source and drain share the node).  Local y: NMOS row at 0, PMOS row at YP.
 YP = -4.0
+BX = 5.3
 MOS_W, MOS_DW, MOS_L = "0.3u", "0.15u", "0.45u"
 
 
@@ -183,16 +208,21 @@ def gate_tap(d, xc, ypoly_bot, ypad):
     d.box("M2", xc - 0.15, ypad - 0.15, xc + 0.15, ypad + 0.15)
 
 
+def contact_via(d, xc, y):
+    """Via1 on a device's source/drain contact (its Metal1 widened to 0.32 um: M1.d area)."""
+    d.box("M1", xc - 0.16, y, xc + 0.16, y + 0.3)
+    d.box("V1", xc - 0.095, y + 0.055, xc + 0.095, y + 0.245)
+
+
 def draw_tgate(d, x0, y0, mirror, ystrap, a_to):
-    """One transmission gate at (x0, y0); mirror about x0 + 4.0 when mirror.  ystrap: {'G': y,
+    """One transmission gate at (x0, y0); mirror about x0 + BX when mirror.  ystrap: {'G': y,
     'GB': y} of the phase straps (Metal3) below; a_to: y where A's Metal2 ends (its via stack)."""
-    s = -1 if mirror else 1
 
     def X(u):
-        return x0 + 8.0 - u if mirror else x0 + u
+        return x0 + 2 * BX - u if mirror else x0 + u
 
     def dev(name, u, y, w):
-        # PCell origin at the activ's lower-left; mirrored devices keep S/D geometry symmetric
+        # PCell origin at the activ's lower-left; a mirrored device is flipped about its origin
         if mirror:
             d.pcell(name, X(u), y, mirror=True, rot=2, w=w, l=MOS_L, ng="1")
         else:
@@ -201,34 +231,38 @@ def draw_tgate(d, x0, y0, mirror, ystrap, a_to):
     yn, yp = y0, y0 + YP
     dev("nmosHV", 0.0, yn, MOS_W)          # MN: S (A) left, D (B) right
     dev("nmosHV", 1.6, yn, MOS_DW)         # DN: both on B
-    dev("pmosHV", 0.8, yp, MOS_W)          # MP
-    dev("pmosHV", 2.4, yp, MOS_DW)         # DP
-    # gates: MN (G) at u 0.565, DN (GB) 2.195, MP (GB) 1.365, DP (G) 2.995
+    dev("pmosHV", 2.4, yp, MOS_W)          # MP
+    dev("pmosHV", 4.0, yp, MOS_DW)         # DP
+    # gates: MN (G) at u 0.565, DN (GB) 2.195, MP (GB) 2.965, DP (G) 4.595
     ypad_n, ypad_p = yn - 0.6, yp - 0.6
     gates = [(0.565, yn - 0.18, ypad_n, "G"), (2.195, yn - 0.105, ypad_n, "GB"),
-             (1.365, yp - 0.18, ypad_p, "GB"), (2.995, yp - 0.105, ypad_p, "G")]
+             (2.965, yp - 0.18, ypad_p, "GB"), (4.595, yp - 0.105, ypad_p, "G")]
     for u, ybot, ypad, g in gates:
         xc = X(u)
         gate_tap(d, xc, ybot, ypad)
         d.box("M2", xc - 0.15, ystrap[g] - 0.2, xc + 0.15, ypad)
         d.box("V2", xc - 0.095, ystrap[g] - 0.095, xc + 0.095, ystrap[g] + 0.095)
-    # B: the drain strips of both rows (over the dummies) and a Metal1 upright at u 3.8..4.2
-    d.box("M1", X(0.9), yn, X(4.2), yn + 0.3)
-    d.box("M1", X(1.7), yp, X(4.2), yp + 0.3)
-    d.box("M1", X(3.8), yp, X(4.2), yn + 0.3)
+    # B: Via1 on each B contact, Metal2 strips along both rows to the upright at BX
+    for u in (0.98, 1.75, 2.64):
+        contact_via(d, X(u), yn)
+    for u in (3.38, 4.15, 5.04):
+        contact_via(d, X(u), yp)
+    d.box("M2", X(0.83), yn, X(BX + 0.15), yn + 0.3)
+    d.box("M2", X(3.23), yp, X(BX + 0.15), yp + 0.3)
+    d.box("M2", X(BX - 0.15), yp, X(BX + 0.15), yn + 0.3)
     # A: sources of both rows to a Metal1 upright at u -0.5..-0.3, then Metal2 down to a_to
     d.box("M1", X(-0.5), yn, X(0.23), yn + 0.3)
-    d.box("M1", X(-0.5), yp, X(1.03), yp + 0.3)
+    d.box("M1", X(-0.5), yp, X(2.63), yp + 0.3)
     d.box("M1", X(-0.5), yp - 0.3, X(-0.3), yn + 0.3)
     xa = X(-0.4)
     d.box("V1", xa - 0.095, yp - 0.245, xa + 0.095, yp - 0.055)
     d.box("M1", xa - 0.15, yp - 0.3, xa + 0.15, yp)
     d.box("M2", xa - 0.15, a_to, xa + 0.15, yp)
-    return xa, X(4.0)
+    return xa, X(BX)
 
 
 def draw_switch_row(d, xs, ytop, ystraps, ynodes, node_strap_x0):
-    """The six gates as three mirrored pairs at x = xs[k] (B upright at xs[k] + 4.0); returns
+    """The six gates as three mirrored pairs at x = xs[k] (B upright at xs[k] + BX); returns
     {S1: (x, y) of each pair's B} for the drop to its Cs unit."""
     yn = ytop - 4.0                        # NMOS row
     ys = {"P1": ystraps[0], "P1B": ystraps[1], "P2": ystraps[2], "P2B": ystraps[3]}
@@ -240,9 +274,8 @@ def draw_switch_row(d, xs, ytop, ystraps, ynodes, node_strap_x0):
         d.stack(xa, ya, "M2", "TM1")
         xa2, _ = draw_tgate(d, x0, yn, True, {"G": ys["P2"], "GB": ys["P2B"]}, yb)
         d.stack(xa2, yb, "M2", "TM1")
-        d.box("V1", xb - 0.095, yn + 0.055, xb + 0.095, yn + 0.245)
         bpts[f"S{k+1}"] = (xb, yn + 0.15)
-    x1, x2 = xs[0] - 3.0, xs[-1] + 11.0
+    x1, x2 = xs[0] - 3.0, xs[-1] + 16.0
     # substrate ties (VSS) above the NMOS row: one ptap strip 1 um wide
     d.pcell("ptap1", x1, yn + 2.0, w=f"{x2 - x1:.2f}u", l="1u")
     # n-well with its tie strip (VDD) under the PMOS row
@@ -297,7 +330,7 @@ def draw_core(d):
     node_at = draw_array(d, sites)
     # ---- switch row under the Cs sites: pair k's B upright under its Cs unit's centre
     cs_i = {s: c + 1 for s, c in CS_COL.items()}
-    xs = [cs_i[f"S{k+1}"] * PITCH + 9.13 - 4.0 for k in range(3)]
+    xs = [cs_i[f"S{k+1}"] * PITCH + DROP_DX - BX for k in range(3)]
     ystraps = [-19.0, -20.0, -21.0, -22.0]
     order = ["N1", "N2", "N3", "NA"]              # node straps, inner to outer (nested L shapes)
     ynodes = {n: -26.0 - 4.0 * k for k, n in enumerate(order)}
@@ -308,14 +341,14 @@ def draw_core(d):
     for s, (xb, yb) in bpts.items():
         d.box("M2", xb - 0.15, yb - 0.15, xb + 0.15, -3.0)
         d.stack(xb, -3.0, "M2", "TM2")
-        ycs = PITCH + 4.0
+        ycs = PITCH + 3.0
         d.box("TM2", xb - 1.0, -4.0, xb + 1.0, ycs + 1.0)
         d.stack(xb, ycs, "TM1", "TM2")
     # ---- VSS: the bottom plates' Metal5 grid and the ring's top plates down to the tie strip
-    for x0 in xs + [xs[-1] + 12.0]:
-        xv = x0 - 2.0
+    for x0 in xs:
+        xv = x0 + 2 * BX + 2.5
         d.stack(xv, yvss, "M1", "M5")
-        d.box("M5", xv - 0.4, yvss - 0.4, xv + 0.4, -0.3)
+        d.box("M5", xv - 0.4, yvss - 0.4, xv + 0.4, 6.0)
         d.box("TM1", xv - 1.0, -2.6, xv + 1.0, 0.41)
         d.box("TV1", xv - 0.21, -1.81, xv + 0.21, -1.39)
     # ---- column straps: top active unit of each column up in TopMetal2 to its node's bus
@@ -334,7 +367,7 @@ def draw_core(d):
         xl = xleft[n]
         d.box("TM1", xl - 1.0, ybus[n] - 1.0, xmax[n], ybus[n] + 1.0)
         d.box("TM1", xl - 1.0, ynodes[n] - 1.0, xl + 1.0, ybus[n] + 1.0)
-        d.box("TM1", xl - 1.0, ynodes[n] - 1.0, max(xa_max[n], xs[2] + 9.0), ynodes[n] + 1.0)
+        d.box("TM1", xl - 1.0, ynodes[n] - 1.0, max(xa_max[n], xs[2] + 12.0), ynodes[n] + 1.0)
         if n != "NA":
             d.label("TM1", n, xl, ynodes[n])
     # ---- R_aa: ten straight rppd strips below the node straps, joined by Metal1
