@@ -1,0 +1,102 @@
+"""Design review DR3: each switched node's unshared capacitance and its coupling to N3.
+
+    python3 layout/parasitics.py NETLIST        (default: $SIGNOFF_NETLIST, else build/extracted/lf_core.spice)
+
+reads the extracted lf_core (flat, capacitors as C elements) and prints, for S1..S3:
+  sK_unshared_ff: every capacitor on the node but its unit cap_cmim (wires, vias, pads; the
+                  devices' junctions are in their models, not here);
+  sK_n3_ff:       the capacitors between the node and N3;
+and the worst of each (unshared_max_ff, n3_max_ff).  A missing netlist or node, or a capacitor
+line it cannot read, fails.
+"""
+
+import os
+import pathlib
+import re
+import sys
+
+SWITCHED = ("S1", "S2", "S3")
+HELD = "N3"
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def spice_value(text):
+    m = NUMBER.match(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE value: {text!r}")
+    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def logical_lines(text):
+    out = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def capacitors(text):
+    """[(node_a, node_b, farad)] of the C elements (node names upper-cased)."""
+    caps = []
+    for line in logical_lines(text):
+        if line[0] not in "cC":
+            continue
+        f = line.split()
+        if len(f) < 4:
+            raise ValueError(f"capacitor line too short: {line!r}")
+        value = f[3].split("=", 1)[1] if "=" in f[3] else f[3]
+        caps.append((f[1].upper(), f[2].upper(), spice_value(value)))
+    return caps
+
+
+def nodes_of(text):
+    names = set()
+    for line in logical_lines(text):
+        if line.lower().startswith((".subckt", ".ends", ".end", ".")):
+            if line.lower().startswith(".subckt"):
+                names.update(x.upper() for x in line.split()[2:] if "=" not in x)
+            continue
+        names.update(x.upper() for x in line.split()[1:3])
+    return names
+
+
+def dr3_figures(text):
+    caps = capacitors(text)
+    known = nodes_of(text)
+    if not caps:
+        raise ValueError("the netlist holds no capacitor: not an extraction with wire capacitance")
+    figs = {}
+    for s in SWITCHED + (HELD,):
+        if s not in known:
+            raise ValueError(f"no node {s} in the netlist")
+    for s in SWITCHED:
+        on = [(a, b, c) for a, b, c in caps if s in (a, b) and a != b]
+        figs[f"{s.lower()}_unshared_ff"] = sum(c for _, _, c in on) * 1e15
+        figs[f"{s.lower()}_n3_ff"] = sum(c for a, b, c in on if HELD in (a, b)) * 1e15
+    figs["unshared_max_ff"] = max(figs[f"{s.lower()}_unshared_ff"] for s in SWITCHED)
+    figs["n3_max_ff"] = max(figs[f"{s.lower()}_n3_ff"] for s in SWITCHED)
+    return figs
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    path = pathlib.Path(argv[0] if argv else os.environ.get("SIGNOFF_NETLIST", "build/extracted/lf_core.spice"))
+    if not path.is_file():
+        sys.exit(f"parasitics: no netlist {path}")
+    try:
+        figs = dr3_figures(path.read_text())
+    except ValueError as exc:
+        sys.exit(f"parasitics: {path}: {exc}")
+    for name, value in figs.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()
