@@ -385,4 +385,5 @@ def draw_core(d):
     d.box("M1", xr + 0.02, ytop, xr + 0.48, ytop + 2.0)
     d.label("M1", "VIN", xr + 0.25, ytop + 1.5)
 
-main()
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,48 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
+import lf_core  # noqa: E402
+import sizes  # noqa: E402
+
+
+def sites_of(m, node):
+    return [k for k, v in m.items() if v == node]
+
+
+def test_unit_counts_follow_sizes():
+    m = lf_core.site_map()
+    assert len(sites_of(m, "NA")) == sizes.CAA_UNITS
+    for k in range(3):
+        assert len(sites_of(m, f"N{k+1}")) == sizes.C_UNITS[k]
+        assert len(sites_of(m, f"S{k+1}")) == sizes.CS_UNITS[k]
+    assert len(m) == 411 and all(0 <= c < 22 and 0 <= r < 21 for c, r in m)
+
+
+@pytest.mark.parametrize("node", ["NA", "N1", "N2", "N3"])
+def test_common_centroid(node):
+    s = sites_of(lf_core.site_map(), node)
+    assert sum(c for c, _ in s) / len(s) == pytest.approx(10.5)
+    assert sum(r for _, r in s) / len(s) == pytest.approx(10.0)
+
+
+def test_switched_units_on_the_first_row_among_dummies():
+    m = lf_core.site_map()
+    for s, c in lf_core.CS_COL.items():
+        assert m[(c, 0)] == s
+        for q in ((c - 1, 0), (c + 1, 0), (c, 1), (c - 1, 1), (c + 1, 1)):
+            assert q not in m, (s, q)
+
+
+def test_no_n1_column_beside_n3():
+    cols = [c.lstrip("p") for c in lf_core.COLS]
+    for a, b in zip(cols, cols[1:]):
+        assert {a, b} != {"N1", "N3"}
+
+
+def test_dummies_must_reach_the_ring():
+    lf_core.check_dummies_joined({(0, 0): "DUM", (1, 0): "DUM", (1, 1): "DUM", (2, 2): "NA"})
+    with pytest.raises(SystemExit):
+        lf_core.check_dummies_joined({(0, 0): "DUM", (1, 0): "DUM", (3, 3): "DUM", (2, 2): "NA"})
