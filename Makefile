@@ -9,15 +9,15 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: main test deps tools pytest check-generated signoff netlists seq-rtl seq-gl
+.PHONY: main test deps tools layout pytest check-generated signoff netlists seq-rtl seq-gl
 
 # Python packages first (installed if missing), then the tools this machine must have
 deps:
-	@$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	@$(PYTHON) -c "import numpy, pytest, matplotlib"
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db"
 
 tools:
-	@for t in ngspice signoff iverilog vvp yosys; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@for t in ngspice signoff iverilog vvp yosys klayout; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
 
 main: deps tools
@@ -25,7 +25,12 @@ main: deps tools
 	$(PYTHON) design/progress.py signoff sim signoff/leifilt.toml func --corner tt
 	$(PYTHON) design/plot_vout.py build/signoff/leifilt.sim.func/spec/func/tt/func_rec.txt build/vout_func_tt.png
 
-test: deps tools pytest check-generated seq-rtl seq-gl signoff
+test: deps tools pytest check-generated seq-rtl seq-gl layout signoff
+
+# the drawn core (build/gds/lf_core.gds; no GDS is committed)
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lf_core.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
