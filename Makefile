@@ -25,7 +25,7 @@ main: deps tools
 	$(PYTHON) design/progress.py signoff sim signoff/leifilt.toml func --corner tt
 	$(PYTHON) design/plot_vout.py build/signoff/leifilt.sim.func/spec/func/tt/func_rec.txt build/vout_func_tt.png
 
-test: deps tools pytest check-generated seq-rtl seq-gl layout signoff
+test: deps tools pytest check-generated seq-rtl seq-gl seq-cosim layout signoff
 
 # the drawn core (build/gds/lf_core.gds; no GDS is committed)
 layout:
@@ -70,6 +70,12 @@ seq-gl: seq-check
 	    $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
 	vvp -n build/lf_seq/tb_gl.vvp
 
+# the gate netlist in Icarus for ngspice's d_cosim (the sleep bench): build/lf_seq/lf_seq_cosim
+.PHONY: seq-cosim
+seq-cosim: seq-check
+	iverilog -g2012 -o build/lf_seq/lf_seq_cosim -s lf_seq_cosim rtl/lf_seq_cosim.sv build/lf_seq/lf_seq_gl.v \
+	    $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
+
 .PHONY: seq-check
 seq-check:
 	$(PYTHON) design/gen_seq.py --check
@@ -77,6 +83,15 @@ seq-check:
 # crossings: each block's shortest bench at the corner crossings (crossings/crossings.toml), two runs
 # at a time; writes doc/crossings.md.  Run once, outside CI.  One case by name:
 #   make crossings ONLY="dcerr:ss_hot_hi"
+# design review R13 once, outside CI: the sleep bench with CLK resumed 0.9 T late against PWM
+.PHONY: sleep-r13
+sleep-r13: deps seq-cosim layout
+	mkdir -p build/r13
+	sed -e 's#benches/stim_sleep.inc#benches/stim_sleep_r13.inc#' -e 's/^.param clk_late = 0$$/.param clk_late = 0.9/' \
+	    benches/sleep.sp > build/r13/sleep_r13.sp
+	grep -q 'clk_late = 0.9' build/r13/sleep_r13.sp && grep -q stim_sleep_r13 build/r13/sleep_r13.sp
+	signoff sim crossings/crossings.toml sleep_r13 --corner tt --samples 0
+
 .PHONY: crossings
 crossings:
 	$(PYTHON) design/crossings.py $(if $(ONLY),--only $(ONLY))

@@ -2,7 +2,8 @@
 
 Reads sleep_rec.txt that benches/sleep.sp wrote in $SIGNOFF_DIR, with the CLK grid's start tg
 beside it; VDD and VDDL from $SIGNOFF_VDD, $SIGNOFF_VDDL.  Times in clock periods from tg; the
-schedule is design/gen_stimuli.py's (RUN falls at edge STOP, rises again at edge RESTART).
+schedule is design/gen_stimuli.py's (RUN falls at edge STOP and should rise again at edge RESTART, the
+same clock of the frame; restart_slip_periods says where it rose).
   step_mv         VOUT just before the restart less VOUT just after the ladder froze (hold_step).
   settle_us       from SLEEP falling until VOUT stays within 1 mV of its value held before the
                   restart (its mean over the 4 periods before it) (wake_settle).
@@ -40,45 +41,47 @@ def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddl = float(os.environ["SIGNOFF_VDDL"])
-    ch = "xdut.xana.xch."
+    ch = "xana.xch."
     nodes = [f"v({ch}xcore.na)", f"v({ch}n1)", f"v({ch}n2)", f"v({ch}n3)"]
-    names = ["v(vout)", *nodes, "v(xdut.run)", "v(ready)", "v(xdut.en)", f"v({ch}vbp)", "i(vdd)", "i(vddl)", "t0v"]
+    names = ["v(vout)", *nodes, "v(run)", "v(ready)", "v(en)", f"v({ch}vbp)", "i(vdd)", "i(vddl)", "t0v", "latev"]
     rec = measure.read_wrdata(run / "sleep_rec.txt", names)
     t = (rec["time"] - measure.deck_t0(rec)) / T
     vout, n3, na = rec["v(vout)"], rec[f"v({ch}n3)"], rec[f"v({ch}xcore.na)"]
     wake = sched.WAKE_AT
-    restart_seen = measure.rising_crossing(t, rec["v(xdut.run)"], vddl / 2, wake)
-    if abs(restart_seen - RESTART) > 0.1:
-        raise SystemExit(f"sleep: RUN rose again at {restart_seen:.3f} T, not at edge {RESTART}: the schedule broke")
+    late = float(rec["latev"][0])      # CLK's edges after the wake come this many periods late (R13 run)
+    restart_seen = measure.rising_crossing(t, rec["v(run)"], vddl / 2, wake)
+    restart = round(restart_seen - late) + late          # the CLK edge where RUN rose
+    if not wake < restart < wake + 2 * F + 8:
+        raise SystemExit(f"sleep: RUN rose again at {restart_seen:.3f} T, outside the two frames after the wake")
 
     def state(edge):
         return np.array([measure.sample_at(t, rec[n], [edge - EARLY])[0] for n in nodes])
 
     x_pre, x_stop = state(STOP - F), state(STOP)
-    x_after = np.array([state(RESTART + k * F) for k in range(3)])
+    x_after = np.array([state(restart + k * F) for k in range(3)])
     mean_pre = measure.frame_mean(t, vout, STOP - F)
-    means_after = [measure.frame_mean(t, vout, RESTART + k * F) for k in range(2)]
+    means_after = [measure.frame_mean(t, vout, restart + k * F) for k in range(2)]
     wake_dev, measured = measure.wake_deviation(ladder.design(), x_pre, x_stop, mean_pre, x_after, means_after)
 
-    before = RESTART - EARLY
+    before = restart - EARLY
     v_frozen, v_held = measure.sample_at(t, vout, [FROZEN, before])
     n3_frozen, n3_held = measure.sample_at(t, n3, [FROZEN, before])
     na_stop, na_restart = measure.sample_at(t, na, [FROZEN, before])
-    held = measure.window_mean(t, vout, RESTART - 4.0, before)
+    held = measure.window_mean(t, vout, restart - 4.0, before)
     settle = measure.settle_time(t[t < before], vout[t < before], wake, held, 1e-3) * T
     ready = (measure.rising_crossing(t, rec["v(ready)"], vddl / 2, wake) - wake) * T
     vbp_gap = vdd - rec[f"v({ch}vbp)"]
-    running = measure.window_mean(t, vbp_gap, RESTART - 4.0, before)
+    running = measure.window_mean(t, vbp_gap, restart - 4.0, before)
     bias_ready = measure.settle_time(t[t < before], vbp_gap[t < before], wake, running, 0.02 * running) * T
     buffer_ready = measure.settle_time(t[t < before], (vout - n3)[t < before], wake, v_frozen - n3_frozen, 1e-3) * T
     asleep = (t >= ASLEEP[0]) & (t <= ASLEEP[1])
-    en_max = float(np.max(rec["v(xdut.en)"][asleep]))
+    en_max = float(np.max(rec["v(en)"][asleep]))
     idd_sleep = -measure.window_mean(t, rec["i(vdd)"] + rec["i(vddl)"], *ASLEEP)
     print(f"step_mv = {1e3 * (v_held - v_frozen):.4f}")
     print(f"held_n3_mv = {1e3 * (n3_held - n3_frozen):.4f}")
     print(f"settle_us = {1e6 * settle:.4f}")
     print(f"ready_us = {1e6 * ready:.4f}")
-    print(f"restart_edge = {restart_seen:.3f}")
+    print(f"restart_slip_periods = {restart - (RESTART + late):.3f}")
     print(f"wake_dev_mv = {1e3 * wake_dev:.4f}")
     print(f"wake_dev_f0_mv = {1e3 * measured[0]:.4f}")
     print(f"wake_dev_f1_mv = {1e3 * measured[1]:.4f}")

@@ -35,9 +35,12 @@ def pulses(highs):
     return pts
 
 
-def clock(first_rise, periods, skip=()):
-    """CLK high in the first half of each period n = 0 .. periods-1 from first_rise, except n in skip."""
-    return pulses([(first_rise + n * T, first_rise + n * T + T / 2) for n in range(periods) if n not in skip])
+def clock(first_rise, periods, skip=(), late=0.0, late_from=None):
+    """CLK high in the first half of each period n = 0 .. periods-1 from first_rise, except n in skip;
+    from period late_from on, every edge comes `late` periods later."""
+    def start(n):
+        return first_rise + (n + (late if late_from is not None and n >= late_from else 0.0)) * T
+    return pulses([(start(n), start(n) + T / 2) for n in range(periods) if n not in skip])
 
 
 def pwm(t0, frames, high_periods, rise=0.0):
@@ -73,6 +76,7 @@ CLK_STOP = 55                # last CLK rising edge 54: CLK stops in the low hal
 CLK_RESUME = 582             # CLK runs again from edge 582
 WAKE_AT = SEQ_PWM_RISE + 18 * FRAME + 4     # 584.25: SLEEP falls in PWM's high half, 533.75 T asleep
 SLEEP_END = 693              # RUN rises again at edge 628; two frames observed to edge 692
+R13_LATE = 0.9               # design review R13's case: CLK resumed this many periods late
 
 
 def sleep_pwm(t_grid):
@@ -103,6 +107,10 @@ def stimuli():
         "tau1": [source("VCLK", "clk_s", clock(t_a, 66))],
         "sleep": [source("VCLK", "clk_s", clock(t_b, SLEEP_END, skip=range(CLK_STOP, CLK_RESUME))),
                   source("VPWM", "pwm_s", sleep_pwm(t_b))],
+        # design review R13, run once outside CI (make sleep-r13): CLK comes back 0.9 T late against PWM
+        "sleep_r13": [source("VCLK", "clk_s", clock(t_b, SLEEP_END - 1, skip=range(CLK_STOP, CLK_RESUME),
+                                                    late=R13_LATE, late_from=CLK_RESUME)),
+                      source("VPWM", "pwm_s", sleep_pwm(t_b))],
         "idd": [source("VCLK", "clk_s", clock(t_b, 8 + FRAME + 4)),
                 source("VPWM", "pwm_s", pwm(t_b, 2, lambda k: 16, rise=SEQ_PWM_RISE))],
     }
