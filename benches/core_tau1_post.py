@@ -39,8 +39,8 @@ def tau1_figures(rec, vdd):
         raise ValueError(f"core_tau1: the corner's R_aa ({r_aa:.4g} ohm) or Cu ({cu:.4g} F) is not plausible")
     up = rec["time"] >= POWERUP_END
     phases = (t[up], rec["v(p1)"][up], rec["v(p2)"][up], vdd, rec["v(p1b)"][up], rec["v(p2b)"][up])
-    tau1 = measure.fit_tau1(v1, vdd, sizes.ladder_with(raa=sizes.RAA * rc_scale), phases=phases)
-    design = ladder.tau1_periods(sizes.ladder())
+    tau1 = measure.fit_tau1(v1, vdd, ladder.design(raa=sizes.RAA * rc_scale), phases=phases)
+    design = ladder.tau1_periods(ladder.design())
     return {"raa_kohm": r_aa / 1e3, "cu_pf": cu * 1e12, "raa_c_scale": rc_scale,
             "tau1_periods": tau1, "tau1_design_periods": design, "err_pct": 100 * (tau1 / design - 1)}
 

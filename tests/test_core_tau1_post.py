@@ -20,7 +20,7 @@ VDD = 3.3
 def record(cs_scale=1.0, overlap=False):
     """A bench record whose node 1 follows the design ladder (Cs1 scaled) at the period boundaries,
     with clean phases and the corner copies at their design values."""
-    lad = sizes.ladder()
+    lad = ladder.design()
     lad = dataclasses.replace(lad, cs=(lad.cs[0] * cs_scale, lad.cs[1], lad.cs[2]))
     v1 = measure.step_response_v1(lad, VDD, post.PERIODS + 1)
     t = np.arange(0, post.T0 + (post.PERIODS + 1) * ladder.T_CLK, ladder.T_CLK / 200)
@@ -43,7 +43,7 @@ def test_design_ladder_reads_zero():
 
 @pytest.mark.parametrize("scale", [1.1, 0.9])
 def test_larger_or_smaller_cs_known_answer(scale):
-    lad = sizes.ladder()
+    lad = ladder.design()
     want = 100 * (ladder.tau1_periods(dataclasses.replace(lad, cs=(lad.cs[0] * scale,) + lad.cs[1:]))
                   / ladder.tau1_periods(lad) - 1)
     f = post.tau1_figures(record(scale), VDD)
