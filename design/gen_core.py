@@ -1,7 +1,7 @@
 """Type out ip/lf_core.spice, the ladder core, from the unit counts in design/sizes.py.
 
 One instance a unit capacitor (no m=: each unit draws its own mismatch in the kit's model), the
-anti-alias resistor as series rppd segments, six transmission gates.  Run from the project root:
+anti-alias resistor as series rppd segments, six switch transmission gates and the isolation gate before NA.  Run from the project root:
 
     python3 design/gen_core.py            # writes ip/lf_core.spice
     python3 design/gen_core.py --check    # fails if ip/lf_core.spice differs from what it would write
@@ -19,8 +19,8 @@ OUT = HERE.parent / "ip" / "lf_core.spice"
 RAA_SEGMENTS = 10            # R_aa drawn as 10 equal rppd strips in series
 
 
-def unit(name, plus):
-    s = f"{sizes.CU_SIDE_UM:.2f}u"
+def unit(name, plus, side=None):
+    s = f"{side or sizes.CU_SIDE_UM:.2f}u"
     return f"X{name} {plus} VSS cap_cmim w={s} l={s}"
 
 
@@ -37,15 +37,20 @@ def netlist():
         f"* series (second review, case 1); C_aa {sizes.CAA_UNITS} units and R_aa {sizes.RAA/1e3:.0f} kohm: tau_aa = 9 T",
         "* (design review DR2) with R_aa 1/20 of T/Cu.  Drawn by layout/lf_core.py: the routes' capacitance",
         "* is in the extracted netlist, not here (an ideal capacitor fails LVS).",
+        f"* Cs units {sizes.CS_SIDE_UM} um square: a unit less the switched node's drawn wiring (design review DR3).",
+        "* RUNH/RUNHB (high side): the isolation gate between R_aa and NA, closed while RUN is high.",
         "",
-        ".subckt lf_core VDD VSS VIN P1 P1B P2 P2B N1 N2 N3",
+        ".subckt lf_core VDD VSS VIN RUNH RUNHB P1 P1B P2 P2B N1 N2 N3",
     ]
     seg_l = sizes.RAA_L_UM / RAA_SEGMENTS
-    nodes = ["VIN"] + [f"RA{i}" for i in range(1, RAA_SEGMENTS)] + ["NA"]
+    nodes = ["VIN"] + [f"RA{i}" for i in range(1, RAA_SEGMENTS + 1)]
     lines.append(f"* R_aa: {RAA_SEGMENTS} rppd strips w {sizes.RAA_W_UM} um, l {seg_l:g} um each "
                  f"({sizes.RAA_L_UM:g} um, ~{sizes.RAA/1e3:.0f} kohm at 260 ohm/sq), body on VSS")
     for i in range(RAA_SEGMENTS):
         lines.append(f"XRAA{i+1:02d} {nodes[i]} {nodes[i+1]} VSS rppd w={sizes.RAA_W_UM}u l={seg_l:g}u b=0 ps=0.18u")
+    lines.append("* isolation: open while RUN is low, so the PWM driver's off-state leakage (261 pA at ff_hot)")
+    lines.append("* does not move NA; both sides sit near NA, so its Ron (~10 kohm) adds no PWM high/low mismatch")
+    lines.append(f"XTAA NA RA{RAA_SEGMENTS} RUNH RUNHB VDD VSS lf_tgate")
     lines.append(f"* C_aa: {sizes.CAA_UNITS} units at NA")
     lines += [unit(f"CAA{i+1:03d}", "NA") for i in range(sizes.CAA_UNITS)]
     lines.append("* switches: A = held side, B = switched unit (dummies there)")
@@ -55,7 +60,7 @@ def netlist():
         lines.append(f"XT{k+1}B N{k+1} S{k+1} P2 P2B VDD VSS lf_tgate")
     for k in range(3):
         lines.append(f"* Cs{k+1}: {sizes.CS_UNITS[k]} unit(s) at S{k+1}")
-        lines += [unit(f"CS{k+1}_{i+1}", f"S{k+1}") for i in range(sizes.CS_UNITS[k])]
+        lines += [unit(f"CS{k+1}_{i+1}", f"S{k+1}", sizes.CS_SIDE_UM) for i in range(sizes.CS_UNITS[k])]
     for k in range(3):
         lines.append(f"* C{k+1}: {sizes.C_UNITS[k]} units at N{k+1}")
         lines += [unit(f"C{k+1}_{i+1:03d}", f"N{k+1}") for i in range(sizes.C_UNITS[k])]

@@ -23,3 +23,4 @@ RAA = 390e3                 # ohm, rppd (260 ohm/sq): w 0.5 um, 750 um of length
 RAA_W_UM = 0.5
 RAA_L_UM = 750.0
 CU_SIDE_UM = 18.26          # 18.26^2 um^2 x 1.5 fF/um^2 = 0.500 pF
+CS_SIDE_UM = 18.17          # a unit less the switched node's wiring over an array unit's (design review DR3)
