@@ -14,6 +14,9 @@ import sys
 
 import pya
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(globals().get("__file__", "layout/x"))), "..", "design"))
+import sizes  # noqa: E402
+
 # ---- kit layers (GDS layer, datatype) --------------------------------------------------------
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
      "TGO": (44, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
@@ -26,7 +29,9 @@ PAD = {"M1": 0.36, "M2": 0.4, "M3": 0.4, "M4": 0.4, "M5": 0.8, "TM1": 2.0, "TM2"
 LABEL_DT = 25                 # NAME layers: metal layer / 25 (with a pin box on datatype 2)
 
 # ---- array -----------------------------------------------------------------------------------
-CU_SIDE = "18.26u"            # 0.5 pF unit (design/sizes.py)
+CU_SIDE = f"{sizes.CU_SIDE_UM:.2f}u"    # 0.5 pF unit
+CS_SIDE = f"{sizes.CS_SIDE_UM:.2f}u"    # switched units: a unit less their drawn wiring (DR3)
+CS_OFF = (sizes.CU_SIDE_UM - sizes.CS_SIDE_UM) / 2     # the smaller plate centred in its site
 PITCH = 20.2                  # Metal5 plates (MIM + 0.6) 0.74 apart: over M5.f's 0.6 for wide lines
 NI, NJ = 24, 23               # sites with the dummy ring
 # columns of the inner grid (22), mirrored about the centre; 'p' marks a partial column
@@ -116,7 +121,11 @@ def draw_array(d, sites):
         for j in range(NJ):
             c, r = i - 1, j - 1
             node_at[(i, j)] = sites.get((c, r), "DUM")
-            if 0 < i < NI - 1 and 0 < j < NJ - 1:
+            if node_at[(i, j)] in CS_COL:
+                x, y = i * PITCH, j * PITCH
+                d.pcell("cmim", x + CS_OFF, y + CS_OFF, w=CS_SIDE, l=CS_SIDE)
+                d.box("M5", x - 0.6, y - 0.6, x + PITCH - 1.34, y + PITCH - 1.34)   # a unit's Metal5
+            elif 0 < i < NI - 1 and 0 < j < NJ - 1:
                 d.pcell("cmim", i * PITCH, j * PITCH, w=CU_SIDE, l=CU_SIDE)
             else:
                 draw_ring_dummy(d, i, j, full=not (j == 0 and i in bare))
@@ -261,9 +270,10 @@ def draw_tgate(d, x0, y0, mirror, ystrap, a_to):
     return xa, X(BX)
 
 
-def draw_switch_row(d, xs, ytop, ystraps, ynodes, node_strap_x0):
+def draw_switch_row(d, xs, ytop, ystraps, ynodes, node_strap_x0, iso=None):
     """The six gates as three mirrored pairs at x = xs[k] (B upright at xs[k] + BX); returns
-    {S1: (x, y) of each pair's B} for the drop to its Cs unit."""
+    {S1: (x, y) of each pair's B} for the drop to its Cs unit.  iso: x of the isolation gate
+    (A on NA, B to R_aa's end, returned as 'RA'), its gates on RUNH/RUNHB at ystraps[4:6]."""
     yn = ytop - 4.0                        # NMOS row
     ys = {"P1": ystraps[0], "P1B": ystraps[1], "P2": ystraps[2], "P2B": ystraps[3]}
     bpts = {}
@@ -276,6 +286,15 @@ def draw_switch_row(d, xs, ytop, ystraps, ynodes, node_strap_x0):
         d.stack(xa2, yb, "M2", "TM1")
         bpts[f"S{k+1}"] = (xb, yn + 0.15)
     x1, x2 = xs[0] - 3.0, xs[-1] + 16.0
+    if iso is not None:
+        yrun = {"RUNH": ystraps[4], "RUNHB": ystraps[5]}
+        xa, xb = draw_tgate(d, iso, yn, False, {"G": yrun["RUNH"], "GB": yrun["RUNHB"]}, ynodes["NA"])
+        d.stack(xa, ynodes["NA"], "M2", "TM1")
+        bpts["RA"] = (xb, yn + YP)
+        x1 = iso - 3.0
+        for name, y in yrun.items():
+            d.box("M3", x1, y - 0.2, iso + BX, y + 0.2)
+            d.label("M3", name, x1 + 0.5, y)
     # substrate ties (VSS) above the NMOS row: one ptap strip 1 um wide
     d.pcell("ptap1", x1, yn + 2.0, w=f"{x2 - x1:.2f}u", l="1u")
     # n-well with its tie strip (VDD) under the PMOS row
@@ -331,12 +350,14 @@ def draw_core(d):
     # ---- switch row under the Cs sites: pair k's B upright under its Cs unit's centre
     cs_i = {s: c + 1 for s, c in CS_COL.items()}
     xs = [cs_i[f"S{k+1}"] * PITCH + DROP_DX - BX for k in range(3)]
-    ystraps = [-19.0, -20.0, -21.0, -22.0]
+    ystraps = [-19.0, -20.0, -21.0, -22.0, -23.0, -24.0]
     order = ["N1", "N2", "N3", "NA"]              # node straps, inner to outer (nested L shapes)
     ynodes = {n: -26.0 - 4.0 * k for k, n in enumerate(order)}
     xleft = {n: -7.0 - 4.5 * k for k, n in enumerate(order)}
     ybus = {n: NJ * PITCH + 3.5 + 5.0 * k for k, n in enumerate(order)}
-    bpts, (x1, x2, yvss, yvdd) = draw_switch_row(d, xs, -5.0, ystraps, ynodes, None)
+    xiso = xs[0] - 8.5                            # the isolation gate, left of pair 1, above R_aa's end
+    bpts, (x1, x2, yvss, yvdd) = draw_switch_row(d, xs, -5.0, ystraps, ynodes, None, iso=xiso)
+    xra, yra_top = bpts.pop("RA")
     # ---- each Cs unit: B up in Metal2, a stack to TopMetal2, TopMetal2 over the ring dummy
     for s, (xb, yb) in bpts.items():
         d.box("M2", xb - 0.15, yb - 0.15, xb + 0.15, -3.0)
@@ -379,9 +400,12 @@ def draw_core(d):
         ypad = yr - 0.43 if k % 2 == 0 else yr + 75.13
         d.box("M1", xr + 2.0 * k + 0.02, ypad, xr + 2.0 * (k + 1) + 0.48, ypad + 0.3)
     ytop = yr + 75.13
-    xna = xr + 18.25
-    d.box("M1", xna - 0.23, ytop, xna + 0.23, ynodes["NA"])
-    d.stack(xna, ynodes["NA"], "M1", "TM1")
+    # R_aa's end (RA10): Metal1 up, Metal2 across under the NA strap and up to the isolation gate's B
+    xre, yra = xr + 18.25, ynodes["NA"] - 2.5
+    d.box("M1", xre - 0.23, ytop, xre + 0.23, yra + 0.2)
+    d.box("V1", xre - 0.095, yra - 0.095, xre + 0.095, yra + 0.095)
+    d.box("M2", xra - 0.15, yra - 0.2, xre + 0.2, yra + 0.2)
+    d.box("M2", xra - 0.15, yra - 0.2, xra + 0.15, yra_top)
     d.box("M1", xr + 0.02, ytop, xr + 0.48, ytop + 2.0)
     d.label("M1", "VIN", xr + 0.25, ytop + 1.5)
 

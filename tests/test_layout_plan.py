@@ -46,3 +46,21 @@ def test_dummies_must_reach_the_ring():
     lf_core.check_dummies_joined({(0, 0): "DUM", (1, 0): "DUM", (1, 1): "DUM", (2, 2): "NA"})
     with pytest.raises(SystemExit):
         lf_core.check_dummies_joined({(0, 0): "DUM", (1, 0): "DUM", (3, 3): "DUM", (2, 2): "NA"})
+
+
+def test_switched_units_trimmed_and_centred():
+    assert sizes.CU_SIDE_UM - 0.5 < sizes.CS_SIDE_UM < sizes.CU_SIDE_UM
+    assert lf_core.CS_SIDE == f"{sizes.CS_SIDE_UM:.2f}u" and lf_core.CU_SIDE == f"{sizes.CU_SIDE_UM:.2f}u"
+    assert 2 * lf_core.CS_OFF + sizes.CS_SIDE_UM == pytest.approx(sizes.CU_SIDE_UM)
+
+
+def test_netlist_isolation_gate_and_ports():
+    import gen_core
+    text = gen_core.netlist()
+    assert ".subckt lf_core VDD VSS VIN RUNH RUNHB P1 P1B P2 P2B N1 N2 N3\n" in text
+    assert "\nXTAA NA RA10 RUNH RUNHB VDD VSS lf_tgate\n" in text
+    assert "\nXRAA10 RA9 RA10 VSS rppd " in text and " NA VSS rppd" not in text
+    s = f"w={sizes.CS_SIDE_UM:.2f}u l={sizes.CS_SIDE_UM:.2f}u"
+    for k in (1, 2, 3):
+        assert f"\nXCS{k}_1 S{k} VSS cap_cmim {s}\n" in text
+    assert text.count(f"cap_cmim w={sizes.CU_SIDE_UM:.2f}u") == sizes.CAA_UNITS + sum(sizes.C_UNITS)
