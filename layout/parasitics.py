@@ -6,8 +6,14 @@ reads the extracted lf_core (flat, capacitors as C elements) and prints, for S1.
   sK_unshared_ff: every capacitor on the node but its unit cap_cmim (wires, vias, pads; the
                   devices' junctions are in their models, not here);
   sK_n3_ff:       the capacitors between the node and N3;
-and the worst of each (unshared_max_ff, n3_max_ff).  A missing netlist or node, or a capacitor
-line it cannot read, fails.
+and the worst of each (unshared_max_ff, n3_max_ff); and for each section k the effective ratio:
+  sK_total_ff:    the switched node's unit (cap_cmim) and every capacitor on it;
+  nK_unit_ff:     an array unit with its share of its array's wiring: Nk's units and every
+                  capacitor on Nk, over Nk's unit count;
+  sK_eff_err_pct: 100 (sK_total / nK_unit - 1), and cs_eff_err_pct the one farthest from 0.
+Units count at the kit's typical cap_cmim (1.5 fF/um^2 and 40 aF/um of perimeter; the ratio moves
+little with the corner).  A missing netlist or node, a node without its units, or a capacitor or
+unit line it cannot read, fails.
 """
 
 import os
@@ -17,6 +23,9 @@ import sys
 
 SWITCHED = ("S1", "S2", "S3")
 HELD = "N3"
+ARRAYS = ("N1", "N2", "N3")
+CMIM_AREA = 1.5e-15            # F/um^2, typical
+CMIM_PERIM = 40e-18            # F/um
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
@@ -56,6 +65,23 @@ def capacitors(text):
     return caps
 
 
+def cmim_units(text):
+    """[(plus_node, farad)] of the cap_cmim instances at the typical area and perimeter values."""
+    units = []
+    for line in logical_lines(text):
+        f = line.split()
+        if line[0] not in "xX" or "cap_cmim" not in (x.lower() for x in f):
+            continue
+        par = dict(x.lower().split("=", 1) for x in f if "=" in x)
+        if "w" not in par or "l" not in par or len(f) < 4:
+            raise ValueError(f"cap_cmim line without w or l: {line!r}")
+        w, l_ = spice_value(par["w"]) * 1e6, spice_value(par["l"]) * 1e6
+        if not (w > 0 and l_ > 0):
+            raise ValueError(f"cap_cmim line with a size not above 0: {line!r}")
+        units.append((f[1].upper(), CMIM_AREA * w * l_ + CMIM_PERIM * 2 * (w + l_)))
+    return units
+
+
 def nodes_of(text):
     names = set()
     for line in logical_lines(text):
@@ -82,6 +108,20 @@ def dr3_figures(text):
         figs[f"{s.lower()}_n3_ff"] = sum(c for a, b, c in on if HELD in (a, b)) * 1e15
     figs["unshared_max_ff"] = max(figs[f"{s.lower()}_unshared_ff"] for s in SWITCHED)
     figs["n3_max_ff"] = max(figs[f"{s.lower()}_n3_ff"] for s in SWITCHED)
+    units = cmim_units(text)
+    errs = []
+    for s, n in zip(SWITCHED, ARRAYS):
+        us, un = [c for p, c in units if p == s], [c for p, c in units if p == n]
+        if not us or not un:
+            raise ValueError(f"no cap_cmim unit on {s if not us else n}")
+        wire_n = sum(c for a, b, c in caps if n in (a, b) and a != b)
+        s_total = sum(us) + figs[f"{s.lower()}_unshared_ff"] * 1e-15
+        n_unit = (sum(un) + wire_n) / len(un)
+        figs[f"{s.lower()}_total_ff"] = s_total * 1e15
+        figs[f"{n.lower()}_unit_ff"] = n_unit * 1e15
+        figs[f"{s.lower()}_eff_err_pct"] = 100 * (s_total / n_unit - 1)
+        errs.append(figs[f"{s.lower()}_eff_err_pct"])
+    figs["cs_eff_err_pct"] = max(errs, key=abs)
     return figs
 
 

@@ -48,3 +48,46 @@ def test_no_capacitor_fails():
 def test_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         parasitics.main([str(tmp_path / "none.spice")])
+
+
+def eff_case(s_side="10u", s_wire="2f", n1_units=2, n1_wire="4f"):
+    """Units of 10 um (151.6 fF at 1.5 fF/um^2 and 40 aF/um) on N1..N3; S1..S3 of s_side."""
+    lines = [".subckt lf_core VDD VSS N1 N2 N3"]
+    for k in (1, 2, 3):
+        lines.append(f"XS{k} s{k} VSS cap_cmim w={s_side} l={s_side}")
+        lines.append(f"Cs{k} s{k} VSS {s_wire if k == 1 else '2f'}")
+        for i in range(n1_units if k == 1 else 2):
+            lines.append(f"XN{k}_{i} N{k} VSS cap_cmim l=10u w=10u")
+        lines.append(f"Cn{k} N{k} VSS {n1_wire if k == 1 else '4f'}")
+    lines.append(".ends lf_core")
+    return "\n".join(lines) + "\n"
+
+
+def test_eff_ratio_known_answer():
+    f = parasitics.dr3_figures(eff_case())
+    assert f["s1_total_ff"] == pytest.approx(153.6)          # 151.6 + 2
+    assert f["n1_unit_ff"] == pytest.approx(153.6)           # (2 x 151.6 + 4) / 2
+    assert f["cs_eff_err_pct"] == pytest.approx(0.0, abs=1e-9)
+    # a switched unit of 20 um: 600 + 3.2 + 2 fF, four times an array unit and more
+    f = parasitics.dr3_figures(eff_case(s_side="20u"))
+    assert f["s2_eff_err_pct"] == pytest.approx(100 * (605.2 / 153.6 - 1))
+
+
+def test_eff_ratio_worst_signed_in_both_orders():
+    # S1 over (+): 10 fF more wire on S1 only
+    f = parasitics.dr3_figures(eff_case(s_wire="12f"))
+    assert f["cs_eff_err_pct"] == pytest.approx(100 * (163.6 / 153.6 - 1))
+    assert f["cs_eff_err_pct"] > 0
+    # S1 under (-): N1's wiring 30 fF (15 a unit), the others as before
+    f = parasitics.dr3_figures(eff_case(n1_wire="30f"))
+    assert f["cs_eff_err_pct"] == pytest.approx(100 * (153.6 / 166.6 - 1))
+    assert f["cs_eff_err_pct"] < 0
+
+
+def test_eff_ratio_needs_units():
+    with pytest.raises(ValueError):
+        parasitics.dr3_figures(eff_case().replace("XS2 s2 VSS cap_cmim", "XS2 s2 VSS cap_other"))
+    with pytest.raises(ValueError):
+        parasitics.dr3_figures(eff_case().replace("w=10u l=10u", "w=10u"))
+    with pytest.raises(ValueError):
+        parasitics.dr3_figures(eff_case().replace("l=10u w=10u", "l=ten w=10u"))

@@ -3,6 +3,9 @@
 XC1 s1 VSS cap_cmim w=18.26u l=18.26u
 XC2 s2 VSS cap_cmim w=18.26u l=18.26u
 XC3 s3 VSS cap_cmim w=18.26u l=18.26u
+XC4 N1 VSS cap_cmim w=18.26u l=18.26u
+XC5 N2 VSS cap_cmim w=18.26u l=18.26u
+XC6 N3 VSS cap_cmim w=18.26u l=18.26u
 Cw0 s1 VSS 2f
 Cw1 S1 P1 0.5f
 Cw2 s2 VSS 3.0e-15
