@@ -1,15 +1,20 @@
 leifilt core_tau1: first-section time constant of the drawn lf_core alone (extracted)
 * The core alone, its phases from bench sources: 1 ns edges through 1 kohm with 100 fF of wire,
 * non-overlapping with the 25 ns gap that lf_clkgen makes (phi1 while CK would be high, phi2 while
-* low), all open until t0 (RUN-like start: the first phase is a whole phi1 from t0).  VIN steps
-* from 0 to VDD at t0 through a 1 kohm source (0.26 % of R_aa, counted in the fit).  Every state
-* starts at 0 V (benches/powerup.inc).  Node 1 is sampled just before every period boundary (end of
+* low), all open until t0 (RUN-like start: the first phase is a whole phi1 from t0).  RUNH follows
+* VDD and RUNHB stays low from the start (the isolation gate closed), through 1 kohm with 100 fF of
+* wire as the phases.  VIN steps from 0 to VDD at t0 through a 1 kohm source (0.26 % of R_aa,
+* counted in the fit).  Every state starts at 0 V (the bench's presets below).  Node 1 is sampled just before every period boundary (end of
 * phi2) for 64 clock periods; benches/core_tau1_post.py checks that the phases never overlap and
 * fits tau1 with the exact ladder equations (anti-alias RC included).
 
 .include ip/lf_tgate.spice
 .include ip/lf_core.spice
-.include benches/powerup.inc
+
+* PRESET: pulls a state node to p x VDD through 1 mS, held until 0.9 us, faded out by 1.0 us
+.subckt lf_preset N VDD p=0
+BPRE N 0 i = 1m * (v(N) - {p} * v(VDD)) * max(0, min(1, (1u - time) / 0.1u))
+.ends lf_preset
 
 .param tck = 3.90625u
 .param t0 = 4u
@@ -36,11 +41,19 @@ CWP1B p1b 0 100f
 CWP2 p2 0 100f
 CWP2B p2b 0 100f
 
+* RUN (high side): the isolation gate closed from the start
+BRUNH runh_s 0 v = v(vdd)
+VRUNHB runhb_s 0 0
+RRUNH runh_s runh 1k
+RRUNHB runhb_s runhb 1k
+CWRUNH runh 0 100f
+CWRUNHB runhb 0 100f
+
 * INPUT: step to VDD at t0 through the source impedance
 BIN in_s 0 v = v(vdd) * (time > {t0+1n} ? 1 : (time > {t0} ? (time - {t0}) / 1n : 0))
 RIN in_s vin {rsrc}
 
-XCORE vdd 0 vin p1 p1b p2 p2b n1 n2 n3 lf_core
+XCORE vdd 0 vin runh runhb p1 p1b p2 p2b n1 n2 n3 lf_core
 * the buffer's input on N3 and its route
 CWN3 n3 0 20f
 
