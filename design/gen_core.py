@@ -1,7 +1,8 @@
 """Type out ip/lf_core.spice, the ladder core, from the unit counts in design/sizes.py.
 
 One instance a unit capacitor (no m=: each unit draws its own mismatch in the kit's model), the
-anti-alias resistor as series rppd segments, six switch transmission gates and the isolation gate before NA.  Run from the project root:
+anti-alias resistor as series rppd segments, six switch transmission gates and the isolation gate
+before NA.  Run from the project root:
 
     python3 design/gen_core.py            # writes ip/lf_core.spice
     python3 design/gen_core.py --check    # fails if ip/lf_core.spice differs from what it would write
