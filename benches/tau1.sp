@@ -30,7 +30,7 @@ XLSCK vddl vdd 0 clk ckh ckhb lf_lvlshift
 XLSRUN vddl vdd 0 run runh runhb lf_lvlshift
 XLSIN vddl vdd 0 in vinh vinhb lf_lvlshift
 XCG vdd 0 ckh runh p1 p1b p2 p2b lf_clkgen
-XCORE vdd 0 vinh p1 p1b p2 p2b n1 n2 n3 lf_core
+XCORE vdd 0 vinh runh runhb p1 p1b p2 p2b n1 n2 n3 lf_core
 CWP1 p1 0 100f
 CWP1B p1b 0 100f
 CWP2 p2 0 100f

@@ -28,7 +28,7 @@ CWENB ENHB VSS 20f
 XLSPWM VDDL VDD VSS PWM VINH VINHB lf_lvlshift
 * matched, three-state while RUNH is low: NA holds through sleep
 XDRV VDD VSS VINH RUNH RUNHB VIN lf_pwmdrv
-XCORE VDD VSS VIN P1 P1B P2 P2B N1 N2 N3 lf_core
+XCORE VDD VSS VIN RUNH RUNHB P1 P1B P2 P2B N1 N2 N3 lf_core
 XBIAS VDD VSS ENH ENHB VBP lf_bias
 XBUF VDD VSS ENH ENHB VBP N3 VOUT VOUT lf_ota
 * WIRE LOADS (estimated, ~200 um each)
