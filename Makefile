@@ -1,11 +1,16 @@
 SHELL := /bin/bash
 # leifilt: generators, the main job, the tests.  Run from the project's root.
-#   make main    the whole circuit at typical (func bench): figures, and a PNG of VOUT under build/
-#   make test    what CI runs: pytest, generator checks, then `signoff run` on each configuration
+#   make main    the whole circuit at typical (func bench, extracted core): figures, progress lines,
+#                and a PNG of VOUT under build/
+#   make test    what CI runs: pytest, generator checks, the sequencer's benches, the drawn core,
+#                then `signoff run` on each configuration in signoff/
 #   make netlists    regenerate ip/lf_core.spice, benches/presets.inc, benches/stim_*.inc, ip/lf_seq.spice
 #   make seq-rtl seq-gl    the sequencer's Icarus bench on the RTL and on the gate netlist
+#   make layout  the drawn core, build/gds/lf_core.gds
+#   make crossings, make sleep-r13    runs made once, outside CI (doc/crossings.md)
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
@@ -20,7 +25,7 @@ tools:
 	@for t in ngspice signoff iverilog vvp yosys klayout; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
 	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
 
-main: deps tools
+main: deps tools layout
 	mkdir -p build
 	$(PYTHON) design/progress.py signoff sim signoff/leifilt.toml func --corner tt
 	$(PYTHON) design/plot_vout.py build/signoff/leifilt.sim.func/spec/func/tt/func_rec.txt build/vout_func_tt.png
@@ -39,6 +44,7 @@ check-generated:
 	$(PYTHON) design/gen_core.py --check
 	$(PYTHON) design/gen_presets.py --check
 	$(PYTHON) design/gen_stimuli.py --check
+	$(PYTHON) design/gen_drv_bench.py --check
 
 # signoff exits non-zero on SIGNOFF FAIL or ERROR; OPEN (everything failing is pending) exits 0.
 signoff:

@@ -42,6 +42,10 @@ Rclk clks clk 1k
 * RUN low at the operating point (both phases off, a well-defined start), high from 0.1 us
 Vrun runs 0 PWL(0 0 0.1u 0 0.101u {vddl})
 Rrun runs run 1k
+* the inputs' wire from their 1.2 V drivers: without it the op failed at fs, -40 C, 3.6 V
+* ("trouble with node clk", make crossings), as the whole-circuit benches did before
+Cwclkin clk 0 100f
+Cwrunin run 0 100f
 XLSCK vddl vdd 0 clk ckh ckhb lf_lvlshift
 XLSRUN vddl vdd 0 run runh runhb lf_lvlshift
 Cwck ckh 0 20f

@@ -1,12 +1,14 @@
 leifilt design review: the project's table
 ==========================================
 
-The plan was reviewed before any circuit (faults DR1-DR6), and a second review of the plan gave
-three more cases (second review, cases 1-3).  Each row: the failing case found in the plan, its
+The plan was reviewed before any circuit (faults DR1-DR6), a second review of the plan gave
+three more cases (second review, cases 1-3), the built first cut was reviewed (R1-R9) and the
+revised plan once more (R10-R14).  Each row: the failing case found in the plan, its
 severity, the fix taken, the test or run that covers it, and its status now.  Figures name their
 run and source (model: design/ladder.py; schematic: the transistor benches with estimated wire
-loads).  The failing-case column quotes the reviews' own hand figures for the plan, not runs of
-the project.  No layout exists yet: every "extracted" row is still judged on the schematic.
+loads; extracted: the drawn lf_core's extraction inside the transistor-level circuit).  The
+failing-case column quotes the reviews' own figures, not runs of the project.  The results of the
+named run follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,7 @@ the project.  No layout exists yet: every "extracted" row is still judged on the
      - serious
      - complementary dummies on the switched side of every transmission gate (lf_tgate); Cu = 0.5 pF
      - inject bench (row injection, residual per opening); dcerr at 12.5/25/50 % at all corners
-     - met on the schematic: residual -0.063 / -0.061 / -0.064 fC an opening (tt / ss_cold / ff_hot); dc_err_12p5 -1.67 / -2.31 / -1.19 mV nominal, worst sample -4.47 mV (`signoff run`); the drawn core is pending
+     - first cut (schematic, `signoff run`): residual -0.063 / -0.061 / -0.064 fC an opening (tt / ss_cold / ff_hot), dc_err_12p5 -1.67 / -2.31 / -1.19 mV; now on the extracted core: see the results
    * - DR2 off-grid duty
      - without an anti-alias filter a PWM edge inside a clock period counts as a whole period: up
        to 60 mV of error between grid duties
@@ -32,15 +34,17 @@ the project.  No layout exists yet: every "extracted" row is still judged on the
      - anti-alias RC in lf_core ahead of the first switch (R_aa 390 kohm, C_aa 180 Cu, 9.0 T)
      - pytest tests/test_ladder.py -k dr2 (model: 1.43 mV worst at 3.3 V with the RC, 90 mV
        without); dcerr err_offgrid_mv (project row dc_err_offgrid)
-     - met on the schematic: err_offgrid -3.01 / -4.73 / -2.28 mV nominal, worst sample -7.11 mV, against +-15 mV (`signoff run`)
+     - first cut (schematic, `signoff run`): err_offgrid -3.01 / -4.73 / -2.28 mV; now see dc_err_offgrid in the results
    * - DR3 switched-unit wiring
      - a switched unit placed far from its switches carries 5-18 fF of unshared route: tau1 -2.4
        to -5.6 %
      - serious
      - each Cs unit beside its two switches (layout rule for the drawn core); the schematic carries
        an estimated 2 fF a switched node
-     - tau1 bench (fit with the exact equations); layout report of each Cs node: not built yet
-     - open: the core is not drawn (pending)
+     - tau1 and core_tau1 on the extracted core; the dr3 report of each Cs node (rows cs_unshared,
+       cs_eff_err_pct) and of N3's coupling
+     - drawn: 11.6 fF a switched node, over the 5 fF budget (pending, three attempts); its effect
+       trimmed out of the Cs units (cs_eff_err_pct -0.16 %); tau1 met (see the results)
    * - DR4 ripple read as drift
      - a bench that starts late or still drifts reads 1.7-4.5 mV of ripple against a true 1.22 mV
      - serious
@@ -48,13 +52,13 @@ the project.  No layout exists yet: every "extracted" row is still judged on the
        sources in dcerr; ripple from the periodic part (the decaying part predicted by the frame
        map is removed)
      - pytest tests/test_measure.py -k dr4 (known ripple within 0.05 mV); dcerr ripple_mv
-     - met on the schematic: ripple 0.613 / 0.530 / 0.796 mV (model at design values 0.599 mV at 3.3 V, `python3 design/ladder.py`), samples within 0.001 mV of nominal (`signoff run`)
+     - first cut (schematic): ripple 0.613 / 0.530 / 0.796 mV (model 0.599 mV at 3.3 V, `python3 design/ladder.py`); on the extracted core see ripple in the results (N3's coupling to NA: R-series failure in doc/failures.md)of nominal (`signoff run`)
    * - DR5 wake release
      - a long wake count released the clocks and READY 16-23 us after wake, past 10 us
      - serious
      - RUN and READY at the second CLK rising edge after SLEEP falls (rtl/lf_seq.sv)
-     - sleep bench: release_us (project row release) beside settle_us
-     - met on the schematic: release 5.86 us at every corner (85 C), bias ready 0.15 us and buffer ready 0.92-1.17 us before it; settling 1.17-2.11 us (`signoff run`)
+     - sleep bench: ready_us (project row ready) beside settle_us
+     - READY at the second CLK edge after SLEEP falls (6.84 us at tt, 85 C); the clocks now restart later, at the frame's stop phase (R3): see ready in the results
    * - DR6 CPU
      - a gate-level sequencer toggling on every edge could cost 0.4-1.5 s a clock period in every
        whole-circuit bench
@@ -81,17 +85,120 @@ the project.  No layout exists yet: every "extracted" row is still judged on the
      - with PWM running through a sleep of 16.5 frames, V1 restarts at another phase of its ripple
        and VOUT moves by about 20 mV after wake
      - serious
-     - not yet decided (restart the ladder clocks at the PWM phase where they stopped, or specify
-       PWM in sleep)
+     - the sequencer restarts the ladder at the clock of the frame where it stopped (R3, R10-R12)
      - a scratch copy of the sleep deck (tt, 85 C, PWM 50 % through sleep, schematic), observed
        1 ms after wake: VOUT's frame mean moved -15.8 mV after 16.5 frames asleep, -2.8 mV after
        16; the committed bench for it is not built
-     - the case holds; still open (pending row sleep_phase)
+     - fixed: the sleep bench's row wake_phase (16.7 frames asleep, PWM stopped high)
    * - second review, case 3
      - a user who stops CLK with SLEEP (or when READY falls with RUN) leaves EN high: bias and
        buffer draw their current through the whole sleep
      - serious
      - READY falls with EN (one flop, en_q); the contract says CLK must run until READY is low
-     - rtl/tb_lf_seq.sv (Icarus, RTL and gate netlist); the sequencer bench's check that EN is low
-       when CLK stops at READY low: not built
-     - fixed in the RTL; its sequencer-bench check pending (seq_bench)
+     - rtl/tb_lf_seq.sv (Icarus, RTL and gate netlist, in make test); sleep bench sleep_en_off
+     - fixed; the sequencer's Icarus bench checks EN low whenever CLK is stopped after READY fell
+       (seq_failures 0); the row sleep_en_off holds it on the whole circuit
+   * - R1 start-up bench
+     - with the start-up injector's gate on VSS the bias never starts, yet bias_startup read met:
+       the time was taken to 90 % of the record's own end
+     - serious
+     - time to 90 % of the expected running current (a reference copy started by a bench current
+       pulse); the settled tail over it as the row bias_itail; a planted fault (the injector's gate
+       on VSS)
+     - startup bench and its post (benches/startup_post.py); pytest of start_time on a dead and a
+       low record; [[fault]] bias_injector_gate_vss
+     - fixed: bias_itail 1.0 at tt (`signoff sim signoff/leifilt.toml startup --corner tt`); the
+       fault reads itail_ratio 0 and no start-up time at ss_cold (scratch copy with the patch)
+   * - R2 clock bench
+     - with phi2 never firing, clk printed gap_ns = 1e9 and nonoverlap met
+     - serious
+     - the gap is measured in Python and valid only with six whole pulses on each phase net, no
+       runt and no pulse while RUN is low, else the run gives no figure
+     - benches/clk_post.py, measure.clock_gaps; pytest on a missing phase, a dead phase, a runt, a
+       pulse in sleep, both orders
+     - fixed: gap 24.99 ns at tt, as before
+   * - R3 wake phase
+     - a 16.5-frame sleep with PWM running restarted half a frame off its stop phase: -15.8 mV
+     - serious
+     - the sequencer takes PWM and restarts RUN at the clock of the frame where it stopped
+     - sleep bench: wake_dev_mv (row wake_phase); the sequencer's Icarus bench
+     - fixed: see wake_phase in the results; restart_slip 0 periods at tt, 85 C
+   * - R4 NA not held
+     - a PWM stopped high charges NA through R_aa in sleep: up to +52 mV after wake (model)
+     - serious
+     - a transmission gate between R_aa and NA, open while RUN is low (the driver's three-state
+       alone leaked up to 261 pA at ff_hot: doc/failures.md)
+     - sleep bench with PWM stopped high from SLEEP: na_drift_mv (row na_hold)
+     - fixed: see na_hold in the results
+   * - R5 PWM driver
+     - the shared shifter's unequal pull-up and pull-down made most of the DC error (-2.65 mV at tt,
+       -5.31 at ss, 85 C, 3.6 V)
+     - moderate
+     - lf_pwmdrv: matched legs, rppd-dominated, about 1.4 kohm
+     - drv bench (rows drv_match, drv_r, drv_err); dcerr at every corner and sample; crossings
+     - fixed: dc_err_50 -0.75 mV at tt and -1.46 mV at ss, 85 C, 3.6 V (extracted core before the
+       column reorder, `signoff sim ... dcerr --samples 0`); see the results
+   * - R6 buffer input floor
+     - the PMOS pair neared triode at 12.5 % of 3.0 V at sf, 85 C: -1.6 mV
+     - moderate
+     - mirror W/L 2 (w 12 um, l 6 um)
+     - bufdc bench (row buffer_floor); pm at the crossings
+     - fixed: -0.0002 mV at sf, 85 C, 3.0 V; phase margin 75.8-79.3 deg over the crossings
+       (doc/crossings.md)
+   * - R7 tau1 definition
+     - the design tau1 added R_aa C1/T to C1/Cs: 0.62 % short of the exact first-section mode
+     - moderate
+     - tau1 is the slow mode of the first section behind the exact anti-alias node, from its frame
+       map (80.80 periods); the corner is normalised to the DC gain
+     - pytest against the step response's own slow mode and the plan's 80.80
+     - fixed
+   * - R8 CPU
+     - CI took 355-381 CPU minutes
+     - serious
+     - dcerr: one clock set for four channels, 44 periods from period 12; func 8 frames; the
+       sequencer in d_cosim in the sleep bench; idd over one frame
+     - .ci/run prints its CPU; README's CPU table
+     - see README (CPU time) and the closing run
+   * - R9 fresh machine
+     - make main ran 16 minutes silent and failed on a missing package; make pytest failed at once
+     - moderate
+     - both commands check or install their packages and tools first; make main prints progress
+       every 30 s and runs about 6 minutes; seq-rtl, seq-gl, the generators' checks in make test
+     - a clean clone with an empty HOME (.ci/run)
+     - fixed
+   * - R10 PWM stops at SLEEP
+     - a PWM stopped at SLEEP gives no edge to stop at
+     - serious
+     - stop at once (second CLK edge after SLEEP), keep the frame phase p
+     - sequencer bench (PWM stopping high and low); sleep bench (stopped high)
+     - fixed: seq_failures 0
+   * - R11 time-out fires the restart
+     - an expired time-out gave a forced start before PWM's real edge
+     - serious
+     - the counter is held while READY is low; a forced start 40 clocks after READY
+     - sequencer bench: CLK running through sleep with PWM stopped; PWM absent
+     - fixed: seq_failures 0
+   * - R12 stale edge detector
+     - a wake in PWM's high half read a stale rising edge
+     - serious
+     - while READY is low and in reset the history flop follows the synchroniser
+     - sequencer bench: CLK stopped in the low half, woken in the high half; reset in sleep
+     - fixed: seq_failures 0 (a scratch sequencer without the fix: 48-89 failures)
+   * - R13 PWM shifted against CLK
+     - a CLK that comes back shifted against PWM slips the restart
+     - moderate
+     - the contract fixes PWM's edges against CLK; the shifted case is recorded
+     - `make sleep-r13` (once, outside CI); the sequencer bench prints the slip (0 clocks, 0.1 T
+       early)
+     - recorded in doc/crossings.md
+   * - R14 CPU does not close
+     - the plan's own figures summed past the allowance
+     - serious
+     - reltol 1e-4 everywhere, the allowance by bench (the plan's Budgets)
+     - README's CPU table; .ci/run's total
+     - see R8
+
+Results of the named run (generated):
+
+.. results:begin
+.. results:end

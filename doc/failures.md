@@ -144,5 +144,74 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Cause:** gate-induced drain leakage of the 47 um three-state PMOS (gate at VDD in sleep); it
   grows with VDD - V(OUT) and with width (about 5.6 pA/um at ff_hot), and a PMOS narrow enough
   would spoil the legs' matching within 3.9 kohm.
-- **Fix:** see the next entry.
+- **Fix:** a minimum transmission gate between R_aa and NA inside lf_core (the plan's alternative),
+  open while RUN is low, isolates NA; both its terminals sit near NA's voltage, so it adds no
+  mismatch between PWM high and low.  The driver's own leakage now reaches only R_aa's far end; the
+  drv bench still prints it (leak_pa), and the row that judged it as NA's hold gave way to na_hold
+  (the sleep bench, NA at the restart against the stop, at 85 C at every corner).
 - **Run:** `signoff sim signoff/leifilt.toml drv --corner ff_hot`, `make crossings`.
+
+## The plan's dummy ring exceeds the kit's total MIM area (layout)
+- **Failed:** 24 x 23 full 0.5 pF units are 184,052 um^2 of MIM, over the kit's MIM.gR limit of
+  174,800 um^2; the kit's DRC deck flagged it.
+- **Fix:** the ring's dummies keep full Metal5 and TopMetal1 plates but a MIM 12 um deep, its edge
+  facing the grid where a unit's would be, so the outer grid units see the same neighbour
+  (173,456 um^2); the 22 x 21 grid is unchanged.
+- **Run:** `signoff run signoff/lf_core.toml` (drc).
+
+## Magic gave a dummy's shared diffusion the switched node's Metal1 area (extraction)
+- **Failed:** the extraction gave one dummy MOS per switched node a junction area equal to that
+  node's Metal1 area (the dummies' source and drain share the node): extra junction capacitance
+  on S1..S3.
+- **Fix:** Metal1 on those nodes cut to a minimum; what remains costs 0.14 % of tau1 at ff_hot.
+- **Run:** `signoff extract signoff/lf_core.toml lf_core`, `signoff run signoff/lf_core.toml`.
+
+## Each switched node carries 11.5 fF of its own wiring (design review DR3; open)
+- **Failed:** the DR3 report reads 11.5 fF of unshared capacitance on each of S1..S3 against the
+  5 fF budget (the Cs plate among its four VSS dummy neighbours 6.0 fF, the TopMetal2 drop over the
+  ring dummy 2.8 fF, the switch side's Metal2 and via stack 2.7 fF); tau1 read -2.83 % at ff_hot
+  on the extracted core, 0.17 % from the row.
+- **Attempts:** (1) the drop moved into the gap between sites; (2) the drop shortened: neither
+  gained anything (the plate's own fringe to its dummy neighbours is 6 fF alone); (3) the effect
+  trimmed out instead: the three Cs units drawn at 18.17 um (CS_SIDE_UM) so that unit plus wiring
+  equals an array unit plus its share of wiring (row cs_eff_err_pct -0.16 %; a first try at
+  18.05 um over-trimmed by 1.3 %, since the array units carry 6.7-7.5 fF of wiring each too).
+  The parasitic itself stays (pending row lf_core:spec:cs_unshared).
+- **Run:** `signoff run signoff/lf_core.toml` (dr3, core_tau1).
+
+## N3 coupled to NA through neighbouring columns: 10.8 mV of ripple (extracted core)
+- **Failed:** dcerr at tt on the extracted core read a ripple of 10.8 mV at 50 % duty (row: 2 mV;
+  0.60 mV on the schematic).
+- **Cause:** the column order put C_aa columns beside N3 columns; the extraction coupled N3 to NA
+  by 197 fF, and NA swings about 2 V at the PWM rate.
+- **Fix:** columns ordered by how loud their node is (NA beside NA or N1 only, N3 beside N2 or N3
+  only), and rows on N3's coupling to NA and N1 in the DR3 report.
+- **Run:** `signoff sim signoff/leifilt.toml dcerr --corner tt --samples 0` on the extracted core;
+  the extracted netlist's capacitors on N3 summed by node (scratch).
+
+## The isolation gate's resistance reads as tau1
+- **Seen:** with the minimum transmission gate between R_aa and NA (4-29 kohm over the signal
+  range), core_tau1 moved by +0.7 to +1.1 % (ss_cold -0.38 to +1.45 %, extracted), since the fit's
+  one free parameter (Cs1) reads an R_aa error at about 0.28 of its size and the bench's R_aa copy
+  has no gate.  Within the row; not changed.
+- **Run:** `signoff sim signoff/lf_core.toml core_tau1` at the three corners.
+
+## The sequencer's gate netlist costs 8 s of CPU a clock period in ngspice
+- **Failed:** with the frame-aligned sequencer (80 cells, 954 transistors; the first cut had 110)
+  the idd bench ran at about 8 s of CPU a clock period at tt, against 1.3 s for the analog part
+  (func); the sleep bench (166 clocked periods at three corners) would have taken about 70 CPU
+  minutes, over the plan's 25.
+- **Fix:** the sleep bench runs the sequencer's gate netlist in Icarus through ngspice's d_cosim
+  (kit cell models, zero delay), its outputs as 1.2 V edges through 1 kohm; idd keeps the
+  transistor netlist, over one frame.  Two traps on the way: an input between adc_bridge's two
+  thresholds reads X, and 0-X-1 is two rising CLK edges in Verilog (one threshold now); d_cosim
+  hands the logic no level before an input's first change, so a reset held low from time 0 was
+  never seen (the bench pulses RST_N low after 0.35 us).
+- **Run:** `signoff sim signoff/leifilt.toml idd --corner tt`, `... sleep --corner tt`, scratch
+  decks of the d_cosim sequencer alone.
+
+## The drawn core's bench lost its include, and its post its ladder call
+- **Failed:** core_tau1 stopped: its deck included benches/powerup.inc, folded into presets.inc by
+  then, and its post called sizes.ladder_with, which the tau1 redefinition (R7) had removed.
+- **Fix:** the deck defines its one preset itself; the post calls ladder.design().
+- **Run:** `signoff sim signoff/lf_core.toml core_tau1 --corner tt`.
