@@ -18,6 +18,7 @@ BPRE N 0 i = 1m * (v(N) - {p} * v(VDD)) * max(0, min(1, (1u - time) / 0.1u))
 
 .param tck = 3.90625u
 .param t0 = 4u
+.csparam t0 = {t0}
 .param gap = 25n
 .param rsrc = 1k
 
@@ -87,6 +88,7 @@ XPRES3 xcore.s3 vdd lf_preset p=0
 set wr_singlescale
 set wr_vecnames
 tran 1u 256u 0 0.5u uic
-wrdata core_tau1_rec.txt v(n1) v(p1) v(p2) v(p1b) v(p2b) i(vrm) i(vcm)
+let t0v = t0 + 0*time
+wrdata core_tau1_rec.txt v(n1) v(p1) v(p2) v(p1b) v(p2b) i(vrm) i(vcm) t0v
 .endc
 .end

@@ -17,7 +17,6 @@ import ladder  # noqa: E402
 import measure  # noqa: E402
 import sizes  # noqa: E402
 
-T0 = 4e-6
 R_SRC = 1e3                     # the bench's input source impedance, in series with R_aa
 POWERUP_END = 1e-6              # supplies ramp to 0.2 us, presets fade by 1 us
 PERIODS = 64
@@ -25,12 +24,12 @@ EARLY = 0.02                    # sample 2 % of a period before each boundary (e
 R_WINDOW = (100e-6, 250e-6)
 C_WINDOW = (50e-6, 240e-6)
 C_SLOPE = 3.0 / 240e-6
-COLUMNS = ["v(n1)", "v(p1)", "v(p2)", "v(p1b)", "v(p2b)", "i(vrm)", "i(vcm)"]
+COLUMNS = ["v(n1)", "v(p1)", "v(p2)", "v(p1b)", "v(p2b)", "i(vrm)", "i(vcm)", "t0v"]
 
 
 def tau1_figures(rec, vdd):
     """{name: value} from a record of the bench (read_wrdata columns)."""
-    t = (rec["time"] - T0) / ladder.T_CLK
+    t = (rec["time"] - measure.deck_t0(rec)) / ladder.T_CLK
     v1 = measure.sample_at(t, rec["v(n1)"], np.arange(PERIODS + 1) - EARLY)
     r_aa = 1.0 / -measure.window_mean(rec["time"], rec["i(vrm)"], *R_WINDOW)
     cu = -measure.window_mean(rec["time"], rec["i(vcm)"], *C_WINDOW) / C_SLOPE

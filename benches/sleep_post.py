@@ -9,8 +9,9 @@ same clock of the frame; restart_slip_periods says where it rose).
                   restart (its mean over the 4 periods before it) (wake_settle).
   ready_us        READY rising (VDDL/2) after SLEEP falling.
   wake_dev_mv     peak frame-mean deviation of VOUT after the restart against the orbit before the
-                  sleep: the two frames observed and the last state's orbit carried on through the
-                  frame map (design/measure.py, wake_deviation; design review R3, R4).
+                  sleep: the two frames observed, then the state error at the restart projected
+                  through the frame map (or, if the restart slipped against PWM, the last states'
+                  own orbit carried on) (design/measure.py, wake_deviation; design review R3, R4).
   na_drift_mv     the anti-alias node NA at the restart less NA at the stop.
   en_asleep_max_v the highest EN while CLK is stopped (EN low once READY fell).
 Also: held_n3_mv, bias_ready_us (VDD - VBP within 2 % of its running value), buffer_ready_us
@@ -61,7 +62,9 @@ def main():
     x_after = np.array([state(restart + k * F) for k in range(3)])
     mean_pre = measure.frame_mean(t, vout, STOP - F)
     means_after = [measure.frame_mean(t, vout, restart + k * F) for k in range(2)]
-    wake_dev, measured = measure.wake_deviation(ladder.design(), x_pre, x_stop, mean_pre, x_after, means_after)
+    slip = restart - (RESTART + late)
+    wake_dev, measured = measure.wake_deviation(ladder.design(), x_pre, x_stop, mean_pre, x_after, means_after,
+                                                slipped=abs(slip) > 0.05)
 
     before = restart - EARLY
     v_frozen, v_held = measure.sample_at(t, vout, [FROZEN, before])
@@ -81,7 +84,7 @@ def main():
     print(f"held_n3_mv = {1e3 * (n3_held - n3_frozen):.4f}")
     print(f"settle_us = {1e6 * settle:.4f}")
     print(f"ready_us = {1e6 * ready:.4f}")
-    print(f"restart_slip_periods = {restart - (RESTART + late):.3f}")
+    print(f"restart_slip_periods = {slip:.3f}")
     print(f"wake_dev_mv = {1e3 * wake_dev:.4f}")
     print(f"wake_dev_f0_mv = {1e3 * measured[0]:.4f}")
     print(f"wake_dev_f1_mv = {1e3 * measured[1]:.4f}")

@@ -11,6 +11,7 @@ leifilt tau1: first-section time constant of lf_core after an input step
 
 .param tck = 3.90625u
 .param t0 = 4u
+.csparam t0 = {t0}
 
 VDD vdd 0 pwl(0 0 0.2u {vdd})
 VDDL vddl 0 pwl(0 0 0.2u {vddl})
@@ -70,6 +71,7 @@ XPRES3 xcore.s3 vdd lf_preset p=0
 set wr_singlescale
 set wr_vecnames
 tran 1u 256u 0 0.5u uic
-wrdata tau1_rec.txt v(n1) v(p1) v(p2) v(p1b) v(p2b) i(vrm) i(vcm)
+let t0v = t0 + 0*time
+wrdata tau1_rec.txt v(n1) v(p1) v(p2) v(p1b) v(p2b) i(vrm) i(vcm) t0v
 .endc
 .end

@@ -22,7 +22,6 @@ import ladder  # noqa: E402
 import measure  # noqa: E402
 import sizes  # noqa: E402
 
-T0 = 4e-6
 # end of the bench's power-up (benches/presets.inc): supplies ramp to 0.2 us, presets fade by 1 us;
 # the phases are checked from here on (during the ramp their gates are below VDD / 2 by design)
 POWERUP_END = 1e-6
@@ -36,8 +35,8 @@ C_SLOPE = 3.0 / 240e-6          # V/s of that ramp
 def main():
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    rec = measure.read_wrdata(run / "tau1_rec.txt", ["v(n1)", "v(p1)", "v(p2)", "v(p1b)", "v(p2b)", "i(vrm)", "i(vcm)"])
-    t = (rec["time"] - T0) / ladder.T_CLK
+    rec = measure.read_wrdata(run / "tau1_rec.txt", ["v(n1)", "v(p1)", "v(p2)", "v(p1b)", "v(p2b)", "i(vrm)", "i(vcm)", "t0v"])
+    t = (rec["time"] - measure.deck_t0(rec)) / ladder.T_CLK
     v1 = measure.sample_at(t, rec["v(n1)"], np.arange(PERIODS + 1) - EARLY)
     r_aa = 1.0 / -measure.window_mean(rec["time"], rec["i(vrm)"], *R_WINDOW)
     cu = -measure.window_mean(rec["time"], rec["i(vcm)"], *C_WINDOW) / C_SLOPE

@@ -395,7 +395,7 @@ def clock_gaps(t, nets, run, vdd, expected, min_width):
 
 # ---- Wake deviation ------------------------------------------------------------------------------
 
-def wake_deviation(lad, x_pre, x_stop, mean_pre, x_after, means_after, frames=200, frame=ladder.FRAME):
+def wake_deviation(lad, x_pre, x_stop, mean_pre, x_after, means_after, slipped=False, frames=200, frame=ladder.FRAME):
     """Peak frame-mean deviation of the output after a sleep, against the orbit before it (R3, R4).
 
     Boundaries are taken at the clock of the frame where the ladder stopped: x_pre one frame before
@@ -405,9 +405,13 @@ def wake_deviation(lad, x_pre, x_stop, mean_pre, x_after, means_after, frames=20
     two successive boundary states fix the orbit they head for (settled_state), and a frame from x
     has the mean m + g . (x - x_m) against a measured frame (m from x_m; g: the mean gain).
     Reference: the orbit before the sleep, continued from x_stop.  After the restart: the measured
-    frames, then the last two states' own orbit carried on for `frames` more frames, which also
-    holds where the restart slipped against the input.  Returns (peak deviation with its sign, the
-    measured frames' deviations)."""
+    frames, then `frames` more.  A restart at the stop's clock (slipped False) leaves the input's
+    phase as it was, so the only lasting difference is the state error at the restart, e0 =
+    x_after[0] - x_stop, and frame k deviates by g . Phi^k e0 (no extrapolation of an orbit).  A
+    slipped restart changes the orbit itself: then the last two states' own orbit is carried on,
+    an extrapolation through (I - Phi)^-1 that magnifies any difference between the circuit's
+    frame map and the ladder's.  Returns (peak deviation with its sign, the measured frames'
+    deviations)."""
     x_after = np.asarray(x_after, float)
     means_after = np.asarray(means_after, float)
     if x_after.ndim != 2 or x_after.shape[1] != 4 or x_after.shape[0] < 3 \
@@ -427,6 +431,12 @@ def wake_deviation(lad, x_pre, x_stop, mean_pre, x_after, means_after, frames=20
     n = len(means_after)
     devs = [float(m - reference(k)) for k, m in enumerate(means_after)]
     measured = list(devs)
+    if not slipped:
+        e = np.linalg.matrix_power(phi, n) @ (x_after[0] - x_stop)
+        for _ in range(frames):
+            devs.append(float(g @ e))
+            e = phi @ e
+        return max(devs, key=abs), measured
     x = x_after[-1]
     for k in range(n, n + frames):
         devs.append(float(means_after[-1] + g @ (x - x_after[-2]) - reference(k)))

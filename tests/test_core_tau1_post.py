@@ -15,6 +15,7 @@ post = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(post)
 
 VDD = 3.3
+T0 = 4e-6
 
 
 def record(cs_scale=1.0, overlap=False):
@@ -23,8 +24,8 @@ def record(cs_scale=1.0, overlap=False):
     lad = ladder.design()
     lad = dataclasses.replace(lad, cs=(lad.cs[0] * cs_scale, lad.cs[1], lad.cs[2]))
     v1 = measure.step_response_v1(lad, VDD, post.PERIODS + 1)
-    t = np.arange(0, post.T0 + (post.PERIODS + 1) * ladder.T_CLK, ladder.T_CLK / 200)
-    tp = (t - post.T0) / ladder.T_CLK
+    t = np.arange(0, T0 + (post.PERIODS + 1) * ladder.T_CLK, ladder.T_CLK / 200)
+    tp = (t - T0) / ladder.T_CLK
     frac = tp - np.floor(tp)
     run = tp >= 0
     p1 = np.where(run & (frac > 0.01) & (frac < (0.6 if overlap else 0.49)), VDD, 0.0)
@@ -32,7 +33,7 @@ def record(cs_scale=1.0, overlap=False):
     n1 = np.where(run, v1[np.clip(np.ceil(tp).astype(int), 0, len(v1) - 1)], 0.0)
     return {"time": t, "v(n1)": n1, "v(p1)": p1, "v(p2)": p2, "v(p1b)": VDD - p1, "v(p2b)": VDD - p2,
             "i(vrm)": np.full(t.size, -1.0 / (sizes.RAA - post.R_SRC)),
-            "i(vcm)": np.full(t.size, -sizes.CU * post.C_SLOPE)}
+            "i(vcm)": np.full(t.size, -sizes.CU * post.C_SLOPE), "t0v": np.full(t.size, T0)}
 
 
 def test_design_ladder_reads_zero():

@@ -437,9 +437,17 @@ def test_wake_deviation_perfect_hold_is_zero():
 @pytest.mark.parametrize("case", [{"na_error": 0.05}, {"na_error": -0.02}, {"slip": 1}, {"slip": -3}])
 def test_wake_deviation_matches_simulated_frames(case):
     args, truth = _sleep_case(**case)
-    peak, _ = measure.wake_deviation(*args)
+    peak, _ = measure.wake_deviation(*args, slipped=case.get("slip", 0) != 0)
     assert abs(truth) > 2e-4
     assert peak == pytest.approx(truth, rel=1e-4, abs=2e-6)
+
+
+def test_wake_deviation_unslipped_needs_no_orbit_extrapolation():
+    # a held error at the restart, with the states before the sleep far off their orbit: the
+    # projection from the error at the restart reads the truth; both ways agree on the ideal ladder
+    args, truth = _sleep_case(na_error=0.03)
+    assert measure.wake_deviation(*args)[0] == pytest.approx(truth, rel=1e-4)
+    assert measure.wake_deviation(*args, slipped=True)[0] == pytest.approx(truth, rel=1e-4)
 
 
 def test_wake_deviation_sign_follows_the_error():
