@@ -10,7 +10,9 @@ and the worst of each (unshared_max_ff, n3_max_ff); and for each section k the e
   sK_total_ff:    the switched node's unit (cap_cmim) and every capacitor on it;
   nK_unit_ff:     an array unit with its share of its array's wiring: Nk's units and every
                   capacitor on Nk, over Nk's unit count;
-  sK_eff_err_pct: 100 (sK_total / nK_unit - 1), and cs_eff_err_pct the one farthest from 0.
+  sK_eff_err_pct: 100 (sK_total / nK_unit - 1), and cs_eff_err_pct the one farthest from 0;
+and N3's coupling to the louder nodes (the ripple that NA's swing couples onto N3):
+  n3_X_coupling_ff: the capacitors between N3 and X, for X in NA, N1, N2 (and N3 to VSS).
 Units count at the kit's typical cap_cmim (1.5 fF/um^2 and 40 aF/um of perimeter; the ratio moves
 little with the corner).  A missing netlist or node, a node without its units, or a capacitor or
 unit line it cannot read, fails.
@@ -24,6 +26,7 @@ import sys
 SWITCHED = ("S1", "S2", "S3")
 HELD = "N3"
 ARRAYS = ("N1", "N2", "N3")
+LOUD = ("NA", "N1", "N2", "VSS")   # N3's neighbours reported (NA swings at the PWM rate)
 CMIM_AREA = 1.5e-15            # F/um^2, typical
 CMIM_PERIM = 40e-18            # F/um
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -99,7 +102,7 @@ def dr3_figures(text):
     if not caps:
         raise ValueError("the netlist holds no capacitor: not an extraction with wire capacitance")
     figs = {}
-    for s in SWITCHED + (HELD,):
+    for s in SWITCHED + (HELD,) + LOUD:
         if s not in known:
             raise ValueError(f"no node {s} in the netlist")
     for s in SWITCHED:
@@ -108,6 +111,8 @@ def dr3_figures(text):
         figs[f"{s.lower()}_n3_ff"] = sum(c for a, b, c in on if HELD in (a, b)) * 1e15
     figs["unshared_max_ff"] = max(figs[f"{s.lower()}_unshared_ff"] for s in SWITCHED)
     figs["n3_max_ff"] = max(figs[f"{s.lower()}_n3_ff"] for s in SWITCHED)
+    for x in LOUD:
+        figs[f"n3_{x.lower()}_coupling_ff"] = sum(c for a, b, c in caps if {a, b} == {HELD, x}) * 1e15
     units = cmim_units(text)
     errs = []
     for s, n in zip(SWITCHED, ARRAYS):

@@ -18,6 +18,26 @@ def test_known_answer():
     assert f["s3_n3_ff"] == pytest.approx(0.75)
     assert f["unshared_max_ff"] == pytest.approx(3.25)
     assert f["n3_max_ff"] == pytest.approx(0.75)
+    assert f["n3_na_coupling_ff"] == pytest.approx(1.5)       # both orders of the pins, any case
+    assert f["n3_n1_coupling_ff"] == pytest.approx(4.0)
+    assert f["n3_n2_coupling_ff"] == pytest.approx(30.0)
+    assert f["n3_vss_coupling_ff"] == pytest.approx(0.0)
+
+
+def test_n3_coupling_kept_apart_per_node():
+    text = CASE.read_text().replace("Cw9 N3 N1 4f", "Cw9 N3 N1 0.5f").replace("Cw7 N3 NA 0.2f", "Cw7 N3 NA 8.2f")
+    f = parasitics.dr3_figures(text)
+    assert f["n3_na_coupling_ff"] == pytest.approx(9.5)
+    assert f["n3_n1_coupling_ff"] == pytest.approx(0.5)
+    # a capacitor from NA to N1 is neither
+    f = parasitics.dr3_figures(CASE.read_text() + "Cx NA N1 50f\n")
+    assert f["n3_na_coupling_ff"] == pytest.approx(1.5) and f["n3_n1_coupling_ff"] == pytest.approx(4.0)
+
+
+def test_missing_na_fails():
+    text = "\n".join(l for l in CASE.read_text().splitlines() if " NA " not in l.upper() + " ")
+    with pytest.raises(ValueError):
+        parasitics.dr3_figures(text)
 
 
 def test_worst_in_both_orders():
@@ -52,7 +72,7 @@ def test_missing_file_fails(tmp_path):
 
 def eff_case(s_side="10u", s_wire="2f", n1_units=2, n1_wire="4f"):
     """Units of 10 um (151.6 fF at 1.5 fF/um^2 and 40 aF/um) on N1..N3; S1..S3 of s_side."""
-    lines = [".subckt lf_core VDD VSS N1 N2 N3"]
+    lines = [".subckt lf_core VDD VSS N1 N2 N3", "Cna NA VSS 1f"]
     for k in (1, 2, 3):
         lines.append(f"XS{k} s{k} VSS cap_cmim w={s_side} l={s_side}")
         lines.append(f"Cs{k} s{k} VSS {s_wire if k == 1 else '2f'}")

@@ -14,4 +14,8 @@ Cw4 s3 VSS
 + 1f
 Cw5 N3 s3 7.5e-16
 Cw6 N1 VSS 100f
+Cw7 N3 NA 0.2f
+Cw8 NA n3 1.3f
+Cw9 N3 N1 4f
+Cw10 N2 N3 30f
 .ends lf_core
