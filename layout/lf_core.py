@@ -34,11 +34,15 @@ CS_SIDE = f"{sizes.CS_SIDE_UM:.2f}u"    # switched units: a unit less their draw
 CS_OFF = (sizes.CU_SIDE_UM - sizes.CS_SIDE_UM) / 2     # the smaller plate centred in its site
 PITCH = 20.2                  # Metal5 plates (MIM + 0.6) 0.74 apart: over M5.f's 0.6 for wide lines
 NI, NJ = 24, 23               # sites with the dummy ring
-# columns of the inner grid (22), mirrored about the centre; 'p' marks a partial column
-HALF = ["AA", "N1", "AA", "N3", "AA", "N2", "AA", "pN3", "pN2", "pAA", "pN1"]
+# columns of the inner grid (22), mirrored about the centre; 'p' marks a partial column.  Ordered
+# by how loud each node is: a column's neighbours are of its own or the next section only (NA
+# beside NA or N1, ..., N3 beside N2 or N3), so NA's PWM swing couples to N1, not N3; the eight
+# partial columns meet in the middle, where the Cs units find dummy neighbours
+HALF = ["AA", "AA", "AA", "AA", "N1", "N2", "N3", "pN3", "pN2", "pN1", "pAA"]
+LOUDNESS = {"NA": 0, "N1": 1, "N2": 2, "N3": 3}
 COLS = HALF + HALF[::-1]
 ROWS = 21
-CS_COL = {"S1": 8, "S2": 10, "S3": 12}   # first-row sites (partial columns, dummy neighbours)
+CS_COL = {"S1": 9, "S2": 11, "S3": 13}   # first-row sites (partial columns, dummy neighbours)
 DROP_DX = 14.0                # each Cs drop: TopMetal2 over its ring dummy, clear of the Metal5 bridges
 
 
@@ -48,6 +52,13 @@ def partial_rows(c):
     if node == "AA":          # 6 units: rows 7-12 on the left, 8-13 on its mirror
         return range(7, 13) if c < 11 else range(8, 14)
     return range(2, 19)       # 17 units
+
+
+def loud_neighbours(cols=None):
+    """Pairs of adjacent columns whose nodes are more than one section apart (must be none)."""
+    base = ["NA" if c.lstrip("p") == "AA" else c.lstrip("p") for c in (cols or COLS)]
+    return [(k, a, b) for k, (a, b) in enumerate(zip(base, base[1:]))
+            if abs(LOUDNESS[a] - LOUDNESS[b]) > 1]
 
 
 def site_map():
@@ -345,13 +356,15 @@ def draw_test_cell(d):
 
 
 def draw_core(d):
+    if loud_neighbours():
+        sys.exit(f"lf_core.py: columns beside a node more than a section away: {loud_neighbours()}")
     sites = site_map()
     node_at = draw_array(d, sites)
     # ---- switch row under the Cs sites: pair k's B upright under its Cs unit's centre
     cs_i = {s: c + 1 for s, c in CS_COL.items()}
     xs = [cs_i[f"S{k+1}"] * PITCH + DROP_DX - BX for k in range(3)]
     ystraps = [-19.0, -20.0, -21.0, -22.0, -23.0, -24.0]
-    order = ["N1", "N2", "N3", "NA"]              # node straps, inner to outer (nested L shapes)
+    order = ["N3", "N2", "N1", "NA"]              # node straps, inner to outer (nested L shapes): NA beside N1
     ynodes = {n: -26.0 - 4.0 * k for k, n in enumerate(order)}
     xleft = {n: -7.0 - 4.5 * k for k, n in enumerate(order)}
     ybus = {n: NJ * PITCH + 3.5 + 5.0 * k for k, n in enumerate(order)}

@@ -36,10 +36,38 @@ def test_switched_units_on_the_first_row_among_dummies():
             assert q not in m, (s, q)
 
 
-def test_no_n1_column_beside_n3():
-    cols = [c.lstrip("p") for c in lf_core.COLS]
-    for a, b in zip(cols, cols[1:]):
-        assert {a, b} != {"N1", "N3"}
+def test_neighbours_of_the_same_or_the_next_section():
+    allowed = {"NA": {"NA", "N1"}, "N1": {"NA", "N1", "N2"}, "N2": {"N1", "N2", "N3"}, "N3": {"N2", "N3"}}
+    m = lf_core.site_map()
+    for (c, r), n in m.items():
+        if n.startswith("S"):
+            continue
+        for q in ((c + 1, r), (c, r + 1), (c + 1, r + 1), (c + 1, r - 1)):
+            if q in m and not m[q].startswith("S"):
+                assert m[q] in allowed[n], ((c, r), n, q, m[q])
+    assert lf_core.loud_neighbours() == []
+
+
+def test_loud_neighbours_caught_in_both_orders():
+    assert lf_core.loud_neighbours(["AA", "N1", "N2", "N3"]) == []
+    assert lf_core.loud_neighbours(["AA", "N3", "N2"]) == [(0, "NA", "N3")]
+    assert lf_core.loud_neighbours(["N2", "pN3", "pAA"]) == [(1, "N3", "NA")]
+    assert lf_core.loud_neighbours(["N1", "N3"]) == [(0, "N1", "N3")]
+    assert lf_core.loud_neighbours(["N3", "N1"]) == [(0, "N3", "N1")]
+
+
+def test_column_order_mirrored_with_the_partials_in_the_middle():
+    assert lf_core.COLS == lf_core.COLS[::-1]
+    assert [c.startswith("p") for c in lf_core.COLS] == [False] * 7 + [True] * 8 + [False] * 7
+
+
+def test_switched_units_between_their_sections():
+    """Sk's site and its side neighbours belong to sections k-1..k+1, never N3 for S1 and S2."""
+    for k, (s, c) in enumerate(sorted(lf_core.CS_COL.items())):
+        near = {lf_core.COLS[q].lstrip("p").replace("AA", "NA") for q in (c - 1, c, c + 1)}
+        assert all(abs(lf_core.LOUDNESS[n] - k - 0.5) <= 1.5 for n in near), (s, near)
+        if k < 2:
+            assert "N3" not in near
 
 
 def test_dummies_must_reach_the_ring():
