@@ -100,4 +100,4 @@ sleep-r13: deps seq-cosim layout
 
 .PHONY: crossings
 crossings:
-	$(PYTHON) design/crossings.py $(if $(ONLY),--only $(ONLY))
+	$(PYTHON) design/crossings.py --jobs $(or $(JOBS),2) $(if $(ONLY),--only $(ONLY))

@@ -23,6 +23,10 @@ MAIN_CORNERS = ("ss_cold", "ff_hot_lo", "ss_cold_bcs", "ff_hot_wcs")
 # sf and fs at -40 and 85 C, 3.0 and 3.6 V
 SKEW_CORNERS = tuple(f"{p}_{t}_{v}" for p in ("sf", "fs") for t in ("cold", "hot") for v in ("lo", "hi"))
 SKEW_BENCHES = ("inject", "drv", "bufdc", "pm")
+# the whole circuit on the extracted core: dcerr where the driver's DC error was worst in the first
+# cut (ss, 85 C, 3.6 V) and where the switches' residual at the 50 % level is largest (fs, -40 C,
+# 3.6 V); tau1 with the passives against the transistors
+WHOLE = (("dcerr", "ss_hot_hi"), ("dcerr", "fs_cold_hi"), ("tau1", "ss_cold_bcs"), ("tau1", "ff_hot_wcs"))
 
 ROW_RE = re.compile(r"^row (?P<row>[\w.-]+), (?P<verdict>met|missed) on the (?P<src>[\w ]+?): "
                     r"(?P<value>\S+) ?(?P<unit>[^(]*?) \((?P<limit>[^)]*)\) at (?P<corner>\S+)\s*$")
@@ -32,7 +36,7 @@ def plan():
     """The default (bench, corner) list."""
     runs = [(b, c) for c in MAIN_CORNERS for b in ALL_BENCHES]
     runs += [(b, c) for c in SKEW_CORNERS for b in SKEW_BENCHES]
-    return runs
+    return runs + list(WHOLE)
 
 
 def command(bench, corner):
@@ -107,7 +111,7 @@ def main(argv=None):
     runs = plan() if a.only is None else [tuple(s.split(":", 1)) for s in a.only]
     if any(len(r) != 2 or not all(r) for r in runs):
         ap.error("--only takes BENCH:CORNER")
-    with ThreadPoolExecutor(max_workers=min(a.jobs, 2)) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, a.jobs)) as ex:
         results = list(ex.map(lambda r: run_one(*r), runs))
     for bench, corner, cmd, rows in results:
         for r in rows:

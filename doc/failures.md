@@ -184,8 +184,11 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   0.60 mV on the schematic).
 - **Cause:** the column order put C_aa columns beside N3 columns; the extraction coupled N3 to NA
   by 197 fF, and NA swings about 2 V at the PWM rate.
-- **Fix:** columns ordered by how loud their node is (NA beside NA or N1 only, N3 beside N2 or N3
-  only), and rows on N3's coupling to NA and N1 in the DR3 report.
+- **Fix:** columns ordered by how loud their node is, half array from the edge `AA AA AA AA N1 N2
+  N3 pN3 pN2 pN1 pAA`, mirrored (NA beside NA or N1 only, N3 beside N2 or N3 only; the partial
+  columns meet in the middle so each Cs unit keeps dummy neighbours), node buses ordered N3, N2,
+  N1, NA from the array outwards, and rows on N3's coupling to NA and N1 in the DR3 report (each
+  at most 10 fF).  N3 to NA fell from 197 fF to 2.25 fF; dcerr's ripple at tt from 10.8 to 0.58 mV.
 - **Run:** `signoff sim signoff/leifilt.toml dcerr --corner tt --samples 0` on the extracted core;
   the extracted netlist's capacitors on N3 summed by node (scratch).
 
