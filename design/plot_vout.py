@@ -27,7 +27,7 @@ def main():
     ax.set_xlabel("time (ms)")
     ax.set_ylabel("V")
     ax.axvline(step, color="grey", lw=0.6)
-    ax.set_title(f"leifilt func bench at tt: PWM duty 25 % -> 50 % at {step:.3f} ms (schematic)")
+    ax.set_title(f"leifilt func bench at tt: duty 25 % -> 50 % at {step:.3f} ms (extracted core)", fontsize=10)
     ax.grid(alpha=0.3)
     ax.legend()
     fig.tight_layout()

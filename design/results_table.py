@@ -5,7 +5,8 @@
 Each values.csv is one that `signoff run` or `signoff sim` left in its build folder (row, where,
 value, unit, netlist).  For each row, in the order met: its limit (from the configurations in
 signoff/), the nominal figure at each of the three corners (a row judged at 85 C shows that run),
-the worst of its mismatch samples where it has some, and the netlist signoff named.  The table
+the worst of its mismatch samples where it has some (at each corner, where the row has no nominal
+run there, and over all), and the netlist signoff named.  The table
 replaces the text between the markers `results:begin` and `results:end` in both files; RUN_LABEL
 names the run (command, commit) in the table's caption.
 """
@@ -23,11 +24,27 @@ TARGETS = [(ROOT / "README.md", "<!-- results:begin -->", "<!-- results:end -->"
 
 
 def limits():
-    """{row: (min, max, unit, about)} from every configuration and locked limits file in signoff/."""
+    """{row: (min, max, unit, about, bench)} from every configuration and limits file in signoff/."""
     out = {}
     for path in sorted((ROOT / "signoff").glob("*.toml")):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
-            out[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("about", ""))
+            out[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("about", ""),
+                                 spec["figure"].split(".")[0])
+    return out
+
+
+def sources():
+    """{bench: source} from the configurations: a deck that holds the ladder core (lf_core, or a level
+    above it) runs the drawn core's extraction, the rest are schematics; a configuration of kind
+    analog judges its drawn cell's extraction throughout."""
+    out = {}
+    for path in sorted((ROOT / "signoff").glob("*.toml")):
+        conf = tomllib.loads(path.read_text())
+        for bench in conf.get("bench", []):
+            deck = (ROOT / bench["deck"]).read_text() if "deck" in bench else ""
+            core = any(re.match(r"\s*x\S*\s.*\s(lf_core|lf_chan|lf_analog|leifilt)\s*$", line, re.I)
+                       for line in deck.splitlines())
+            out[bench["name"]] = "extracted" if core or path.name == "lf_core.toml" else "schematic"
     return out
 
 
@@ -51,12 +68,13 @@ def read(paths):
                 raise ValueError(f"{path}: not a signoff values.csv (header {reader.fieldnames})")
             for rec in reader:
                 value = float(rec["value"])
-                entry = rows.setdefault(rec["row"], {"nominal": {}, "samples": [], "unit": rec["unit"],
-                                                     "netlist": set()})
+                entry = rows.setdefault(rec["row"], {"nominal": {}, "samples": [], "by_corner": {},
+                                                     "unit": rec["unit"], "netlist": set()})
                 entry["netlist"].add(rec["netlist"])
                 corner = re.split(r"[\s/]", rec["where"].strip())[0]
                 if re.search(r"(sample|seed|\bs\d+\b|/)", rec["where"]):
                     entry["samples"].append(value)
+                    entry["by_corner"].setdefault(corner, []).append(value)
                 else:
                     entry["nominal"][corner] = value
     if not rows:
@@ -64,17 +82,29 @@ def read(paths):
     return rows
 
 
-def table(rows, lims):
-    head = ["row", "limit", "unit", *CORNERS, "worst sample", "netlist"]
+def table(rows, lims, srcs=None):
+    head = ["row", "limit", "unit", *CORNERS, "worst sample", "source"]
     body = []
+    srcs = srcs or {}
     for name, e in rows.items():
-        lo, hi, unit, _ = lims.get(name, (None, None, e["unit"], ""))
+        lo, hi, unit, _, bench = lims.get(name, (None, None, e["unit"], "", ""))
         worst = ""
+        centre = ((lo if lo is not None else hi) + (hi if hi is not None else lo)) / 2 if (lo, hi) != (None, None) else 0.0
+
+        def worst_of(values):
+            return max(values, key=lambda v: abs(v - centre))
+
         if e["samples"]:
-            centre = ((lo if lo is not None else hi) + (hi if hi is not None else lo)) / 2
-            worst = f"{max(e['samples'], key=lambda v: abs(v - centre)):g} (of {len(e['samples'])})"
-        cells = [f"{e['nominal'][c]:g}" if c in e["nominal"] else "-" for c in CORNERS]
-        body.append([name, limit_text(lo, hi), unit or e["unit"], *cells, worst, ", ".join(sorted(e["netlist"]))])
+            worst = f"{worst_of(e['samples']):g} (of {len(e['samples'])})"
+        cells = []
+        for c in CORNERS:
+            if c in e["nominal"]:
+                cells.append(f"{e['nominal'][c]:g}")
+            elif c in e["by_corner"]:
+                cells.append(f"{worst_of(e['by_corner'][c]):g} (worst of {len(e['by_corner'][c])})")
+            else:
+                cells.append("-")
+        body.append([name, limit_text(lo, hi), unit or e["unit"], *cells, worst, srcs.get(bench, "schematic")])
     return head, body
 
 
@@ -92,7 +122,7 @@ def main():
     if len(sys.argv) < 3:
         sys.exit(__doc__)
     label, paths = sys.argv[1], sys.argv[2:]
-    head, body = table(read(paths), limits())
+    head, body = table(read(paths), limits(), sources())
     for path, begin, end, style in TARGETS:
         text = path.read_text()
         if begin not in text or end not in text:
