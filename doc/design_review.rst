@@ -190,7 +190,7 @@ named run follow the table.
      - the contract fixes PWM's edges against CLK; the shifted case is recorded
      - `make sleep-r13` (once, outside CI); the sequencer bench prints the slip (0 clocks, 0.1 T
        early)
-     - recorded in doc/crossings.md
+     - recorded: wake_dev 0.43 mV at tt, 27 C, extracted core (README)
    * - R14 CPU does not close
      - the plan's own figures summed past the allowance
      - serious
