@@ -125,7 +125,7 @@ Run: `.ci/run` on a clean clone of commit 7b60619 (`signoff run` of signoff/leif
   and at fs, -40 C, 3.6 V, and tau1 with the passives crossed against the transistors.
 - Design review R13, run once (`make sleep-r13`: the sleep bench at tt, 27 C, extracted core, CLK
   resumed 0.9 T late against PWM): the restart came 0.1 T early against PWM's edges (the
-  synchroniser rounds to the next CLK edge), wake_dev_mv 0.43 mV (0.012 mV with CLK on time);
+  synchroniser rounds to the next CLK edge), wake_dev_mv 0.43 mV (on time: 0.012 mV, the CI run at tt, 85 C);
   the other figures as on time (step 0.12 mV, settle 0.84 us, na_drift 0.90 mV).  A listed case:
   the contract fixes PWM's edges against CLK.
 - The sequencer's own Icarus bench (rtl/tb_lf_seq.sv; `make seq-rtl`, `make seq-gl`, in `make
