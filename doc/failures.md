@@ -218,3 +218,17 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   then, and its post called sizes.ladder_with, which the tau1 redefinition (R7) had removed.
 - **Fix:** the deck defines its one preset itself; the post calls ladder.design().
 - **Run:** `signoff sim signoff/lf_core.toml core_tau1 --corner tt`.
+
+## The minimum isolation gate's resistance made 2.1 mV of DC error at ss_cold
+- **Failed:** after the isolation gate went in, dc_err_50 at ss_cold read -3.91 mV nominal and
+  -6.77 mV in the worst mismatch sample (the CI run of commit 7b60619, extracted core): past the
+  +-5 mV stretch, against -1.57 mV for the same core with NA joined straight to R_aa (scratch,
+  schematic core, ss_cold).
+- **Cause:** NA swings about 2 V at the PWM rate, and the minimum gate's on-resistance (4-29 kohm over
+  that range, up to 7 % of R_aa) differs between NA's rise and its fall, so the average current
+  through R_aa settles with NA off duty x VDD.
+- **Fix:** lf_tgiso, a plain gate of 1.2 um NMOS and 2.4 um PMOS: -1.81 mV in the same scratch run
+  (min gate -3.67 mV, no gate -1.57 mV); its sleep leakage, about 13 pA at ff_hot, is 0.3 mV on
+  NA over 2 ms.
+- **Run:** scratch copies, `signoff sim signoff/leifilt.toml dcerr --corner ss_cold --samples 0
+  --schematic` with the three gates.
