@@ -2,7 +2,7 @@
 
 One instance a unit capacitor (no m=: each unit draws its own mismatch in the kit's model), the
 anti-alias resistor as series rppd segments, six switch transmission gates and the isolation gate
-before NA.  Run from the project root:
+before NA (lf_tgiso).  Run from the project root:
 
     python3 design/gen_core.py            # writes ip/lf_core.spice
     python3 design/gen_core.py --check    # fails if ip/lf_core.spice differs from what it would write
@@ -50,8 +50,8 @@ def netlist():
     for i in range(RAA_SEGMENTS):
         lines.append(f"XRAA{i+1:02d} {nodes[i]} {nodes[i+1]} VSS rppd w={sizes.RAA_W_UM}u l={seg_l:g}u b=0 ps=0.18u")
     lines.append("* isolation: open while RUN is low, so the PWM driver's off-state leakage (261 pA at ff_hot)")
-    lines.append("* does not move NA; both sides sit near NA, so its Ron (~10 kohm) adds no PWM high/low mismatch")
-    lines.append(f"XTAA NA RA{RAA_SEGMENTS} RUNH RUNHB VDD VSS lf_tgate")
+    lines.append("* does not move NA; 4x the minimum gate: the minimum's nonlinear Ron cost 2.1 mV of DC error at ss_cold")
+    lines.append(f"XTAA NA RA{RAA_SEGMENTS} RUNH RUNHB VDD VSS lf_tgiso")
     lines.append(f"* C_aa: {sizes.CAA_UNITS} units at NA")
     lines += [unit(f"CAA{i+1:03d}", "NA") for i in range(sizes.CAA_UNITS)]
     lines.append("* switches: A = held side, B = switched unit (dummies there)")

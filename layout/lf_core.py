@@ -281,10 +281,44 @@ def draw_tgate(d, x0, y0, mirror, ystrap, a_to):
     return xa, X(BX)
 
 
+# The isolation gate (lf_tgiso: A on NA, B to R_aa's end): one NMOS (w 1.2) in the NMOS row and
+# one PMOS (w 2.4) in the PMOS row, no dummies; the same local frame as draw_tgate.  The PMOS grows
+# up out of the row's n-well in its PCell's own well (0.98 um clear of the NMOS row's activ).
+ISO_NW, ISO_PW = "1.2u", "2.4u"
+
+
+def draw_tgiso(d, x0, y0, ystrap, a_to):
+    """lf_tgiso at (x0, y0), the NMOS row at y0; ystrap {'G': y, 'GB': y}; a_to: y of A's stack."""
+    yn, yp = y0, y0 + YP
+    d.pcell("nmosHV", x0, yn, w=ISO_NW, l=MOS_L, ng="1")       # MN: S (A) left, D (B) right
+    d.pcell("pmosHV", x0 + 2.4, yp, w=ISO_PW, l=MOS_L, ng="1")  # MP
+    ypad_n, ypad_p = yn - 0.6, yp - 0.6
+    for u, ybot, ypad, g in ((0.565, yn - 0.18, ypad_n, "G"), (2.965, yp - 0.18, ypad_p, "GB")):
+        xc = x0 + u
+        gate_tap(d, xc, ybot, ypad)
+        d.box("M2", xc - 0.15, ystrap[g] - 0.2, xc + 0.15, ypad)
+        d.box("V2", xc - 0.095, ystrap[g] - 0.095, xc + 0.095, ystrap[g] + 0.095)
+    # B: Via1 on each drain, Metal2 along both rows to the upright at BX
+    contact_via(d, x0 + 0.98, yn)
+    contact_via(d, x0 + 3.38, yp)
+    d.box("M2", x0 + 0.83, yn, x0 + BX + 0.15, yn + 0.3)
+    d.box("M2", x0 + 3.23, yp, x0 + BX + 0.15, yp + 0.3)
+    d.box("M2", x0 + BX - 0.15, yp, x0 + BX + 0.15, yn + 0.3)
+    # A: both sources to a Metal1 upright at u -0.5..-0.3, then Metal2 down to a_to
+    d.box("M1", x0 - 0.5, yn, x0 + 0.23, yn + 0.3)
+    d.box("M1", x0 - 0.5, yp, x0 + 2.63, yp + 0.3)
+    d.box("M1", x0 - 0.5, yp - 0.3, x0 - 0.3, yn + 0.3)
+    xa = x0 - 0.4
+    d.box("V1", xa - 0.095, yp - 0.245, xa + 0.095, yp - 0.055)
+    d.box("M1", xa - 0.15, yp - 0.3, xa + 0.15, yp)
+    d.box("M2", xa - 0.15, a_to, xa + 0.15, yp)
+    return xa, x0 + BX
+
+
 def draw_switch_row(d, xs, ytop, ystraps, ynodes, node_strap_x0, iso=None):
     """The six gates as three mirrored pairs at x = xs[k] (B upright at xs[k] + BX); returns
     {S1: (x, y) of each pair's B} for the drop to its Cs unit.  iso: x of the isolation gate
-    (A on NA, B to R_aa's end, returned as 'RA'), its gates on RUNH/RUNHB at ystraps[4:6]."""
+    (lf_tgiso: A on NA, B to R_aa's end, returned as 'RA'), its gates on RUNH/RUNHB at ystraps[4:6]."""
     yn = ytop - 4.0                        # NMOS row
     ys = {"P1": ystraps[0], "P1B": ystraps[1], "P2": ystraps[2], "P2B": ystraps[3]}
     bpts = {}
@@ -299,7 +333,7 @@ def draw_switch_row(d, xs, ytop, ystraps, ynodes, node_strap_x0, iso=None):
     x1, x2 = xs[0] - 3.0, xs[-1] + 16.0
     if iso is not None:
         yrun = {"RUNH": ystraps[4], "RUNHB": ystraps[5]}
-        xa, xb = draw_tgate(d, iso, yn, False, {"G": yrun["RUNH"], "GB": yrun["RUNHB"]}, ynodes["NA"])
+        xa, xb = draw_tgiso(d, iso, yn, {"G": yrun["RUNH"], "GB": yrun["RUNHB"]}, ynodes["NA"])
         d.stack(xa, ynodes["NA"], "M2", "TM1")
         bpts["RA"] = (xb, yn + YP)
         x1 = iso - 3.0

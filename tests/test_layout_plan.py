@@ -86,9 +86,15 @@ def test_netlist_isolation_gate_and_ports():
     import gen_core
     text = gen_core.netlist()
     assert ".subckt lf_core VDD VSS VIN RUNH RUNHB P1 P1B P2 P2B N1 N2 N3\n" in text
-    assert "\nXTAA NA RA10 RUNH RUNHB VDD VSS lf_tgate\n" in text
+    assert "\nXTAA NA RA10 RUNH RUNHB VDD VSS lf_tgiso\n" in text
     assert "\nXRAA10 RA9 RA10 VSS rppd " in text and " NA VSS rppd" not in text
     s = f"w={sizes.CS_SIDE_UM:.2f}u l={sizes.CS_SIDE_UM:.2f}u"
     for k in (1, 2, 3):
         assert f"\nXCS{k}_1 S{k} VSS cap_cmim {s}\n" in text
     assert text.count(f"cap_cmim w={sizes.CU_SIDE_UM:.2f}u") == sizes.CAA_UNITS + sum(sizes.C_UNITS)
+
+
+def test_isolation_gate_drawn_as_its_netlist():
+    text = (pathlib.Path(__file__).resolve().parent.parent / "ip" / "lf_tgiso.spice").read_text()
+    assert f"sg13_hv_nmos w={lf_core.ISO_NW} l={lf_core.MOS_L} " in text
+    assert f"sg13_hv_pmos w={lf_core.ISO_PW} l={lf_core.MOS_L} " in text
