@@ -9,6 +9,7 @@ leifilt core_tau1: first-section time constant of the drawn lf_core alone (extra
 * fits tau1 with the exact ladder equations (anti-alias RC included).
 
 .include ip/lf_tgate.spice
+.include ip/lf_tgiso.spice
 .include ip/lf_core.spice
 
 * PRESET: pulls a state node to p x VDD through 1 mS, held until 0.9 us, faded out by 1.0 us

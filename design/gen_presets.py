@@ -18,7 +18,7 @@ import ladder  # noqa: E402
 
 OUT = HERE.parent / "benches" / "presets.inc"
 # the blocks, leaves first; signoff supplies the listed leaf cells itself and drops these copies
-BLOCKS = ["lf_lvlshift", "lf_clkgen", "lf_tgate", "lf_core", "lf_pwmdrv", "lf_bias", "lf_ota", "lf_seq",
+BLOCKS = ["lf_lvlshift", "lf_clkgen", "lf_tgate", "lf_tgiso", "lf_core", "lf_pwmdrv", "lf_bias", "lf_ota", "lf_seq",
           "lf_analog", "leifilt"]
 # name: (duty, rise in clock periods after the frame's first CK rising edge)
 CASES = {
