@@ -126,8 +126,9 @@ named run follow the table.
    * - R4 NA not held
      - a PWM stopped high charges NA through R_aa in sleep: up to +52 mV after wake (model)
      - serious
-     - a transmission gate between R_aa and NA, open while RUN is low (the driver's three-state
-       alone leaked up to 261 pA at ff_hot: doc/failures.md)
+     - a transmission gate between R_aa and NA (lf_tgiso, 1.2 / 2.4 um), open while RUN is low
+       (the driver's three-state alone leaked up to 261 pA at ff_hot; the minimum gate's
+       resistance cost 2.1 mV of DC error at ss_cold: doc/failures.md)
      - sleep bench with PWM stopped high from SLEEP: na_drift_mv (row na_hold)
      - fixed: see na_hold in the results
    * - R5 PWM driver
@@ -136,8 +137,8 @@ named run follow the table.
      - moderate
      - lf_pwmdrv: matched legs, rppd-dominated, about 1.4 kohm
      - drv bench (rows drv_match, drv_r, drv_err); dcerr at every corner and sample; crossings
-     - fixed: dc_err_50 -0.75 mV at tt and -1.46 mV at ss, 85 C, 3.6 V (extracted core before the
-       column reorder, `signoff sim ... dcerr --samples 0`); see the results
+     - fixed: dc_err_50 -0.05 mV at tt nominal, every mismatch sample within +-3.6 mV (results
+       below); -0.14 mV at ss, 85 C, 3.6 V (doc/crossings.md)
    * - R6 buffer input floor
      - the PMOS pair neared triode at 12.5 % of 3.0 V at sf, 85 C: -1.6 mV
      - moderate

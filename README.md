@@ -105,14 +105,16 @@ Run: `.ci/run` on a clean clone of commit 7b60619 (`signoff run` of signoff/leif
 
 - Every row with a bench is met at the three corners, mismatch included, but for the DR3 budget
   cs_unshared (pending, with three recorded attempts; its effect on the ratio is trimmed out,
-  cs_eff_err_pct -0.17 %).  The stretch rows (DC error +-5 mV): the nominal runs meet them at every
-  corner (worst -3.91 mV, ss_cold, 50 %); the mismatch samples do not all (worst -6.77 mV, ss_cold
-  sample 8, 50 %), against -7.55 mV in the first cut.  The driver repair took the nominal 50 %
-  error at tt from -2.65 mV (first cut) to -0.95 mV.
+  cs_eff_err_pct -0.17 %).  The stretch rows (DC error +-5 mV, the target of the driver repair)
+  are met by the nominal runs (worst -1.99 mV, ss_cold, 50 %) and by every one of the 24 mismatch
+  samples (worst -3.51 mV, ss_cold sample 1, 25 %), against -4.54 mV nominal and -7.55 mV in a
+  sample in the first cut.  The first cut's PWM path alone made -2.65 mV at tt, 50 %; now -0.05 mV.
 - Moved from the schematic to the extraction (tt / ss_cold / ff_hot): tau1 -0.43 / +0.67 / -1.42 %
-  (first cut, schematic, against its design value of 80.29 periods) to +0.27 / +1.94 / -1.21 %
+  (first cut, schematic, against its design value of 80.29 periods) to -0.47 / +1.01 / -1.80 %
   (extracted core with its isolation gate and trimmed switched units, against the exact mode of
-  80.80 periods, design review R7); ripple 0.613 / 0.530 / 0.796 mV to 0.58 / 0.49 / 0.77 mV.
+  80.80 periods, design review R7); core_tau1 (the core alone) -0.74 / +0.64 / -2.01 %; ripple
+  0.613 / 0.530 / 0.796 mV to 0.59 / 0.50 / 0.79 mV.  The drawn switched nodes cost about 2.3 % of
+  tau1 before the Cs units were trimmed (core_tau1 -2.83 % at ff_hot then).
 - The func bench reads the output's step 8 frames (1 ms) after the duty steps, against the ideal
   ladder's step at the same frame; the locked row's words say 2 ms.  8 frames is the CPU plan's
   choice (design review R14) and keeps the main job under 8 minutes; the ratio compares like with

@@ -2,10 +2,12 @@
 # Corner crossings
 
 Each block's shortest bench at the crossings that the specification's ranges allow, beyond
-the three locked corners (schematic, estimated wire loads, no mismatch samples).  Corners
+the three locked corners (no mismatch samples; block benches on their schematics with estimated
+wire loads, dcerr and tau1 on the extracted core).  Corners
 are defined in crossings/crossings.toml; the rows and their limits are the project's own
 (signoff/leifilt.toml and its locked limits), judged by signoff.  Command for each line:
 `signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0 -j 1`.
+Run: `make crossings` on commit 0777456.
 
 | bench | corner | row | figure | limit | verdict |
 |---|---|---|---|---|---|
@@ -93,17 +95,17 @@ are defined in crossings/crossings.toml; the rows and their limits are the proje
 | drv | fs_hot_hi | drv_err | 0.0113352 mV | at least 0, at most 1 | met |
 | bufdc | fs_hot_hi | buffer_floor | 0.00521996 mV | at least -0.5, at most 0.5 | met |
 | pm | fs_hot_hi | buffer_pm | 78.2812 deg | at least 55 | met |
-| dcerr | ss_hot_hi | dc_err_12p5_stretch | -0.3091 mV | at least -5, at most 5 | met |
-| dcerr | ss_hot_hi | dc_err_25_stretch | -0.7332 mV | at least -5, at most 5 | met |
-| dcerr | ss_hot_hi | dc_err_50_stretch | -1.8273 mV | at least -5, at most 5 | met |
-| dcerr | ss_hot_hi | ripple | 0.6262 mV | at least 0, at most 2 | met |
-| dcerr | ss_hot_hi | dc_err_offgrid | -2.5388 mV | at least -15, at most 15 | met |
-| dcerr | fs_cold_hi | dc_err_12p5_stretch | -0.2374 mV | at least -5, at most 5 | met |
-| dcerr | fs_cold_hi | dc_err_25_stretch | -0.3426 mV | at least -5, at most 5 | met |
-| dcerr | fs_cold_hi | dc_err_50_stretch | -0.9131 mV | at least -5, at most 5 | met |
-| dcerr | fs_cold_hi | ripple | 0.6445 mV | at least 0, at most 2 | met |
-| dcerr | fs_cold_hi | dc_err_offgrid | -1.4647 mV | at least -15, at most 15 | met |
-| tau1 | ss_cold_bcs | tau1 | -1.0059 % | at least -3, at most 3 | met |
-| tau1 | ff_hot_wcs | tau1 | 1.725 % | at least -3, at most 3 | met |
+| dcerr | ss_hot_hi | dc_err_12p5_stretch | -0.1779 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | dc_err_25_stretch | -0.1444 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | dc_err_50_stretch | -0.1427 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | ripple | 0.6409 mV | at least 0, at most 2 | met |
+| dcerr | ss_hot_hi | dc_err_offgrid | -0.6687 mV | at least -15, at most 15 | met |
+| dcerr | fs_cold_hi | dc_err_12p5_stretch | -0.1986 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | dc_err_25_stretch | -0.1577 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | dc_err_50_stretch | -0.1529 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | ripple | 0.6527 mV | at least 0, at most 2 | met |
+| dcerr | fs_cold_hi | dc_err_offgrid | -0.6637 mV | at least -15, at most 15 | met |
+| tau1 | ss_cold_bcs | tau1 | -1.7844 % | at least -3, at most 3 | met |
+| tau1 | ff_hot_wcs | tau1 | 1.0218 % | at least -3, at most 3 | met |
 
 Lines not met (missed or not run): 0.
