@@ -10,6 +10,10 @@ SHELL := /bin/bash
 #   make crossings, make sleep-r13    runs made once, outside CI (doc/crossings.md)
 
 PYTHON ?= python3
+# signoff runs at most this many simulations at once: on this 8-vCPU machine eight ngspice runs side
+# by side took 15-25 % more CPU each than four (dcerr 304 s against 264 s alone at tt), which put CI
+# past its 200 CPU minutes (200.8 in the run of commit cb55a58)
+SIGNOFF_JOBS ?= 4
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -51,7 +55,7 @@ signoff:
 	@mkdir -p build
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
-	  signoff run $$c 2>&1 | tee build/$$(basename $$c .toml).signoff.txt; \
+	  signoff run -j $(SIGNOFF_JOBS) $$c 2>&1 | tee build/$$(basename $$c .toml).signoff.txt; \
 	  status=$${PIPESTATUS[0]}; \
 	  last=$$(tail -n 1 build/$$(basename $$c .toml).signoff.txt); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff ended: $$last"; exit 1;; esac; \

@@ -167,7 +167,7 @@ On a fresh machine, from the project's root (each installs or checks its Python 
 tools first):
 
 - `make main` - the main job: the drawn core, then the whole circuit at typical (the func bench,
-  about 6 minutes of one core), with a progress line every 30 s, its figures, and a PNG of VOUT
+  about 7 minutes of one core), with a progress line every 30 s, its figures, and a PNG of VOUT
   at build/vout_func_tt.png.
 - `make test` - the tests, what `.ci/run` runs: pytest, the generated files' checks, the
   sequencer's Icarus benches, the drawn core, then `signoff run` on each configuration in signoff/
