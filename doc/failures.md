@@ -232,3 +232,16 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   NA over 2 ms.
 - **Run:** scratch copies, `signoff sim signoff/leifilt.toml dcerr --corner ss_cold --samples 0
   --schematic` with the three gates.
+
+## CI past 200 CPU minutes with the wider isolation gate
+- **Failed:** `.ci/run` on a clean clone of cb55a58 took 200.8 CPU minutes (allowance 200); the same
+  on 7b60619 (minimum gate) took 164.5.  The dcerr runs went from 218-281 s to 290-372 s each with
+  the same number of time points (21,714 against 21,735 at tt); the other benches moved by under 10 %.
+- **Cause:** each dcerr run of the new extraction costs more per time point (264 s at tt alone on an
+  idle machine), and eight ngspice runs side by side on the 8-vCPU machine cost 15-25 % more CPU
+  each than one alone (304 s against 264 s at tt).
+- **Fix:** `make test` lets signoff run four simulations at once (SIGNOFF_JOBS); CI's wall time
+  grows, its CPU falls (README, CPU time).  Not found: why the wider gate's extraction costs more a
+  time point.
+- **Run:** `.ci/run` on clean clones of 7b60619, cb55a58 and the final commit; `signoff sim
+  signoff/leifilt.toml dcerr --corner tt --samples 0` alone.
