@@ -26,7 +26,8 @@ deps:
 	@$(PYTHON) -c "import numpy, pytest, matplotlib, klayout.db"
 
 tools:
-	@for t in ngspice signoff iverilog vvp yosys klayout; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@for t in ngspice signoff iverilog vvp yosys klayout openroad; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+	@f=$${FLOW_HOME:-/opt/orfs/flow}; [ -f "$$f/Makefile" ] && [ -d "$$f/platforms/ihp-sg13g2" ] || { echo "FLOW_HOME ($$f) holds no OpenROAD flow with ihp-sg13g2"; exit 1; }
 	@[ -d "$(PDK_ROOT)/ihp-sg13g2" ] || { echo "PDK_ROOT has no ihp-sg13g2"; exit 1; }
 
 main: deps tools layout
@@ -49,6 +50,7 @@ check-generated:
 	$(PYTHON) design/gen_presets.py --check
 	$(PYTHON) design/gen_stimuli.py --check
 	$(PYTHON) design/gen_drv_bench.py --check
+	$(PYTHON) design/gen_curves.py --check
 
 # signoff exits non-zero on SIGNOFF FAIL or ERROR; OPEN (everything failing is pending) exits 0.
 signoff:
@@ -71,12 +73,12 @@ netlists:
 
 seq-rtl:
 	mkdir -p build/lf_seq
-	iverilog -g2012 -o build/lf_seq/tb_rtl.vvp rtl/lf_seq.sv rtl/tb_lf_seq.sv
+	iverilog -g2012 -I rtl -o build/lf_seq/tb_rtl.vvp rtl/lf_seq.sv rtl/tb_lf_seq.sv
 	vvp -n build/lf_seq/tb_rtl.vvp
 
 # the gate netlist checked against ip/lf_seq.spice (fails if stale), then the same bench on it
 seq-gl: seq-check
-	iverilog -g2012 -o build/lf_seq/tb_gl.vvp rtl/tb_lf_seq.sv build/lf_seq/lf_seq_gl.v \
+	iverilog -g2012 -I rtl -o build/lf_seq/tb_gl.vvp rtl/tb_lf_seq.sv build/lf_seq/lf_seq_gl.v \
 	    $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
 	vvp -n build/lf_seq/tb_gl.vvp
 
@@ -105,3 +107,47 @@ sleep-r13: deps seq-cosim layout
 .PHONY: crossings
 crossings:
 	$(PYTHON) design/crossings.py --jobs $(or $(JOBS),2) $(if $(ONLY),--only $(ONLY))
+
+# the sequencer through the kit's stock OpenROAD flow (build/flow/orfs), its reset test and its bench
+# around the filter model: the command benches flow, seq_reset and seq, outside signoff
+.PHONY: flow seq-reset seq-bench
+flow:
+	bash flow/run.sh
+
+seq-reset:
+	bash benches/seq_reset.sh
+
+seq-bench:
+	bash benches/seq_bench.sh
+
+# ---- datasheet (doc/datasheet.md) ---------------------------------------------------------------
+# make datasheet RUN="label of the run"    the electrical characteristics table from the named run's
+#   values.csv (VALUES), and the step, DC-error and wake curves from its records (FUNC_REC at tt,
+#   SLEEP_REC at tt, 85 C); by default the files a `make test` in this clone leaves in build/.
+# make curves    once, outside CI (curves/curves.toml): the frequency-response decks on the extracted
+#   core at tt (38 CPU minutes in the run of the datasheet, two runs at a time), the buffer's noise at the three corners,
+#   and doc/freq_response.png
+VALUES ?= build/signoff/leifilt/spec/values.csv build/signoff/lf_core/spec/values.csv
+FUNC_REC ?= build/signoff/leifilt/spec/func/tt/func_rec.txt
+SLEEP_REC ?= build/signoff/leifilt/spec/sleep/tt_temp_85/sleep_rec.txt
+CURVE_BENCHES := curve_f250 curve_f500 curve_f1000 curve_f2000
+
+.PHONY: datasheet curves
+# RUN reaches the shell as an environment variable ("$$RUN"), so quotes or backquotes in the label
+# are text, never commands
+datasheet: export RUN := $(RUN)
+datasheet: deps
+	@[ -n "$$RUN" ] || { echo 'name the run: make datasheet RUN="..."'; exit 1; }
+	$(PYTHON) design/datasheet.py "$$RUN" $(VALUES)
+	$(PYTHON) design/plot_curves.py step $(FUNC_REC) 3.3 "$$RUN" doc/step_response.png
+	$(PYTHON) design/plot_curves.py dcerr $(firstword $(VALUES)) "$$RUN" doc/dc_error.png
+	$(PYTHON) design/plot_curves.py wake $(SLEEP_REC) "$$RUN" doc/wake.png
+
+curves: deps tools layout
+	mkdir -p build/curves
+	$(PYTHON) design/gen_curves.py --check
+	printf '%s\n' $(CURVE_BENCHES) | xargs -P 2 -I{} signoff sim curves/curves.toml {} --corner tt --samples 0 -j 1
+	set -e; for c in tt ss_cold ff_hot; do \
+	  signoff sim curves/curves.toml noise --corner $$c --samples 0 -j 1; \
+	  cp build/signoff/curves.sim.noise/spec/noise/$$c/post.log build/curves/noise_$$c.txt; done
+	$(PYTHON) design/plot_curves.py freq build/signoff "make curves (curves/curves.toml at tt)" doc/freq_response.png

@@ -1,10 +1,10 @@
-leifilt dcerr: DC error at 12.5, 25 and 50 % duty and off the clock grid, and ripple, states preset
-* Four channels of the analog part (lf_chan: PWM shifter, core, bias, buffer), one a duty, fed by
+leifilt dcerr: DC error at 12.5, 25 and 50 % duty, and ripple, states preset
+* Three channels of the analog part (lf_chan: PWM shifter, core, bias, buffer), one a duty, fed by
 * one clock set (lf_clocks: CLK, RUN and EN shifters and lf_clkgen) from bench sources on 1.2 V
-* levels, 1 ns edges, 1 kohm (the plan's Budgets, CPU: one clock set for the four copies).  Each
+* levels, 1 ns edges, 1 kohm (the plan's Budgets, CPU: one clock set for the copies).  Each
 * channel's states are preset to the model's periodic state for its duty at the first CK rising
 * edge t0, where RUN rises and the first phi1 begins (design review DR4).  Duties: 12.5, 25, 50 %
-* on the clock grid, and 40 % (12.8 periods) rising 0.37 T after a CK edge (design review DR2).
+* on the clock grid; the off-grid duty of design review DR2 is the dcoff bench (nominal runs only).
 * 44 clock periods at the project's reltol 1e-4: benches/dcerr_post.py turns the drift over the
 * 32-period window from period 12 into the settled DC error through the frame map, and takes the
 * ripple of the 50 % channel's periodic part over that window.
@@ -18,7 +18,7 @@ leifilt dcerr: DC error at 12.5, 25 and 50 % duty and off the clock grid, and ri
 
 VDD vdd 0 pwl(0 0 0.2u {vdd})
 VDDL vddl 0 pwl(0 0 0.2u {vddl})
-* CLK (VCLK) and the four PWM sources (VP1..VP4) are in benches/stim_dcerr.inc
+* CLK (VCLK) and the three PWM sources (VP1..VP3) are in benches/stim_dcerr.inc
 RCLK clk_s clk 1k
 VRUN run_s 0 pwl(0 0 {t0+0.3n} 0 {t0+1.3n} {vddl})
 RRUN run_s run 1k
@@ -40,23 +40,20 @@ CLOAD vout 0 10p
 X1 pwm1 vdd vddl runh runhb enh enhb p1 p1b p2 p2b vout1 dcase
 X2 pwm2 vdd vddl runh runhb enh enhb p1 p1b p2 p2b vout2 dcase
 X3 pwm3 vdd vddl runh runhb enh enhb p1 p1b p2 p2b vout3 dcase
-X4 pwm4 vdd vddl runh runhb enh enhb p1 p1b p2 p2b vout4 dcase
 
 XPRE1 x1.xch.xcore.na x1.xch.n1 x1.xch.n2 x1.xch.n3 x1.xch.xcore.s1 x1.xch.xcore.s2 x1.xch.xcore.s3 vdd lf_state_p125
 XPRE2 x2.xch.xcore.na x2.xch.n1 x2.xch.n2 x2.xch.n3 x2.xch.xcore.s1 x2.xch.xcore.s2 x2.xch.xcore.s3 vdd lf_state_p25
 XPRE3 x3.xch.xcore.na x3.xch.n1 x3.xch.n2 x3.xch.n3 x3.xch.xcore.s1 x3.xch.xcore.s2 x3.xch.xcore.s3 vdd lf_state_p50
-XPRE4 x4.xch.xcore.na x4.xch.n1 x4.xch.n2 x4.xch.n3 x4.xch.xcore.s1 x4.xch.xcore.s2 x4.xch.xcore.s3 vdd lf_state_p40o
 
 .save v(vout1) v(x1.xch.xcore.na) v(x1.xch.n1) v(x1.xch.n2) v(x1.xch.n3)
 .save v(vout2) v(x2.xch.xcore.na) v(x2.xch.n1) v(x2.xch.n2) v(x2.xch.n3)
 .save v(vout3) v(x3.xch.xcore.na) v(x3.xch.n1) v(x3.xch.n2) v(x3.xch.n3)
-.save v(vout4) v(x4.xch.xcore.na) v(x4.xch.n1) v(x4.xch.n2) v(x4.xch.n3)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1u 177.1u 0 0.5u uic
 let t0v = t0 + 0*time
-wrdata dcerr_rec.txt v(vout1) v(x1.xch.xcore.na) v(x1.xch.n1) v(x1.xch.n2) v(x1.xch.n3) v(vout2) v(x2.xch.xcore.na) v(x2.xch.n1) v(x2.xch.n2) v(x2.xch.n3) v(vout3) v(x3.xch.xcore.na) v(x3.xch.n1) v(x3.xch.n2) v(x3.xch.n3) v(vout4) v(x4.xch.xcore.na) v(x4.xch.n1) v(x4.xch.n2) v(x4.xch.n3) t0v
+wrdata dcerr_rec.txt v(vout1) v(x1.xch.xcore.na) v(x1.xch.n1) v(x1.xch.n2) v(x1.xch.n3) v(vout2) v(x2.xch.xcore.na) v(x2.xch.n1) v(x2.xch.n2) v(x2.xch.n3) v(vout3) v(x3.xch.xcore.na) v(x3.xch.n1) v(x3.xch.n2) v(x3.xch.n3) t0v
 .endc
 .end

@@ -1,7 +1,10 @@
-"""Post script of the dcerr bench: settled DC errors, off-grid error and ripple.
+"""Post script of the dcerr and dcoff benches: settled DC errors, ripple, and the off-grid error.
 
-Reads dcerr_rec.txt that benches/dcerr.sp wrote in $SIGNOFF_DIR, with the deck's t0 beside it; VDD
-from $SIGNOFF_VDD.  For each channel, the boundary states (VA, V1, V2, V3 just before the CK rising
+    python3 benches/dcerr_post.py dcerr|dcoff
+
+Reads dcerr_rec.txt (channels 1-3: 12.5, 25, 50 %) or dcoff_rec.txt (channel 4: 40 % off the
+clock grid) that benches/dcerr.sp or benches/dcoff.sp wrote in $SIGNOFF_DIR, with the deck's t0
+beside it; VDD from $SIGNOFF_VDD.  For each channel, the boundary states (VA, V1, V2, V3 just before the CK rising
 edges 12 and 44 periods after t0) and VOUT's mean over that 32-period window give the settled DC
 error through the frame map (design/measure.py, settled_error; the frame map of 32 periods is the
 same from any clock of the frame).  The 50 % channel's ripple is the peak-to-peak of VOUT's
@@ -21,20 +24,25 @@ import sizes  # noqa: E402
 
 START = 12                  # periods from t0 to the window whose drift is converted (fast modes gone)
 EARLY = 0.02                # sample the state this many periods before the CK edge (end of phi2)
-CASES = [("err_12p5_mv", 1, 0.125), ("err_25_mv", 2, 0.25), ("err_50_mv", 3, 0.5), ("err_offgrid_mv", 4, 0.4)]
+BENCHES = {"dcerr": [("err_12p5_mv", 1, 0.125), ("err_25_mv", 2, 0.25), ("err_50_mv", 3, 0.5)],
+           "dcoff": [("err_offgrid_mv", 4, 0.4)]}
 
 
 def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        raise SystemExit("usage: dcerr_post.py dcerr|dcoff")
+    bench = sys.argv[1]
+    cases = BENCHES[bench]
     run = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     lad = ladder.design()
     names = []
-    for _, i, _ in CASES:
+    for _, i, _ in cases:
         names += [f"v(vout{i})", f"v(x{i}.xch.xcore.na)", f"v(x{i}.xch.n1)", f"v(x{i}.xch.n2)", f"v(x{i}.xch.n3)"]
-    rec = measure.read_wrdata(run / "dcerr_rec.txt", names + ["t0v"])
+    rec = measure.read_wrdata(run / f"{bench}_rec.txt", names + ["t0v"])
     t = (rec["time"] - measure.deck_t0(rec)) / ladder.T_CLK
     f = ladder.FRAME
-    for figure, i, duty in CASES:
+    for figure, i, duty in cases:
         nodes = [f"v(x{i}.xch.xcore.na)", f"v(x{i}.xch.n1)", f"v(x{i}.xch.n2)", f"v(x{i}.xch.n3)"]
         x_k = np.array([measure.sample_at(t, rec[n], [START - EARLY])[0] for n in nodes])
         x_n = np.array([measure.sample_at(t, rec[n], [START + f - EARLY])[0] for n in nodes])

@@ -102,8 +102,12 @@ def stimuli():
         "func": [source("VCLK", "clk_s", clock(t_a, 9 * FRAME + 2)),
                  source("VPWM", "pwm_s", pwm(t_a, 10, lambda k: 8 if k == 0 else 16))],
         "dcerr": [source("VCLK", "clk_s", clock(t_a, 46))]
-                 + [source(f"VP{i}", f"pwm{i}", pwm(t_a, 2, lambda k, h=h: h, rise=r))
-                    for i, (h, r) in enumerate(((4, 0.0), (8, 0.0), (16, 0.0), (12.8, 0.37)), start=1)],
+                 + [source(f"VP{i}", f"pwm{i}", pwm(t_a, 2, lambda k, h=h: h))
+                    for i, h in enumerate((4, 8, 16), start=1)],
+        # the off-grid duty alone (its row is judged on nominal runs, so the 24 mismatch runs of
+        # dcerr carry three channels, not four): 12.8 periods high, rising 0.37 T after a CK edge
+        "dcoff": [source("VCLK", "clk_s", clock(t_a, 46)),
+                  source("VP4", "pwm4", pwm(t_a, 2, lambda k: 12.8, rise=0.37))],
         "tau1": [source("VCLK", "clk_s", clock(t_a, 66))],
         "sleep": [source("VCLK", "clk_s", clock(t_b, SLEEP_END, skip=range(CLK_STOP, CLK_RESUME))),
                   source("VPWM", "pwm_s", sleep_pwm(t_b))],

@@ -217,7 +217,7 @@ def waveform(lad, pwm, x0, periods, steps=4):
                 changes, level = pwm.edges(a, b)
                 m, now = _eye(), a
                 for time, value in changes + [(b, None)]:
-                    m = _follow(lad, m, (time - now) * lad.period, level, half == 0) @ m
+                    m = _follow(lad, m, (time - now) * lad.period, level, half == 0)
                     now, level = time, value if value is not None else level
                 s = m @ s
     times.append(float(periods))
@@ -359,6 +359,37 @@ def decaying_part(lad, e0, times, frame=FRAME):
     return v[np.clip(index, 0, len(t) - 1), 3]
 
 
+def stop_window_deviation(lad, pwm, clocks=2, frames=20):
+    """Worst frame-mean deviation of V3 (V) after a restart when the input stops `clocks` clock
+    periods before the ladder does, at either level, against the same run with the input running
+    (the ladder stopped and restarted at the same clock of the frame, its state frozen between).
+    Worst over the clock of the frame where it stops and over both stuck levels, the frame means
+    taken over `frames` frames after the restart from V3 at each CK rising edge."""
+    if clocks < 0 or frames < 1:
+        raise ValueError("clocks >= 0 and frames >= 1")
+    frame = int(round(pwm.frame))
+    start = np.append(embed(periodic_state(lad, pwm)), 1.0)
+    stuck = {level: Pwm(1.0 if level else 0.0, pwm.vdd, frame=pwm.frame) for level in (0, 1)}
+    worst = 0.0
+    for stop in range(frame):
+        ref = start.copy()
+        for n in range(stop):
+            ref = period_map(lad, pwm, n) @ ref
+        for level in (0, 1):
+            s = start.copy()
+            for n in range(stop):
+                s = period_map(lad, stuck[level] if n >= stop - clocks else pwm, n) @ s
+            a, b = ref.copy(), s
+            for _ in range(frames):
+                diff = 0.0
+                for n in range(stop, stop + frame):
+                    m = period_map(lad, pwm, n % frame)
+                    a, b = m @ a, m @ b
+                    diff += b[3] - a[3]
+                worst = max(worst, abs(diff / frame))
+    return worst
+
+
 def main():
     """Print the design figures for the chosen sizes (the model: ideal ladder)."""
     import argparse
@@ -376,6 +407,10 @@ def main():
         print(f"ripple_50_{vdd:g}V_mv = {1e3 * ripple_pp(lad, Pwm(0.5, vdd, rise=0.25)):.3f}")
     for duty in (0.125, 0.25, 0.5):
         print(f"err_{duty:g}_mv = {1e3 * dc_error(lad, Pwm(duty, 3.3, rise=0.25)):.3f}")
+    # a PWM that stops at SLEEP: the ladder runs two more clocks (RUN falls at the second CLK edge)
+    for vdd in (3.3, 3.6):
+        dev = max(stop_window_deviation(lad, Pwm(d, vdd, rise=0.4)) for d in (0.125, 0.25, 0.5))
+        print(f"stop_at_sleep_dev_{vdd:g}V_mv = {1e3 * dev:.2f}")
 
 
 if __name__ == "__main__":

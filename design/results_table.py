@@ -33,6 +33,15 @@ def limits():
     return out
 
 
+# command benches (no deck): what each simulates
+COMMAND_SOURCES = {
+    "model": "model, from the extracted core",
+    "seq": "sequencer RTL around the model",
+    "seq_reset": "sequencer gate netlist",
+    "flow": "routed sequencer",
+}
+
+
 def sources():
     """{bench: source} from the configurations: a deck that holds the ladder core (lf_core, or a level
     above it) runs the drawn core's extraction, the rest are schematics; a configuration of kind
@@ -45,6 +54,8 @@ def sources():
             core = any(re.match(r"\s*x\S*\s.*\s(lf_core|lf_chan|lf_analog|leifilt)\s*$", line, re.I)
                        for line in deck.splitlines())
             out[bench["name"]] = "extracted" if core or path.name == "lf_core.toml" else "schematic"
+            if "command" in bench and bench["name"] in COMMAND_SOURCES:
+                out[bench["name"]] = COMMAND_SOURCES[bench["name"]]
     return out
 
 

@@ -3,7 +3,7 @@ leifilt design review: the project's table
 
 The plan was reviewed before any circuit (faults DR1-DR6), a second review of the plan gave
 three more cases (second review, cases 1-3), the built first cut was reviewed (R1-R9) and the
-revised plan once more (R10-R14).  Each row: the failing case found in the plan, its
+revised plan once more (R10-R14); the model and the logic brought M1-M2 and L1-L3.  Each row: the failing case found in the plan, its
 severity, the fix taken, the test or run that covers it, and its status now.  Figures name their
 run and source (model: design/ladder.py; schematic: the transistor benches with estimated wire
 loads; extracted: the drawn lf_core's extraction inside the transistor-level circuit).  The
@@ -156,7 +156,7 @@ named run follow the table.
    * - R8 CPU
      - CI took 355-381 CPU minutes
      - serious
-     - dcerr: one clock set for four channels, 44 periods from period 12; func 8 frames; the
+     - dcerr: one clock set for its channels (three; the off-grid duty in dcoff, nominal runs only), 44 periods from period 12; func 8 frames; the
        sequencer in d_cosim in the sleep bench; idd over one frame
      - .ci/run prints its CPU; README's CPU table
      - see README (CPU time) and the closing run
@@ -198,23 +198,81 @@ named run follow the table.
      - reltol 1e-4 everywhere, the allowance by bench (the plan's Budgets)
      - README's CPU table; .ci/run's total
      - see R8
+   * - M1 model and corner
+     - the corner row (8 samples a corner) and tau1_agree are judged on a real-number model that
+       takes its values from block simulations at the same corner and sample
+     - serious (rows not built)
+     - model/lf_filter.sv (the charge equations, the anti-alias RC solved exactly between edges, RUN
+       gating as lf_clkgen); the model bench measures each Cs_eff, C_eff, C_aa and R_aa (with the
+       PWM driver) on the extracted core at the corner and sample, runs the model in Icarus for its
+       corner and tau1, and simulates the first section's tau1 on the extracted core
+     - model bench (rows corner, corner_stretch, tau1_agree); pytest holds the model against
+       design/ladder.py (corner and tau1 within 0.1 %) and a single-section pole; planted fault
+       cs_side_typo (switched units typed 17.17 um) caught by corner
+     - built; figures in the results below
+   * - M2 tau1_agree and the fit window
+     - fitted over 28 periods the transistors' tau1 read 1.1-1.6 % short of the model's (2.7 % over
+       16 periods): the extracted core couples NA to N1 by 129 fF, which the model's grounded
+       capacitors lack, and it weighs most early in the step
+     - moderate
+     - the transistor step runs the tau1 bench's 64 periods (nominal runs only, where tau1_agree is
+       judged)
+     - `signoff sim signoff/leifilt.toml model --corner C --samples 0`: +0.64 / +0.44 / +0.75 %
+       (tt / ss_cold / ff_hot, model against extracted core)
+     - fixed
+   * - L1 sequencer around the model
+     - the sequencer was checked alone, not with the filter whose state it must keep
+     - serious (row not built)
+     - rtl/tb_lf_seq_model.sv: lf_seq (RTL) drives a model copy through sleeps of every length and
+       phase; a reference copy runs the same ladder periods with no stop; frame means compared
+       within 0.1 mV; the output held while RUN is low; READY within 10 us; EN low while CLK is
+       stopped; the cases of the sequencer's own bench
+     - seq bench (row seq_bench); planted fault seq_restart_at_frame_start caught by it
+     - built
+   * - L2 PWM stops at SLEEP at the other level
+     - RUN falls at the second CLK edge after SLEEP, so a PWM that stops at SLEEP at the level it
+       would not have had feeds the ladder a wrong input for up to two clocks: the frame mean after
+       the restart moves by up to 11.86 mV at 3.3 V and 12.94 mV at 3.6 V (model: `python3
+       design/ladder.py`, stop_window_deviation, worst over stop clock, level and 12.5/25/50 % duty)
+     - moderate (outside the contract as now written)
+     - the contract: PWM, like CLK, runs unchanged until READY falls (the datasheet's Sleep and wake
+       and Known limitations); stopping the ladder at SLEEP itself would cut a phase and lose the
+       frame's clock count
+     - the seq bench compares its episodes with PWM running to the stop; the sequencer's own bench
+       stops PWM at SLEEP; the sleep bench stops PWM high in its high half (no wrong input)
+     - open as a contract term (datasheet)
+   * - L3 reset and flow
+     - the sequencer's gate netlist had no reset test of its own, and had not been placed and routed
+     - moderate (rows not built)
+     - rtl/tb_seq_reset.sv: six copies of the gate netlist, every flop unknown at the start, RST_N
+       low before the first CLK edge, EN/RUN/READY watched for X or Z; flow/: the kit's stock
+       OpenROAD flow at the slow and fast Liberty corners with a 5 % derate
+     - seq_reset bench (a planted copy with READY's flop unreset counted 9); flow bench (rows
+       flow_route, flow_setup, flow_hold); the flow counts router DRC, antenna, slew, capacitance,
+       fanout and the kit's DRC deck's findings after the platform's density fill, and prints the
+       deck's 13 global density and 800 x 800 um coverage findings apart (drc_density): those
+       rules read a chip, not a 140 um block
+     - built
 
 Results of the named run (generated):
 
 .. results:begin
 (GENERATED by design/results_table.py from signoff's values.csv; do not edit.)
 
-.. csv-table:: Results, `.ci/run` on a clean clone of commit dc15144 with an empty HOME (`signoff run` of signoff/leifilt.toml and signoff/lf_core.toml, 2026-12-25; the same figures to the last digit as the run of cb55a58)
+.. csv-table:: Results, `.ci/run` on a clean clone of commit 09169f7 with an empty HOME (`signoff run` of signoff/leifilt.toml and signoff/lf_core.toml, 2026-12-25; the same figures to the last digit as the run of 1981d58)
    :header: "row", "limit", "unit", "tt", "ss_cold", "ff_hot", "worst sample", "source"
 
+   "corner", "95 to 105", "Hz", "100.109 (worst of 8)", "99.3516 (worst of 8)", "100.821 (worst of 8)", "100.821 (of 24)", "model, from the extracted core"
+   "corner_stretch", "98 to 102", "Hz", "100.054", "99.3925", "100.766", "", "model, from the extracted core"
    "tau1", "-3 to 3", "%", "-0.4722", "1.0062", "-1.8001", "", "extracted"
-   "dc_err_12p5", "-15 to 15", "mV", "-1.8337 (worst of 8)", "-2.1923 (worst of 8)", "-2.053 (worst of 8)", "-2.1923 (of 24)", "extracted"
-   "dc_err_25", "-15 to 15", "mV", "-2.6607 (worst of 8)", "-3.5139 (worst of 8)", "-3.1686 (worst of 8)", "-3.5139 (of 24)", "extracted"
-   "dc_err_50", "-15 to 15", "mV", "2.2039 (worst of 8)", "-3.1383 (worst of 8)", "-3.0234 (worst of 8)", "-3.1383 (of 24)", "extracted"
-   "dc_err_12p5_stretch", "-5 to 5", "mV", "-0.1331", "-0.4965", "-0.3533", "", "extracted"
-   "dc_err_25_stretch", "-5 to 5", "mV", "-0.0732", "-0.9648", "-0.5561", "", "extracted"
-   "dc_err_50_stretch", "-5 to 5", "mV", "-0.048", "-1.9924", "-1.5695", "", "extracted"
-   "ripple", "0 to 2", "mV", "0.5925", "0.4967", "0.7865", "", "extracted"
+   "tau1_agree", "-2 to 2", "%", "0.6362", "0.4395", "0.7463", "", "model, from the extracted core"
+   "dc_err_12p5", "-15 to 15", "mV", "-1.8265 (worst of 8)", "-2.1863 (worst of 8)", "-2.0443 (worst of 8)", "-2.1863 (of 24)", "extracted"
+   "dc_err_25", "-15 to 15", "mV", "-2.655 (worst of 8)", "-3.5135 (worst of 8)", "-3.1609 (worst of 8)", "-3.5135 (of 24)", "extracted"
+   "dc_err_50", "-15 to 15", "mV", "2.2023 (worst of 8)", "-3.1378 (worst of 8)", "-3.0251 (worst of 8)", "-3.1378 (of 24)", "extracted"
+   "dc_err_12p5_stretch", "-5 to 5", "mV", "-0.1236", "-0.4903", "-0.3457", "", "extracted"
+   "dc_err_25_stretch", "-5 to 5", "mV", "-0.0662", "-0.9636", "-0.5523", "", "extracted"
+   "dc_err_50_stretch", "-5 to 5", "mV", "-0.0416", "-1.995", "-1.5716", "", "extracted"
+   "ripple", "0 to 2", "mV", "0.5928", "0.497", "0.7868", "", "extracted"
    "hold_step", "-5 to 5", "mV", "0.0163", "0.0998", "0.1013", "", "extracted"
    "wake_settle", "0 to 10", "us", "0.8862", "0.978", "0.752", "", "extracted"
    "buffer_pm", ">= 55", "deg", "77.8257", "78.7097", "76.3051", "", "schematic"
@@ -222,7 +280,12 @@ Results of the named run (generated):
    "idd", "0 to 60", "uA", "18.3371", "-", "-", "", "extracted"
    "func_tt", "0.95 to 1.05", "", "1.01259", "-", "-", "", "extracted"
    "func", "0.95 to 1.05", "", "1.01259", "0.98964", "1.03458", "", "extracted"
-   "dc_err_offgrid", "-15 to 15", "mV", "-0.5313", "-2.0239", "-1.8425", "", "extracted"
+   "seq_bench", "0 to 0", "", "0", "-", "-", "", "sequencer RTL around the model"
+   "seq_reset", "0 to 0", "", "0", "-", "-", "", "sequencer gate netlist"
+   "flow_route", "0 to 0", "", "0", "-", "-", "", "routed sequencer"
+   "flow_setup", ">= 0", "ns", "974.974", "-", "-", "", "routed sequencer"
+   "flow_hold", ">= 0", "ns", "0.1329", "-", "-", "", "routed sequencer"
+   "dc_err_offgrid", "-15 to 15", "mV", "-0.5277", "-2.0248", "-1.8417", "", "extracted"
    "ready", "<= 10", "us", "6.8391", "6.8391", "6.8391", "", "extracted"
    "wake_phase", "-2 to 2", "mV", "0.0175", "0.0984", "0.1016", "", "extracted"
    "na_hold", "-2 to 2", "mV", "1.1584", "0.9413", "-0.3123", "", "extracted"

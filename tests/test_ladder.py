@@ -130,3 +130,38 @@ def test_bad_ladders_and_inputs_fail():
 def test_design_units_finds_the_chosen_count():
     units, f = ladder.design_units(100.0, raa=sizes.RAA, caa=sizes.CAA_UNITS * CU)
     assert units == sizes.C_UNITS and abs(f - 100.0) < 0.5
+
+
+@pytest.mark.parametrize("duty, rise", [(0.4, 0.37), (0.125, 0.25), (0.5, 0.0)])
+def test_waveform_matches_period_maps_off_grid(duty, rise):
+    """waveform() steps through each PWM edge inside a sub-step once: its state at every CK rising
+    edge equals the product of the period maps (an edge's first part applied twice moved the
+    off-grid state by tens of microvolts)."""
+    lad = ladder.design()
+    pwm = ladder.Pwm(duty, 3.3, rise=rise)
+    x0 = np.array([1.0, 1.1, 1.2, 1.3])
+    t, v = ladder.waveform(lad, pwm, x0, 33, steps=4)
+    s = np.append(ladder.embed(x0), 1.0)
+    for n in range(33):
+        s = ladder.period_map(lad, pwm, n) @ s
+        k = int(np.argmin(abs(t - (n + 1))))
+        assert t[k] == pytest.approx(n + 1)
+        # waveform() records the state after the next phi1's charge sharing (the last point: before it)
+        want = s if n == 32 else ladder._phi1_start(lad, ladder._eye()) @ s
+        assert v[k] == pytest.approx(want[:4], abs=1e-9)
+
+
+def test_stop_window_deviation_known_cases():
+    """No window, no deviation; a stuck input over twice the clocks deviates about twice as much; the
+    deviation scales with VDD; a bad argument fails."""
+    lad = ladder.design()
+    pwm = ladder.Pwm(0.25, 3.3, rise=0.4)
+    assert ladder.stop_window_deviation(lad, pwm, clocks=0, frames=3) == pytest.approx(0.0, abs=1e-12)
+    one = ladder.stop_window_deviation(lad, pwm, clocks=1, frames=6)
+    two = ladder.stop_window_deviation(lad, pwm, clocks=2, frames=6)
+    assert 1.7 < two / one < 2.1
+    hi = ladder.stop_window_deviation(lad, ladder.Pwm(0.25, 3.6, rise=0.4), clocks=2, frames=6)
+    assert hi / two == pytest.approx(3.6 / 3.3, rel=1e-6)
+    assert 5e-3 < two < 20e-3
+    with pytest.raises(ValueError):
+        ladder.stop_window_deviation(lad, pwm, clocks=-1)

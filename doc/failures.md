@@ -245,3 +245,121 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   time point.
 - **Run:** `.ci/run` on clean clones of 7b60619, cb55a58 and the final commit; `signoff sim
   signoff/leifilt.toml dcerr --corner tt --samples 0` alone.
+
+## The model bench's short tau1 deck stopped on its clock source
+- **Failed:** the first model bench deck, a PULSE CK source, stopped with "Timestep too small" at
+  the CK shifter's input node at a CK edge (tt, 35.25 us).
+- **Cause:** a PULSE source's corners are not break points that the gear integrator lands on the
+  way the project's generated PWL stimuli are.
+- **Fix:** design/model_bench.py writes an explicit PWL clock (model_clk.inc), as the generated
+  stimuli of the other benches do.
+- **Run:** `signoff sim signoff/leifilt.toml model --corner tt --samples 0`.
+
+## The model bench's own ngspice runs had no device models
+- **Failed:** the command bench's decks stopped with the PSP models unknown.
+- **Cause:** ngspice runs that a command bench starts itself do not get signoff's .spiceinit (the
+  kit's OSDI files).
+- **Fix:** the bench writes its own .spiceinit in its run folder (one thread, the kit's OSDI files;
+  it fails when one is missing).
+
+## Icarus compared strings in a case statement wrongly
+- **Failed:** the model's parameter reader matched the wrong names ("%cmp/u operand width mismatch").
+- **Cause:** Icarus's `case` on a string variable.
+- **Fix:** an if/else chain with `==`; tests/test_model.py feeds unknown, repeated, missing and
+  garbled parameters.
+
+## The model's corner read off by the duty's large-signal gain
+- **Failed:** normalising the model's sine response to the mean of V3 over duty put the corner off
+  the exact equations' value.
+- **Cause:** a PWM pulse's effect on NA is not linear in its width, so V3's mean against duty x VDD
+  is not the small-signal DC gain (1.028 at 25 % duty).
+- **Fix:** the sine gain is normalised to the model's small-signal DC gain (duty 0.25 +- 0.2
+  steps); the model's corner then agrees with design/ladder.py on the same values within 1e-4.
+
+## tau1_agree read the drawn core's NA-N1 coupling as a time-constant error on a short window
+- **Failed:** with the transistors' step fitted over 28 periods (to save CPU) tau1_agree read
+  +1.40 / +1.11 / +1.60 % (tt / ss_cold / ff_hot), and +2.7 % over 16 periods: met, but a figure
+  of the fit window rather than of the ladder.
+- **Cause:** the extracted core couples NA to N1 by 129 fF, which the model's grounded capacitors
+  lack; V1's extra rise over the first periods (1.145, 2.08 ... mV at tt) equals 129 fF / C1 x VA.
+  It weighs most in a short window.
+- **Fix:** the transistor step runs 64 periods, as the tau1 bench (tau1 is run on nominal runs only,
+  where tau1_agree is judged, so the 27 runs cost 3 x 37 s more in all).
+- **Run:** `signoff sim signoff/leifilt.toml model --corner C --samples 0` at the three corners.
+
+## The flow's clock tree stopped on hold buffers
+- **Failed:** OpenROAD's CTS step stopped with "Max buffer count reached" (RSZ-0060) after 101
+  hold buffers.
+- **Cause:** the SDC's 1 ns clock uncertainty applied to hold as well as setup.
+- **Fix:** 1 ns for setup, 0.05 ns for hold; one hold buffer is inserted.
+
+## The reset test did not see a flop without reset
+- **Failed:** a planted copy with READY's flop left without reset counted 0 unknown outputs.
+- **Cause:** reset came after three clocks, by which time the inputs had made every state known.
+- **Fix:** RST_N falls before the first CLK edge and the outputs are checked from 1 ns after it;
+  the planted copy then counts 9.  Also: `$isunknown` on a bit-select inside an automatic task
+  read known bits as unknown in Icarus (18 false counts; cause not found): explicit `!== 1'b0 /
+  1'b1` comparisons.
+
+## The sequencer bench's reference model ran ahead of the sleeping copy
+- **Failed:** the first bench around the model read frame-mean deviations up to 825 mV.
+- **Cause:** a reference copy running at the same time as the sleeping copy reached each duty change
+  earlier in its count of ladder periods.
+- **Fix:** the reference runs after the episodes, with the duty taken per ladder frame; a PWM that
+  stops at SLEEP (two clocks before RUN falls) changes the ladder's input for those clocks, a real
+  deviation (up to 6.9 mV summed over the bench's many episodes), so the compared episodes stop PWM
+  when RUN falls and the sequencer's own bench covers PWM stopping at SLEEP.
+
+## The exact-equation model applied part of a sub-step twice at an off-grid PWM edge
+- **Failed:** the datasheet's frame-rate gain from design/ladder.py came out 0.27 % short at DC and
+  jumped between neighbouring duties.
+- **Cause:** ladder.waveform composed `_follow(...) @ m`, but `_follow` already returns the step
+  applied to m: in a sub-step with a PWM edge inside it, the part before the edge ran twice.
+  frame_mean_v3, dc_error and ripple_pp read wrong wherever an edge falls inside a sub-step
+  (0.035 mV at 12.5 %, rise 0.25 T with one step a half period; 0.011 mV at 40 %, rise 0.37 T).
+  The period and frame maps (presets, the DC-error conversion of the benches) never used it.
+- **Fix:** the composition corrected; tests/test_ladder.py holds waveform against the period maps
+  at off-grid edges.  The worst off-grid error of the plan's scan stays 1.43 mV at 3.3 V.
+- **Run:** `python3 -m pytest tests/test_ladder.py`.
+
+## CI at 222 CPU minutes on an unchanged dcerr
+- **Failed:** `.ci/run` on a clean clone of b8371e5 took 222 CPU minutes (allowance 200) and 61
+  minutes; the run of dc15144 took 166.  The model bench, the flow and the sequencer's benches
+  added about 9 minutes; the rest came from dcerr, whose 27 runs took 161 minutes against 113 with
+  the same decks and the same 21,714 time points at tt.
+- **Cause:** this machine's speed drifts: four dcerr runs side by side took 283 s each at the start
+  of the run, 350-467 s in its middle and 267-292 s at its end (the machine idle but for CI).  A
+  budget that met the allowance by 34 minutes on a good hour does not meet it on a bad one.
+- **Fix:** the off-grid duty, whose row is judged on nominal runs only, left dcerr for a bench of
+  its own (dcoff, one channel, 3 runs): dcerr's 27 runs carry three channels and three PWM
+  sources, not four.  The three grid channels' stimuli and presets are unchanged.
+- **Run:** `.ci/run` on clean clones; run times from the run folders' files.
+
+## The drawn core's spec check crashed on out_of_reach
+- **Failed:** `signoff run signoff/lf_core.toml` stopped its spec check with "File name too long".
+- **Cause:** out_of_reach (on the project row cs_unshared) takes the paths of the three attempts'
+  record files, and was given the records' text.
+- **Fix:** out_of_reach removed; the row stays pending with its analysis and three attempts.
+
+## make datasheet ran the run label's backquotes as a command
+- **Failed:** `make datasheet RUN="\`.ci/run\` on a clean clone ..."` started `.ci/run` in the working
+  tree (stopped after ten minutes, nothing tracked changed).
+- **Cause:** the recipe put "$(RUN)" into the shell's command line, where backquotes run.
+- **Fix:** the label reaches the recipe as an environment variable ("$$RUN"), whose value the
+  shell does not parse again; the tables and curves of the datasheet were then made by calling
+  design/datasheet.py and design/plot_curves.py directly.
+
+## The noise run's operating point did not converge
+- **Failed:** the .noise deck of the buffer and bias (curves/noise.sp) stopped with "Too many
+  iterations without convergence", though a plain `op` converged.
+- **Cause:** the beta multiplier's zero-current state.
+- **Fix:** a `.nodeset` from the running operating point.
+- **Run:** `signoff sim curves/curves.toml noise --corner tt`.
+
+## ngspice's per-device noise totals do not add up for the kit's compiled models
+- **Failed:** the per-device total lines that ngspice prints for the kit's compiled MOS and rppd
+  models read up to 33 times the whole circuit's total noise.
+- **Cause:** not found (ngspice with the kit's OSDI models); the individual sources add up in power
+  to ngspice's own total within 1 %.
+- **Fix:** the estimate integrates the output spectrum and checks each source for a negative
+  density; it never uses those total lines (curves/noise_post.py).

@@ -1,0 +1,270 @@
+# leifilt — third-order switched-capacitor PLL loop filter (IHP SG13G2, 3.3 V)
+
+leifilt is the loop filter of the 8 kHz timing PLL of an Ethernet PHY.  It takes the phase
+detector's pulse-width-modulated output (1.2 V logic, one pulse an 8 kHz frame, 12.5-50 % duty)
+and drives the VCO's control input (10 pF) with its frame-averaged value, through a third-order
+passive ladder with a -3 dB corner at 100 Hz and no external parts.  In low-power idle it holds
+the loop state with its bias, buffer and clocks off and the 3.3 V rail up, and its output is valid
+again within 10 us of wake.
+
+Every figure below names the run that made it and its source: **model** (the ladder's exact charge
+equations in z), **schematic** (hand-written transistor netlists with estimated wire loads) or
+**extracted** (benches that hold the drawn ladder core lf_core as extracted from its layout, with the
+other blocks as schematics).  Noise is an estimate (section Output noise).
+
+## Features
+
+- Third-order ladder of switched-capacitor resistors: each resistor is one 0.5 pF MIM unit switched
+  at 256 kHz (R = T/Cu = 7.8 Mohm), so every time constant is the clock period times a ratio of
+  identical units (C_k = 76 units a section); corner 99.6 Hz at design values, 99.35-100.82 Hz
+  over the corners and mismatch samples with the extracted core's capacitances and R_aa (model
+  bench, the table's run).
+- Continuous anti-alias RC ahead of the first switch (390 kohm, 90 pF, 9 clock periods): a PWM edge
+  anywhere in a clock period counts by its true width.
+- DC error within +-5 mV at every corner with mismatch (extracted), against +-15 mV specified.
+- Unity-gain buffer (two-stage Miller OTA, PMOS input pair) into 10 pF, phase margin above 76 deg.
+- 18 uA active supply (VDD and VDDL together, tt); a few nA asleep.
+- Sleep/wake sequencer in standard cells: frame-aligned stop and restart, the anti-alias node held,
+  READY 6.8 us after wake.
+
+## Block diagram
+
+```
+ 1.2 V domain (VDDL)                          VDD domain (3.0-3.6 V)
+ CLK ---+--------------------[lf_lvlshift]-- CKH --> lf_clkgen --> P1 P1B P2 P2B --+
+        |   +----------+                                ^ RUNH                   |
+ SLEEP -+-->|  lf_seq  |-- RUN ----[lf_lvlshift]---------+-- RUNH/RUNHB ---+      v
+ RST_N -+-->| (kit std |-- EN -----[lf_lvlshift]-- ENH/ENHB --> lf_bias   |   lf_core
+ PWM ---+-->|  cells)  |-- READY                                  | VBP   |   VIN -> R_aa -> TG -> NA (C_aa)
+        |   +----------+                                          v       v          3 SC sections
+        +--------------------[lf_lvlshift]-- VINH --> lf_pwmdrv -- VIN -->         N1 N2 N3
+                                                                 lf_ota (unity gain) <-- N3
+                                                                   |
+                                                                 VOUT (10 pF)
+```
+
+| block | job |
+|---|---|
+| lf_seq | sleep/wake sequencer (kit standard cells, 1.2 V): EN, RUN, READY; counts the PWM frame so the ladder stops and restarts at the same clock of the frame |
+| lf_lvlshift | 1.2 V to VDD level shifter, no static current (CLK, RUN, EN, PWM) |
+| lf_clkgen | two non-overlapping phases (gap 24 ns or more), both held off while RUN is low |
+| lf_pwmdrv | matched PWM driver into R_aa (pull-up and pull-down within 5 %, about 1.4 kohm), three-state while RUN is low |
+| lf_core | anti-alias RC, isolation gate, three switched-capacitor sections (411 units of 0.5 pF, common-centroid); the drawn block |
+| lf_bias | beta-multiplier bias with start-up, off while EN is low |
+| lf_ota | unity-gain output buffer into 10 pF, output floating while EN is low |
+
+## Pins
+
+`.subckt leifilt VDD VSS VDDL CLK PWM SLEEP RST_N VOUT READY`
+
+| pin | domain | direction | function | load / drive |
+|---|---|---|---|---|
+| VDD | supply | - | 3.0-3.6 V analog supply; stays up in sleep | 18 uA active (with VDDL, tt), nA asleep |
+| VSS | ground | - | ground of both domains | |
+| VDDL | supply | - | 1.2 V logic supply (sequencer, level-shifter inputs); stays up in sleep | |
+| CLK | VDDL | in | 256 kHz, 50 % clock; rising edges define the ladder's clock periods; may stop once READY is low | gates of the sequencer and the CLK shifter (the benches drive it through 1 kohm with 100 fF of wire) |
+| PWM | VDDL | in | phase detector output: high for duty x 125 us from each frame start (the rising edge); runs unchanged until READY falls | sequencer synchroniser and the PWM shifter |
+| SLEEP | VDDL | in | high: enter low-power idle (stop at the second CLK rising edge); low: wake (EN rises at once) | sequencer |
+| RST_N | VDDL | in | active-low reset; acts as a wake with stop phase 0 | sequencer |
+| VOUT | VDD | out | filtered output, duty x VDD, to the VCO control input; floating (held by its load) while asleep | 10 pF load; buffer phase margin above 76 deg into it |
+| READY | VDDL | out | output valid: low from one clock after the stop, high 2 CLK rising edges after SLEEP falls | a standard-cell output |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| CLK frequency (duty 50 %) | | 256 | | kHz |
+| PWM frame rate (32 CLK periods) | | 8 | | kHz |
+| PWM duty | 12.5 | | 50 | % |
+| VOUT load | | 10 | | pF |
+
+PWM's edges keep a fixed position within the CLK period (the PHY derives both from one
+reference), also across a sleep; see Known limitations.  Corners of the characteristics below: tt
+(3.3 V, 27 C), ss_cold (3.0 V, -40 C, slow passives), ff_hot (3.6 V, 85 C, fast passives); rows
+marked temp=85 run each corner's process and supply at 85 C.
+
+## Electrical characteristics
+
+Min, typ and max are taken over the run's corners and its fixed-seed mismatch samples (8 a corner
+where a row has them); typ is the nominal run at tt.  The source column says what was simulated.
+"not in this run" marks a row the run did not produce.
+
+<!-- datasheet:begin -->
+(GENERATED by design/datasheet.py from signoff's values.csv; do not edit.)
+
+Run: `.ci/run` on a clean clone of commit 09169f7 with an empty HOME (`signoff run` of signoff/leifilt.toml and signoff/lf_core.toml, 2026-12-25; the same figures to the last digit as the run of 1981d58)
+
+| row | parameter | min | typ | max | limit | unit | source | over |
+|---|---|---|---|---|---|---|---|---|
+| corner | ladder -3 dB corner, 100 Hz +-5% (model, from block simulations at the same corner and sample) | 99.35 | 100.1 (mean of 8 at tt) | 100.8 | 95 to 105 | Hz | model, from the extracted core | 24 mismatch samples |
+| corner_stretch | ladder -3 dB corner, 100 Hz +-2% (model) | 99.39 | 100.1 | 100.8 | 98 to 102 | Hz | model, from the extracted core | 3 corners (tt, ss_cold, ff_hot) |
+| tau1 | first-section time constant in clock periods against its design value (extracted core) | -1.8 | -0.4722 | 1.006 | -3 to 3 | % | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| tau1_agree | first-section time constant: model against transistors (model and extracted core) | 0.4395 | 0.6362 | 0.7463 | -2 to 2 | % | model, from the extracted core | 3 corners (tt, ss_cold, ff_hot) |
+| dc_err_12p5 | output against duty x VDD at 12.5% duty, states preset, before any trim (extracted core) | -2.186 | -0.5278 (mean of 8 at tt) | 1.215 | -15 to 15 | mV | extracted | 24 mismatch samples |
+| dc_err_25 | output against duty x VDD at 25% duty, states preset, before any trim (extracted core) | -3.514 | -0.3355 (mean of 8 at tt) | 1.249 | -15 to 15 | mV | extracted | 24 mismatch samples |
+| dc_err_50 | output against duty x VDD at 50% duty, states preset, before any trim (extracted core) | -3.138 | 0.3591 (mean of 8 at tt) | 2.202 | -15 to 15 | mV | extracted | 24 mismatch samples |
+| dc_err_12p5_stretch | DC error within +-5 mV at 12.5% duty (extracted core) | -0.4903 | -0.1236 | -0.1236 | -5 to 5 | mV | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| dc_err_25_stretch | DC error within +-5 mV at 25% duty (extracted core) | -0.9636 | -0.0662 | -0.0662 | -5 to 5 | mV | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| dc_err_50_stretch | DC error within +-5 mV at 50% duty (extracted core) | -1.995 | -0.0416 | -0.0416 | -5 to 5 | mV | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| ripple | output ripple peak-to-peak at 50% duty, states preset to their mean (extracted core) | 0.497 | 0.5928 | 0.7868 | 0 to 2 | mV | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| hold_step | output after 2 ms asleep at 85 C against its value before sleep (transistors) | 0.0163 | 0.0163 | 0.1013 | -5 to 5 | mV | extracted | 3 corners (tt, ss_cold, ff_hot), at temp=85 |
+| wake_settle | time from wake until the output stays within 1 mV of its settled value, after 2 ms asleep at 85 C (transistors) | 0.752 | 0.8862 | 0.978 | 0 to 10 | us | extracted | 3 corners (tt, ss_cold, ff_hot), at temp=85 |
+| buffer_pm | unity-gain buffer phase margin into 10 pF, worst over the input range (transistors) | 76.31 | 77.83 | 78.71 | >= 55 | deg | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| bias_startup | bias reaches 90% of its settled current from enable and from supply ramp, within the wake time (transistors) | 0.6909 | 0.7333 | 0.7955 | 0 to 10 | us | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| idd | active supply current, VDD and VDDL together, at 50% duty (transistors) | 18.34 | 18.34 | 18.34 | 0 to 60 | uA | extracted | 1 corner (tt) |
+| func_tt | whole circuit filters the PWM: output step 2 ms after the duty steps from 25% to 50%, over the ideal ladder's (transistors) | 1.013 | 1.013 | 1.013 | 0.95 to 1.05 |  | extracted | 1 corner (tt) |
+| func | whole circuit filters the PWM at every corner: output step after 2 ms over the ideal ladder's (transistors) | 0.9896 | 1.013 | 1.035 | 0.95 to 1.05 |  | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| seq_bench | self-checking bench of the sequencer around the filter model: failed checks | 0 | 0 | 0 | 0 to 0 |  | sequencer RTL around the model | 1 corner (tt) |
+| seq_reset | reset test in Icarus: outputs unknown after reset | 0 | 0 | 0 | 0 to 0 |  | sequencer gate netlist | 1 corner (tt) |
+| flow_route | sequencer through the kit's stock OpenROAD flow: routing and DRC violations | 0 | 0 | 0 | 0 to 0 |  | routed sequencer | 1 corner (tt) |
+| flow_setup | worst setup slack of the routed sequencer at the slow and fast corners with a 5% derate | 975 | 975 | 975 | >= 0 | ns | routed sequencer | 1 corner (tt) |
+| flow_hold | worst hold slack of the routed sequencer at the slow and fast corners with a 5% derate | 0.1329 | 0.1329 | 0.1329 | >= 0 | ns | routed sequencer | 1 corner (tt) |
+| dc_err_offgrid | DC error at 40 % duty (12.8 clock periods high) with the PWM edges off the clock grid (0.37 T after a CK edge), states preset (design review DR2; schematic until the core is drawn) | -2.025 | -0.5277 | -0.5277 | -15 to 15 | mV | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| ready | wake: READY (output valid) up, from SLEEP falling, after 2 ms asleep at 85 C; the clocks restart later, at the frame's stop phase (the plan, Sleep and wake) | 6.839 | 6.839 | 6.839 | <= 10 | us | extracted | 3 corners (tt, ss_cold, ff_hot), at temp=85 |
+| wake_phase | peak frame-mean deviation of VOUT after the restart against the orbit before the sleep, 16.7 frames asleep with PWM stopped high, at 85 C (design review R3, R10-R12) | 0.0175 | 0.0175 | 0.1016 | -2 to 2 | mV | extracted | 3 corners (tt, ss_cold, ff_hot), at temp=85 |
+| na_hold | the anti-alias node NA at the restart against its value at the stop, PWM stopped high through the sleep, at 85 C (design review R4) | -0.3123 | 1.158 | 1.158 | -2 to 2 | mV | extracted | 3 corners (tt, ss_cold, ff_hot), at temp=85 |
+| bias_itail | settled OTA tail current after the enable start-up over the expected running current (a copy started by a bench pulse), so a bias that never starts fails (design review R1) | 1 | 1 | 1 | >= 0.7 |  | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| injection | residual charge that one transmission-gate opening leaves on its switched node, at the 12.5 % duty level, worst of the two phases (design review DR1) | -0.06398 | -0.06334 | -0.06132 | -0.25 to 0.25 | fC | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| nonoverlap | non-overlap gap of the two phases at both switch polarities, with RUN toggling at CLK rising edges (the plan, lf_clkgen) | 23.73 | 24.99 | 25.09 | >= 10 | ns | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| sleep_en_off | EN (bias and buffer enable, 1.2 V domain) stays low while CLK is stopped after READY fell, 2 ms asleep at 85 C (second review, case 3) | 0 | 0 | 0 | <= 0.1 | V | extracted | 3 corners (tt, ss_cold, ff_hot), at temp=85 |
+| drv_match | PWM driver: pull-up against pull-down resistance, (Rup - Rdn) over their mean (the plan, PWM driver; design review R5) | -4.526 | -0.8168 | 4.415 | -10 to 10 | % | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| drv_r | PWM driver: the larger of the pull-up and pull-down resistances, at most 1 % of R_aa (the plan, PWM driver) | 1343 | 1432 | 1576 | 0 to 3900 | ohm | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| drv_err | PWM driver's own DC error at NA against an ideal source, largest magnitude of 12.5, 25 and 50 % duty; 1 mV is what drv_match and drv_r allow at 50 % duty and 3.6 V (0.25 x 3.6 V x 390 ohm / 390 kohm = 0.9 mV) | 0.02824 | 0.02824 | 0.1184 | 0 to 1 | mV | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| buffer_floor | buffer unity-gain offset at 12.5 % of VDD against its value at the working range's centre (31.25 %) (design review R6) | 0.003748 | 0.004624 | 0.005047 | -0.5 to 0.5 | mV | schematic | 3 corners (tt, ss_cold, ff_hot) |
+| core_tau1 | first-section time constant in clock periods against its design value, the drawn core alone with its phases from the bench (extracted core) | -2.01 | -0.7447 | 0.6404 | -3 to 3 | % | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| cs_unshared | switched node's capacitance besides its unit (wires, vias, pads; extracted), worst of S1..S3 (design review DR3) | 11.58 | 11.58 | 11.58 | <= 5 | fF | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| cs_n3_coupling | switched node's coupling to N3 (extracted), worst of S1..S3 (design review DR3) | 0.0479 | 0.0479 | 0.0479 | <= 1 | fF | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| cs_eff_err_pct | switched node's total (trimmed unit and its wiring) over an array unit with its share of the array's wiring, minus 1, worst of sections 1..3 (extracted, typical cap_cmim; design review DR3) | -0.1719 | -0.1719 | -0.1719 | -1 to 1 | % | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| n3_na_coupling | N3's coupling to NA (extracted): NA swings about 2 V at the PWM rate, so 10 fF over N3's 38 pF is about 0.5 mV of ripple on N3 | 2.252 | 2.252 | 2.252 | <= 10 | fF | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| n3_n1_coupling | N3's coupling to N1 (extracted): the array's columns and the straps keep N1 off N3 | 1.182 | 1.182 | 1.182 | <= 10 | fF | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| kit_lu_b | farthest N+ point outside the n-well from a substrate tie, the drawn core on its own (LU.b) | 2 | 2 | 2 | <= 20 | um | extracted | 3 corners (tt, ss_cold, ff_hot) |
+| kit_wide_space | places closer than the wide-line spacing rules (Metal1 0.22, Metal2-5 0.24 and 0.6, TopMetal2 5 um), the drawn core on its own | 0 | 0 | 0 | <= 0 |  | extracted | 3 corners (tt, ss_cold, ff_hot) |
+
+<!-- datasheet:end -->
+
+## Typical performance curves
+
+![frequency response](freq_response.png)
+
+*Frequency response at tt.*  Lines: the model (ladder's exact charge equations, design values);
+G(f) is the response of the output's frame means to a duty that moves as a sine frame by frame
+(31.25 % +- 15 %), the stimulus the PLL gives; H(z) is the clock-rate transfer function with the
+input held over each clock.  Points: the extracted core with its clock generator, level shifters
+and PWM driver under that stimulus, states preset to the model's periodic orbit, the sine fitted to
+node 3's frame means over whole modulation periods (`make curves`, tt); crosses: the model for the
+same stimulus and window.
+
+| modulation | transistors (extracted core, tt) | model, same stimulus | model G(f), small signal |
+|---|---|---|---|
+| 250 Hz (32 frames) | -8.93 dB, -94.3 deg | -9.00 dB, -94.8 deg | -9.01 dB, -94.6 deg |
+| 500 Hz (16 frames) | -15.76 dB, -128.4 deg | -15.84 dB, -129.2 deg | -15.89 dB, -129.0 deg |
+| 1 kHz (8 frames) | -25.55 dB, -168.7 deg | -25.62 dB, -170.2 deg | -25.63 dB, -170.2 deg |
+| 2 kHz (8 frames) | -39.86 dB, -210.0 deg | -39.88 dB, -212.6 deg | -39.80 dB, -212.4 deg |
+
+![step response](step_response.png)
+
+*Step response at tt* (the run named in the figure's title, the same as the table's): the whole analog part (extracted core), duty 25 % to 50 % at the second frame,
+states preset to the 25 % orbit, against the model's node 3 for the same PWM.  The row func
+(output step after 8 frames over the model's) is 1.013 at tt, 0.990-1.035 over the corners.
+
+![DC error](dc_error.png)
+
+*DC error against duty x VDD* at each corner (the table's run): nominal runs and 8 mismatch samples a corner
+(extracted core, states preset, before any trim), with the off-grid case (40 %, edges 0.37 T after a
+clock edge).
+
+![wake](wake.png)
+
+*Wake* after 2.1 ms asleep at tt, 85 C, 50 % duty (the table's run; sleep bench: the analog part with the extracted
+core and the sequencer's gate netlist).  SLEEP falls at 0; EN rises with it; VOUT is back within
+1 mV of its value at the stop 0.89 us later; READY rises at 6.8 us; RUN rises at the clock of the
+frame where the ladder stopped, 171 us after the wake here.
+
+![lf_core layout](lf_core_layout.png)
+
+*The drawn core lf_core*: the unit array (C_aa, C1-C3, the three switched units, dummy ring), the
+switch row and R_aa; clean in the kit's DRC, matched in LVS.
+
+## Sleep and wake
+
+| step | when | what |
+|---|---|---|
+| SLEEP rises | any time | |
+| RUN falls | 2nd CLK rising edge after SLEEP rises | the switches and the isolation gate open and the PWM driver turns three-state: the ladder, NA included, holds its state; the frame's clock count is kept as the stop phase |
+| EN, READY fall | one clock later | bias and buffer off; VOUT floats on its load |
+| CLK, PWM | after READY is low | may stop (CLK) or stop high or low or keep running (PWM); until then both run unchanged (below) |
+| SLEEP falls | wake | EN rises at once: bias ready in 0.15 us, VOUT within 1 mV of the held value in 0.75-0.98 us (row wake_settle) |
+| READY rises | 2nd CLK rising edge after SLEEP falls (3.9-7.8 us) | output valid: 6.84 us in the run below (row ready) |
+| RUN rises | at the stop phase of the first full frame after READY (at most two frames) | the ladder resumes at the clock of the frame where it stopped; with no PWM edge within 40 clocks of READY, RUN rises then |
+
+In the run of the table (after 2.1 ms asleep at 85 C, PWM stopped high through the sleep): VOUT
+after the wake differs from its value at the stop by 0.016-0.10 mV (row hold_step), the node NA by
+-0.31 to 1.16 mV (na_hold), and the output's frame means after the restart from the orbit before
+the sleep by at most 0.10 mV (wake_phase).  Supply current asleep (VDD and VDDL, 85 C, printed by
+the same sleep runs): 3.7 nA at tt, 0.44 nA at ss, 24.5 nA at ff, 3.6 V.
+
+## Output noise
+
+An estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so
+the clocked ladder's noise is computed and the buffer's comes from a small-signal .noise run.
+
+- **Buffer and bias** (`signoff sim curves/curves.toml noise --corner C`, schematic): lf_bias and
+  lf_ota as the unity-gain follower of lf_chan, its input held at 31.25 % of VDD by a noiseless
+  source, 10 pF on VOUT, the .noise analysis at that operating point from 1 Hz to 100 MHz.  Output
+  noise density at 1 Hz 7.7 uV/rtHz, at 1 kHz 185 nV/rtHz (tt; flicker noise dominates below a few
+  kHz).
+- **Ladder**: a passive network of capacitors, switches and one resistor at one temperature, fed by
+  a noiseless driver: each switch opening leaves the equilibrium charge distribution, so node 3 holds
+  kT/C3 of variance (C3 = 38 pF), spread over the ladder's band.  The driver's and the PWM source's
+  own noise are not counted.
+- **Total**: the two added in power.  The ladder's part is its whole variance, so the in-band totals
+  are upper bounds for it.
+
+| rms output noise (uV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| buffer, 1 Hz - 100 Hz | 14.7 | 12.7 | 16.4 |
+| buffer, 1 Hz - 4 kHz | 18.7 | 16.1 | 20.7 |
+| buffer, 1 Hz - 100 MHz | 98.0 | 85.8 | 108.9 |
+| ladder kT/C3 (all frequencies) | 10.4 | 9.2 | 11.4 |
+| total, 1 Hz - 100 Hz | 18.0 | 15.7 | 19.9 |
+| total, 1 Hz - 4 kHz | 21.4 | 18.6 | 23.6 |
+
+The kit's noise was checked in the same runs: every noise source (per device and mechanism,
+drain thermal, flicker, induced gate, junction, resistor body) is zero or positive at every
+frequency, both poly resistors make thermal noise, the fully-on switches (the buffer's source and
+Miller switches) read positive channel thermal noise (7.4 and 19.8 uV of the 109 uV total at
+ff_hot), and the sources add up in power to ngspice's total within 1 %.  The device-level total that ngspice prints for the kit's compiled MOS and
+resistor models does not equal the sum of their sources (it reads up to 33 times the whole
+circuit's total), so the estimate integrates the output spectrum and never uses those lines.
+
+## Known limitations
+
+- **CLK shifted against PWM at wake** (design review R13).  The sequencer counts CLK edges, so it
+  cannot recover a phase that CLK lost against PWM during sleep: the restart then slips by that
+  shift, about 2.9 mV (50 %) and 5.1 mV (12.5 %) of frame-mean deviation per clock period of slip
+  (model).  Measured once (`make sleep-r13`: tt, 27 C, extracted core, CLK resumed 0.9 T late):
+  the restart came 0.1 T early against PWM's edges and the output's frame means deviated by
+  0.43 mV (0.018 mV on time).  The interface contract keeps PWM's edges fixed against CLK.
+- **PWM must run until READY falls.**  The ladder stops at the second CLK rising edge after SLEEP
+  rises, so a PWM that stops at SLEEP at the level it would not have had feeds it a wrong input
+  for up to two clock periods: the output's frame mean after the restart then moves by up to
+  11.86 mV at 3.3 V and 12.94 mV at 3.6 V (model: `python3 design/ladder.py`, worst over the clock
+  of the frame, the stuck level and 12.5, 25 and 50 % duty).  Keep PWM (like CLK) running
+  unchanged until READY is low; a PWM that stops in its high half and stays high until then is
+  the sleep bench's case (row wake_phase).
+- **Switched-node wiring** (design review DR3): each switched node carries 11.6 fF of its own
+  wiring against a 5 fF budget (row cs_unshared, extracted); its effect on the ratio is trimmed
+  out in the drawn unit (cs_eff_err_pct -0.17 %) and the time-constant rows are met with it.
+- Noise is an estimate (above); the PWM driver's and the source's noise are not included.
+
+## How the figures are made
+
+- Electrical characteristics: `python3 design/datasheet.py RUN VALUES.csv ...` from the spec/values.csv
+  that `signoff run` leaves for signoff/leifilt.toml and signoff/lf_core.toml (`make datasheet
+  RUN=...`); the README's and the design review's results tables come from the same files.
+- Curves: `make curves` (once, outside CI: the frequency-response decks on the extracted core at tt,
+  38 CPU minutes, two runs at a time, and the noise runs at the three corners) and `make
+  datasheet` (step, DC error and wake curves from the records and values of the named run).
