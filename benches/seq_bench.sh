@@ -7,7 +7,7 @@
 set -euo pipefail
 
 ROOT=$(pwd)
-for f in rtl/lf_seq.sv model/lf_filter.sv rtl/tb_lf_seq_model.sv rtl/lf_seq_checks.svh; do
+for f in rtl/lf_seq.sv model/lf_filter.sv rtl/tb_lf_seq_model.sv rtl/lf_seq_bench.svh; do
     [ -f "$ROOT/$f" ] || { echo "seq: missing $f (run from the project's root)" >&2; exit 1; }
 done
 for t in iverilog vvp; do

@@ -8,12 +8,12 @@ before NA (lf_tgiso).  Run from the project root:
     python3 design/gen_core.py --check    # fails if ip/lf_core.spice differs from what it would write
 """
 
-import argparse
 import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import generated  # noqa: E402
 import sizes  # noqa: E402
 
 OUT = HERE.parent / "ip" / "lf_core.spice"
@@ -70,16 +70,7 @@ def netlist():
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true")
-    args = ap.parse_args()
-    text = netlist()
-    if args.check:
-        if not OUT.exists() or OUT.read_text() != text:
-            sys.exit(f"{OUT} is not what design/gen_core.py writes: run it")
-        return
-    OUT.write_text(text)
-    print(f"wrote {OUT}")
+    generated.write_or_check("design/gen_core.py", __doc__.splitlines()[0], lambda: {OUT: netlist()})
 
 
 if __name__ == "__main__":

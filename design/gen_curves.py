@@ -9,12 +9,12 @@ periods.  curves/curve_post.py fits the sine of its frame means.
 Run from the project root:  python3 design/gen_curves.py [--check]
 """
 
-import argparse
 import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import generated  # noqa: E402
 import freqresp  # noqa: E402
 import gen_stimuli  # noqa: E402
 import ladder  # noqa: E402
@@ -93,21 +93,9 @@ def deck(freq, frames):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true", help="fail if a committed deck differs")
-    args = ap.parse_args()
-    bad = []
-    for freq, frames in POINTS.items():
-        path = OUT / f"curve_f{freq}.sp"
-        new = deck(freq, frames)
-        if args.check:
-            if not path.exists() or path.read_text() != new:
-                bad.append(str(path))
-        else:
-            path.write_text(new)
-            print(f"wrote {path}")
-    if bad:
-        sys.exit("out of date (run python3 design/gen_curves.py): " + ", ".join(bad))
+    generated.write_or_check(
+        "design/gen_curves.py", __doc__.splitlines()[0],
+        lambda: {OUT / f"curve_f{freq}.sp": deck(freq, frames) for freq, frames in POINTS.items()})
 
 
 if __name__ == "__main__":

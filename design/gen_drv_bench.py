@@ -6,6 +6,9 @@ python3 design/gen_drv_bench.py --check  fail if the committed deck differs
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import generated  # noqa: E402
+
 T = 3.90625e-6          # clock period at 256 kHz
 FRAME = 32 * T          # one PWM frame
 T0 = 1e-6               # first PWM rising edge
@@ -148,14 +151,7 @@ def deck():
 
 
 def main(argv):
-    text = deck()
-    if "--check" in argv:
-        if OUT.read_text() != text:
-            print(f"{OUT} differs from design/gen_drv_bench.py's output")
-            return 1
-        return 0
-    OUT.write_text(text)
-    return 0
+    generated.write_or_check("design/gen_drv_bench.py", __doc__.splitlines()[0], lambda: {OUT: deck()}, argv)
 
 
 if __name__ == "__main__":

@@ -8,12 +8,12 @@ channel's seven state nodes (NA, N1..N3, S1..S3).
 Run from the project root:  python3 design/gen_presets.py [--check]
 """
 
-import argparse
 import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import generated  # noqa: E402
 import ladder  # noqa: E402
 
 OUT = HERE.parent / "benches" / "presets.inc"
@@ -68,15 +68,7 @@ def text():
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true")
-    args = ap.parse_args()
-    if args.check:
-        if not OUT.exists() or OUT.read_text() != text():
-            sys.exit(f"{OUT} is not what design/gen_presets.py writes: run it")
-        return
-    OUT.write_text(text())
-    print(f"wrote {OUT}")
+    generated.write_or_check("design/gen_presets.py", __doc__.splitlines()[0], lambda: {OUT: text()})
 
 
 if __name__ == "__main__":

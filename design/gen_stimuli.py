@@ -10,12 +10,12 @@ names; levels are {vddl} (the 1.2 V domain).  Times in the files are in seconds.
 Run from the project root:  python3 design/gen_stimuli.py [--check]
 """
 
-import argparse
 import pathlib
 import sys
 
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
+import generated  # noqa: E402
 import ladder  # noqa: E402
 
 T = ladder.T_CLK          # 3.90625 us
@@ -127,20 +127,9 @@ def text(bench, sources):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true", help="fail if a committed file differs")
-    args = ap.parse_args()
-    bad = []
-    for bench, sources in stimuli().items():
-        path = BENCHES / f"stim_{bench}.inc"
-        new = text(bench, sources)
-        if args.check:
-            if not path.exists() or path.read_text() != new:
-                bad.append(str(path))
-        else:
-            path.write_text(new)
-    if bad:
-        sys.exit("out of date (run python3 design/gen_stimuli.py): " + ", ".join(bad))
+    generated.write_or_check(
+        "design/gen_stimuli.py", __doc__.splitlines()[0],
+        lambda: {BENCHES / f"stim_{bench}.inc": text(bench, sources) for bench, sources in stimuli().items()})
 
 
 if __name__ == "__main__":
