@@ -19,6 +19,7 @@ import csv
 import pathlib
 import re
 import sys
+import textwrap
 
 import matplotlib
 
@@ -191,6 +192,8 @@ def main():
     if not args:
         sys.exit(__doc__)
     kind, rest = args[0], args[1:]
+    if len(rest) >= 3:                                   # the run's label, wrapped to the plot's width
+        rest[-2] = textwrap.fill(rest[-2], 90)
     if kind == "step" and len(rest) == 4:
         step(rest[0], float(rest[1]), rest[2], rest[3])
     elif kind == "dcerr" and len(rest) == 3:

@@ -323,8 +323,10 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Run:** `python3 -m pytest tests/test_ladder.py`.
 
 ## CI at 222 CPU minutes on an unchanged dcerr
-- **Failed:** `.ci/run` on a clean clone of b8371e5 took 222 CPU minutes (allowance 200) and 61
-  minutes; the run of dc15144 took 166.  The model bench, the flow and the sequencer's benches
+- **Failed:** `.ci/run` on a clean clone of an earlier cut of this work (a commit that never landed: that
+  session's machine was shut down at hand-in; its work, with the fix below, was committed again as
+  0d34d27) took 222 CPU minutes (allowance 200) and 61 minutes; the run of dc15144 took 166.  The
+  model bench, the flow and the sequencer's benches
   added about 9 minutes; the rest came from dcerr, whose 27 runs took 161 minutes against 113 with
   the same decks and the same 21,714 time points at tt.
 - **Cause:** this machine's speed drifts: four dcerr runs side by side took 283 s each at the start
