@@ -37,10 +37,13 @@ main: deps tools layout
 
 test: deps tools pytest check-generated seq-rtl seq-gl seq-cosim layout signoff
 
-# the drawn core (build/gds/lf_core.gds; no GDS is committed)
+# the drawn blocks: each layout/lf_*.py writes build/gds/<block>.gds (no GDS is committed).  KLayout
+# finds the kit's PCells through KLAYOUT_PATH and the project's package through KLAYOUT_PYTHONPATH.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz -r
+LAYOUTS := $(wildcard layout/lf_*.py)
 layout:
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lf_core.py
+	@set -e; for s in $(LAYOUTS); do echo "$(KLAYOUT) $$s"; $(KLAYOUT) $$s; done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

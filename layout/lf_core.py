@@ -1,6 +1,6 @@
 """Draw lf_core, the ladder core, with klayout.db and the kit's PCells (library SG13_dev).
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lf_core.py
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. klayout -zz -r layout/lf_core.py
     (-rd out=PATH for another file; -rd part=tg for a test cell of one unit and one switch pair)
 
 writes build/gds/lf_core.gds.  The plan, section "Layout of lf_core": one grid of 22 x 21
@@ -12,26 +12,13 @@ under the array; R_aa as ten straight rppd strips below it.  Straight straps onl
 import os
 import sys
 
-import pya
-
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(globals().get("__file__", "layout/x"))), "..", "design"))
-import sizes  # noqa: E402
-
-# ---- kit layers (GDS layer, datatype) --------------------------------------------------------
-L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
-     "TGO": (44, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
-     "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0),
-     "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0)}
-METALS = ["M1", "M2", "M3", "M4", "M5", "TM1", "TM2"]
-VIAS = ["V1", "V2", "V3", "V4", "TV1", "TV2"]
-VIA_SIZE = [0.19, 0.19, 0.19, 0.19, 0.42, 0.9]
-PAD = {"M1": 0.36, "M2": 0.4, "M3": 0.4, "M4": 0.4, "M5": 0.8, "TM1": 2.0, "TM2": 2.0}
-LABEL_DT = 25                 # NAME layers: metal layer / 25 (with a pin box on datatype 2)
+from leifilt import constants
+from leifilt.layout.kit import Drawer
 
 # ---- array -----------------------------------------------------------------------------------
-CU_SIDE = f"{sizes.CU_SIDE_UM:.2f}u"    # 0.5 pF unit
-CS_SIDE = f"{sizes.CS_SIDE_UM:.2f}u"    # switched units: a unit less their drawn wiring (DR3)
-CS_OFF = (sizes.CU_SIDE_UM - sizes.CS_SIDE_UM) / 2     # the smaller plate centred in its site
+CU_SIDE = f"{constants.CU_SIDE_UM:.2f}u"    # 0.5 pF unit
+CS_SIDE = f"{constants.CS_SIDE_UM:.2f}u"    # switched units: a unit less their drawn wiring (DR3)
+CS_OFF = (constants.CU_SIDE_UM - constants.CS_SIDE_UM) / 2     # the smaller plate centred in its site
 PITCH = 20.2                  # Metal5 plates (MIM + 0.6) 0.74 apart: over M5.f's 0.6 for wide lines
 NI, NJ = 24, 23               # sites with the dummy ring
 # columns of the inner grid (22), mirrored about the centre; 'p' marks a partial column.  Ordered
@@ -75,50 +62,6 @@ def site_map():
         assert (c, 0) not in m
         m[(c, 0)] = s
     return {k: ("NA" if v == "AA" else v) for k, v in m.items()}
-
-
-class Drawer:
-    def __init__(self, name="lf_core"):
-        self.ly = pya.Layout()
-        self.ly.technology_name = "sg13g2"
-        self.ly.dbu = 0.001
-        self.top = self.ly.create_cell(name)
-        self.li = {k: self.ly.layer(*v) for k, v in L.items()}
-        self.cache = {}
-
-    def box(self, layer, x1, y1, x2, y2):
-        self.top.shapes(self.li[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-    def label(self, metal, text, x, y):
-        ln, _ = L[metal]
-        self.top.shapes(self.ly.layer(ln, LABEL_DT)).insert(pya.DText(text, x, y))
-        self.top.shapes(self.ly.layer(ln, 2)).insert(pya.DBox(x - 0.05, y - 0.05, x + 0.05, y + 0.05))
-
-    def pcell(self, name, x, y, mirror=False, rot=0, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cache:
-            c = self.ly.create_cell(name, "SG13_dev", params)
-            if c is None:
-                sys.exit(f"lf_core.py: no PCell {name} in SG13_dev (KLAYOUT_PATH not set to the kit?)")
-            self.cache[key] = c
-        t = pya.DTrans(rot, mirror, x, y)
-        self.top.insert(pya.DCellInstArray(self.cache[key].cell_index(), t))
-        return self.cache[key]
-
-    def stack(self, x, y, lo, hi, pads=True):
-        """Vias from metal lo to metal hi centred at (x, y), with a pad on every metal between."""
-        a, b = METALS.index(lo), METALS.index(hi)
-        for k in range(a, b):
-            s = VIA_SIZE[k] / 2
-            self.box(VIAS[k], x - s, y - s, x + s, y + s)
-        for k in range(a, b + 1):
-            if pads or k in (a, b):
-                p = PAD[METALS[k]] / 2
-                self.box(METALS[k], x - p, y - p, x + p, y + p)
-
-    def write(self, path):
-        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-        self.ly.write(path)
 
 
 # ---- the unit array --------------------------------------------------------------------------
@@ -439,16 +382,17 @@ def draw_core(d):
         if n != "NA":
             d.label("TM1", n, xl, ynodes[n])
     # ---- R_aa: ten straight rppd strips below the node straps, joined by Metal1
-    yr = ynodes["NA"] - 4.0 - 75.61
+    yr = ynodes["NA"] - 4.0 - (constants.RAA_STRIP_L_UM + 0.61)
     xr = xs[0] - 10.0
-    for k in range(10):
-        d.pcell("rppd", xr + 2.0 * k, yr, w="0.5u", l="75u", b="0", ps="0.18u")
-    for k in range(9):
-        ypad = yr - 0.43 if k % 2 == 0 else yr + 75.13
+    n = constants.RAA_STRIPS
+    for k in range(n):
+        d.pcell("rppd", xr + 2.0 * k, yr, w=f"{constants.RAA_W_UM:g}u", l=f"{constants.RAA_STRIP_L_UM:g}u", b="0", ps="0.18u")
+    for k in range(n - 1):
+        ypad = yr - 0.43 if k % 2 == 0 else yr + constants.RAA_STRIP_L_UM + 0.13
         d.box("M1", xr + 2.0 * k + 0.02, ypad, xr + 2.0 * (k + 1) + 0.48, ypad + 0.3)
-    ytop = yr + 75.13
+    ytop = yr + constants.RAA_STRIP_L_UM + 0.13
     # R_aa's end (RA10): Metal1 up, Metal2 across under the NA strap and up to the isolation gate's B
-    xre, yra = xr + 18.25, ynodes["NA"] - 2.5
+    xre, yra = xr + 2.0 * (n - 1) + 0.25, ynodes["NA"] - 2.5
     d.box("M1", xre - 0.23, ytop, xre + 0.23, yra + 0.2)
     d.box("V1", xre - 0.095, yra - 0.095, xre + 0.095, yra + 0.095)
     d.box("M2", xra - 0.15, yra - 0.2, xre + 0.2, yra + 0.2)

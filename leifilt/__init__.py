@@ -1,0 +1,2 @@
+"""leifilt's Python: the design constants, the ladder design, the bench measurements, the
+generators, the documents and plots, and the layout helpers and checks."""
