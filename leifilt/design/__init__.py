@@ -1,0 +1,1 @@
+"""The ladder design: its exact charge equations, frequency response and noise."""
