@@ -32,8 +32,8 @@ tools:
 
 main: deps tools layout
 	mkdir -p build
-	$(PYTHON) design/progress.py signoff sim signoff/leifilt.toml func --corner tt
-	$(PYTHON) design/plot_vout.py build/signoff/leifilt.sim.func/spec/func/tt/func_rec.txt build/vout_func_tt.png
+	$(PYTHON) -m leifilt.docs.progress signoff sim signoff/leifilt.toml func --corner tt
+	$(PYTHON) -m leifilt.docs.plot_vout build/signoff/leifilt.sim.func/spec/func/tt/func_rec.txt build/vout_func_tt.png
 
 test: deps tools pytest check-generated seq-rtl seq-gl seq-cosim layout signoff
 
@@ -45,15 +45,16 @@ layout:
 	mkdir -p build/gds
 	@set -e; for s in $(LAYOUTS); do echo "$(KLAYOUT) $$s"; $(KLAYOUT) $$s; done
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 check-generated:
-	$(PYTHON) design/gen_core.py --check
-	$(PYTHON) design/gen_presets.py --check
-	$(PYTHON) design/gen_stimuli.py --check
-	$(PYTHON) design/gen_drv_bench.py --check
-	$(PYTHON) design/gen_curves.py --check
+	$(PYTHON) -m leifilt.gen.constants --check
+	$(PYTHON) -m leifilt.gen.core --check
+	$(PYTHON) -m leifilt.gen.presets --check
+	$(PYTHON) -m leifilt.gen.stimuli --check
+	$(PYTHON) -m leifilt.gen.drv_bench --check
+	$(PYTHON) -m leifilt.gen.curves --check
 
 # signoff exits non-zero on SIGNOFF FAIL or ERROR; OPEN (everything failing is pending) exits 0.
 signoff:
@@ -69,10 +70,11 @@ signoff:
 	@echo "== signoff/pending (open items)"; cat signoff/pending
 
 netlists:
-	$(PYTHON) design/gen_core.py
-	$(PYTHON) design/gen_presets.py
-	$(PYTHON) design/gen_stimuli.py
-	$(PYTHON) design/gen_seq.py
+	$(PYTHON) -m leifilt.gen.constants
+	$(PYTHON) -m leifilt.gen.core
+	$(PYTHON) -m leifilt.gen.presets
+	$(PYTHON) -m leifilt.gen.stimuli
+	$(PYTHON) -m leifilt.gen.seq
 
 seq-rtl:
 	mkdir -p build/lf_seq
@@ -93,7 +95,7 @@ seq-cosim: seq-check
 
 .PHONY: seq-check
 seq-check:
-	$(PYTHON) design/gen_seq.py --check
+	$(PYTHON) -m leifilt.gen.seq --check
 
 # crossings: each block's shortest bench at the corner crossings (crossings/crossings.toml), two runs
 # at a time; writes doc/crossings.md.  Run once, outside CI.  One case by name:
@@ -109,7 +111,7 @@ sleep-r13: deps seq-cosim layout
 
 .PHONY: crossings
 crossings:
-	$(PYTHON) design/crossings.py --jobs $(or $(JOBS),2) $(if $(ONLY),--only $(ONLY))
+	$(PYTHON) -m leifilt.docs.crossings --jobs $(or $(JOBS),2) $(if $(ONLY),--only $(ONLY))
 
 # the sequencer through the kit's stock OpenROAD flow (build/flow/orfs), its reset test and its bench
 # around the filter model: the command benches flow, seq_reset and seq, outside signoff
@@ -141,16 +143,16 @@ CURVE_BENCHES := curve_f250 curve_f500 curve_f1000 curve_f2000
 datasheet: export RUN := $(RUN)
 datasheet: deps
 	@[ -n "$$RUN" ] || { echo 'name the run: make datasheet RUN="..."'; exit 1; }
-	$(PYTHON) design/datasheet.py "$$RUN" $(VALUES)
-	$(PYTHON) design/plot_curves.py step $(FUNC_REC) 3.3 "$$RUN" doc/step_response.png
-	$(PYTHON) design/plot_curves.py dcerr $(firstword $(VALUES)) "$$RUN" doc/dc_error.png
-	$(PYTHON) design/plot_curves.py wake $(SLEEP_REC) "$$RUN" doc/wake.png
+	$(PYTHON) -m leifilt.docs.datasheet "$$RUN" $(VALUES)
+	$(PYTHON) -m leifilt.docs.plot_curves step $(FUNC_REC) 3.3 "$$RUN" doc/step_response.png
+	$(PYTHON) -m leifilt.docs.plot_curves dcerr $(firstword $(VALUES)) "$$RUN" doc/dc_error.png
+	$(PYTHON) -m leifilt.docs.plot_curves wake $(SLEEP_REC) "$$RUN" doc/wake.png
 
 curves: deps tools layout
 	mkdir -p build/curves
-	$(PYTHON) design/gen_curves.py --check
+	$(PYTHON) -m leifilt.gen.curves --check
 	printf '%s\n' $(CURVE_BENCHES) | xargs -P 2 -I{} signoff sim curves/curves.toml {} --corner tt --samples 0 -j 1
 	set -e; for c in tt ss_cold ff_hot; do \
 	  signoff sim curves/curves.toml noise --corner $$c --samples 0 -j 1; \
 	  cp build/signoff/curves.sim.noise/spec/noise/$$c/post.log build/curves/noise_$$c.txt; done
-	$(PYTHON) design/plot_curves.py freq build/signoff "make curves (curves/curves.toml at tt)" doc/freq_response.png
+	$(PYTHON) -m leifilt.docs.plot_curves freq build/signoff "make curves (curves/curves.toml at tt)" doc/freq_response.png

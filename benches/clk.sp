@@ -4,7 +4,7 @@ clk: non-overlap of lf_clkgen's two phases with RUN toggling at CLK rising edges
 * sequencer's flop would: RUN rises at rising edge 0, falls at edge 3 and rises again at edge 6;
 * 9.5 periods in all.  Each phase net carries 3 lf_tgate (A on 10 pF, B on a 0.5 pF cap_cmim) and
 * 100 fF of route.
-* benches/clk_post.py reads the phase nets and RUNH: a gap is valid only with 6 whole pulses on each
+* leifilt/measure/clk_post.py reads the phase nets and RUNH: a gap is valid only with 6 whole pulses on each
 * phase net, no runt (under 40 % of T/2) and no pulse that starts while RUN is low; otherwise the
 * run fails (design review R2).  Printed: gap_ns (the 'nonoverlap' row: smallest gap over every
 * pair of nets of the two phases and every pulse, an overlap negative), gap_12_ns, gap_21_ns,
@@ -15,9 +15,9 @@ clk: non-overlap of lf_clkgen's two phases with RUN toggling at CLK rising edges
 .include ip/lf_clkgen.spice
 .include ip/lf_tgate.spice
 
-.param tper=3.90625u
+.include benches/constants.inc
 * first CLK rising edge (start of its 1 ns ramp)
-.param tz={tper/2}
+.param tz={tck/2}
 
 * supplies: separate sources so that each block's current can be read
 Vdd vdd 0 {vdd}
@@ -27,10 +27,10 @@ Vdll vdll 0 {vddl}
 Vbias vbias 0 {0.125*vdd}
 
 * CLK and RUN on VDDL levels, 1 ns edges, through 1 kohm
-Vclk clks 0 PULSE(0 {vddl} {tz} 1n 1n {tper/2-1n} {tper})
+Vclk clks 0 PULSE(0 {vddl} {tz} 1n 1n {tck/2-1n} {tck})
 Rclk clks clk 1k
-Vrun runs 0 PWL(0 0 {tz+0.4n} 0 {tz+1.4n} {vddl} {tz+3*tper+0.4n} {vddl} {tz+3*tper+1.4n} 0
-+ {tz+6*tper+0.4n} 0 {tz+6*tper+1.4n} {vddl})
+Vrun runs 0 PWL(0 0 {tz+0.4n} 0 {tz+1.4n} {vddl} {tz+3*tck+0.4n} {vddl} {tz+3*tck+1.4n} 0
++ {tz+6*tck+0.4n} 0 {tz+6*tck+1.4n} {vddl})
 Rrun runs run 1k
 
 XLSCK vdll vdls 0 clk ckh ckhb lf_lvlshift
@@ -71,12 +71,12 @@ RB13 b13 vbias 1g
 RB21 b21 vbias 1g
 RB22 b22 vbias 1g
 RB23 b23 vbias 1g
-XCB11 b11 0 cap_cmim w=18.26u l=18.26u
-XCB12 b12 0 cap_cmim w=18.26u l=18.26u
-XCB13 b13 0 cap_cmim w=18.26u l=18.26u
-XCB21 b21 0 cap_cmim w=18.26u l=18.26u
-XCB22 b22 0 cap_cmim w=18.26u l=18.26u
-XCB23 b23 0 cap_cmim w=18.26u l=18.26u
+XCB11 b11 0 cap_cmim w={cu_side} l={cu_side}
+XCB12 b12 0 cap_cmim w={cu_side} l={cu_side}
+XCB13 b13 0 cap_cmim w={cu_side} l={cu_side}
+XCB21 b21 0 cap_cmim w={cu_side} l={cu_side}
+XCB22 b22 0 cap_cmim w={cu_side} l={cu_side}
+XCB23 b23 0 cap_cmim w={cu_side} l={cu_side}
 
 .save v(p1) v(p1b) v(p2) v(p2b) v(runh)
 .save vdcg#branch vdls#branch vdll#branch

@@ -5,7 +5,7 @@ leifilt core_tau1: first-section time constant of the drawn lf_core alone (extra
 * VDD and RUNHB stays low from the start (the isolation gate closed), through 1 kohm with 100 fF of
 * wire as the phases.  VIN steps from 0 to VDD at t0 through a 1 kohm source (0.26 % of R_aa,
 * counted in the fit).  Every state starts at 0 V (the bench's presets below).  Node 1 is sampled just before every period boundary (end of
-* phi2) for 64 clock periods; benches/core_tau1_post.py checks that the phases never overlap and
+* phi2) for 64 clock periods; leifilt/measure/core_tau1_post.py checks that the phases never overlap and
 * fits tau1 with the exact ladder equations (anti-alias RC included).
 
 .include ip/lf_tgate.spice
@@ -17,7 +17,7 @@ leifilt core_tau1: first-section time constant of the drawn lf_core alone (extra
 BPRE N 0 i = 1m * (v(N) - {p} * v(VDD)) * max(0, min(1, (1u - time) / 0.1u))
 .ends lf_preset
 
-.param tck = 3.90625u
+.include benches/constants.inc
 .param t0 = 4u
 .csparam t0 = {t0}
 .param gap = 25n
@@ -61,18 +61,18 @@ CWN3 n3 0 20f
 
 * CORNER COPIES: 1 V across a copy of R_aa's ten rppd strips, one Cu unit on a 12.5 kV/s ramp
 VRM rm 0 pwl(0 0 0.2u 1)
-XRM01 rm rm1 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM02 rm1 rm2 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM03 rm2 rm3 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM04 rm3 rm4 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM05 rm4 rm5 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM06 rm5 rm6 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM07 rm6 rm7 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM08 rm7 rm8 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM09 rm8 rm9 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM10 rm9 0 0 rppd w=0.5u l=75u b=0 ps=0.18u
+XRM01 rm rm1 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM02 rm1 rm2 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM03 rm2 rm3 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM04 rm3 rm4 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM05 rm4 rm5 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM06 rm5 rm6 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM07 rm6 rm7 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM08 rm7 rm8 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM09 rm8 rm9 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM10 rm9 0 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
 VCM cm 0 pwl(0 0 10u 0 250u 3)
-XCM cm 0 cap_cmim w=18.26u l=18.26u
+XCM cm 0 cap_cmim w={cu_side} l={cu_side}
 
 * PRESETS: every state at 0 V until 1 us
 XPRENA xcore.na vdd lf_preset p=0

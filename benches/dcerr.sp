@@ -1,18 +1,19 @@
 leifilt dcerr: DC error at 12.5, 25 and 50 % duty, and ripple, states preset
-* Three channels of the analog part (lf_chan: PWM shifter, core, bias, buffer), one a duty, fed by
-* one clock set (lf_clocks: CLK, RUN and EN shifters and lf_clkgen) from bench sources on 1.2 V
-* levels, 1 ns edges, 1 kohm (the plan's Budgets, CPU: one clock set for the copies).  Each
+* Three channels of the analog part (lf_chan: PWM shifter, driver, core, buffer), one a duty, fed by
+* one clock set (lf_clocks: CLK, RUN and EN shifters and lf_clkgen) and one bias (lf_bias), as one
+* chip has one, from bench sources on 1.2 V levels, 1 ns edges, 1 kohm (the plan's Budgets and "CPU
+* of the work beyond the specification": one clock set and one bias for the copies).  Each
 * channel's states are preset to the model's periodic state for its duty at the first CK rising
 * edge t0, where RUN rises and the first phi1 begins (design review DR4).  Duties: 12.5, 25, 50 %
 * on the clock grid; the off-grid duty of design review DR2 is the dcoff bench (nominal runs only).
-* 44 clock periods at the project's reltol 1e-4: benches/dcerr_post.py turns the drift over the
+* 44 clock periods at the project's reltol 1e-4: leifilt/measure/dcerr_post.py turns the drift over the
 * 32-period window from period 12 into the settled DC error through the frame map, and takes the
 * ripple of the 50 % channel's periodic part over that window.
 
 .include benches/presets.inc
 .include benches/stim_dcerr.inc
 
-.param tck = 3.90625u
+.include benches/constants.inc
 .param t0 = 4u
 .csparam t0 = {t0}
 
@@ -29,17 +30,18 @@ CWRUN run 0 100f
 CWEN en 0 100f
 
 XCLK vdd 0 vddl clk en run runh runhb enh enhb p1 p1b p2 p2b lf_clocks
+XBIAS vdd 0 enh enhb vbp lf_bias
 
-.subckt dcase pwm_s vdd vddl runh runhb enh enhb p1 p1b p2 p2b vout
+.subckt dcase pwm_s vdd vddl runh runhb enh enhb vbp p1 p1b p2 p2b vout
 RPWM pwm_s pwm 1k
 CWPWM pwm 0 100f
-XCH vdd 0 vddl pwm runh runhb enh enhb p1 p1b p2 p2b vout lf_chan
+XCH vdd 0 vddl pwm runh runhb enh enhb vbp p1 p1b p2 p2b vout lf_chan
 CLOAD vout 0 10p
 .ends dcase
 
-X1 pwm1 vdd vddl runh runhb enh enhb p1 p1b p2 p2b vout1 dcase
-X2 pwm2 vdd vddl runh runhb enh enhb p1 p1b p2 p2b vout2 dcase
-X3 pwm3 vdd vddl runh runhb enh enhb p1 p1b p2 p2b vout3 dcase
+X1 pwm1 vdd vddl runh runhb enh enhb vbp p1 p1b p2 p2b vout1 dcase
+X2 pwm2 vdd vddl runh runhb enh enhb vbp p1 p1b p2 p2b vout2 dcase
+X3 pwm3 vdd vddl runh runhb enh enhb vbp p1 p1b p2 p2b vout3 dcase
 
 XPRE1 x1.xch.xcore.na x1.xch.n1 x1.xch.n2 x1.xch.n3 x1.xch.xcore.s1 x1.xch.xcore.s2 x1.xch.xcore.s3 vdd lf_state_p125
 XPRE2 x2.xch.xcore.na x2.xch.n1 x2.xch.n2 x2.xch.n3 x2.xch.xcore.s1 x2.xch.xcore.s2 x2.xch.xcore.s3 vdd lf_state_p25

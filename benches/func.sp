@@ -3,13 +3,13 @@ leifilt func: the whole analog part filters the PWM at a duty step from 25 % to 
 * EN and RUN are 1.2 V-domain signals with 1 ns edges through 1 kohm.  States are preset to the
 * model's 25 % periodic state at the first CK rising edge (t0), where RUN rises and the first phi1
 * begins.  Frame 0 runs at 25 %, frames 1..8 at 50 %.  The post script compares the step of the
-* output's frame mean (frame 8 against frame 0) with the ideal ladder's (benches/func_post.py).
+* output's frame mean (frame 8 against frame 0) with the ideal ladder's (leifilt/measure/func_post.py).
 * Length: 9 frames = 288 clock periods.
 
 .include benches/presets.inc
 .include benches/stim_func.inc
 
-.param tck = 3.90625u
+.include benches/constants.inc
 .param t0 = 4u
 .csparam t0 = {t0}
 

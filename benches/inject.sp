@@ -27,7 +27,7 @@ inject: charge left by one lf_tgate opening, driven by lf_clkgen's own edges
 .include ip/lf_clkgen.spice
 .include ip/lf_tgate.spice
 
-.param tper=3.90625u
+.include benches/constants.inc
 .param lo={0.125*vdd}
 .param hi={0.5*vdd}
 
@@ -37,7 +37,7 @@ Vlo vlo 0 {lo}
 Vhi vhi 0 {hi}
 
 * CLK: low until 0.5 us, then 256 kHz; falling edge at 0.5 us + T/2, rising again at 0.5 us + T
-Vclk clks 0 PULSE(0 {vddl} 0.5u 1n 1n {tper/2-1n} {tper})
+Vclk clks 0 PULSE(0 {vddl} 0.5u 1n 1n {tck/2-1n} {tck})
 Rclk clks clk 1k
 * RUN low at the operating point (both phases off, a well-defined start), high from 0.1 us
 Vrun runs 0 PWL(0 0 0.1u 0 0.101u {vddl})
@@ -62,7 +62,7 @@ XT1L a1l b1l p1 p1b vdd 0 lf_tgate
 XT1LX a1lx b1l 0 vdd vdd 0 lf_tgate
 CA1L a1l 0 38p
 CA1LX a1lx 0 38p
-XCB1L b1l 0 cap_cmim w=18.26u l=18.26u
+XCB1L b1l 0 cap_cmim w={cu_side} l={cu_side}
 RA1L a1l vlo 1g
 RA1LX a1lx vlo 1g
 RB1L b1l vlo 1g
@@ -71,7 +71,7 @@ XT2L a2l b2l p2 p2b vdd 0 lf_tgate
 XT2LX a2lx b2l 0 vdd vdd 0 lf_tgate
 CA2L a2l 0 38p
 CA2LX a2lx 0 38p
-XCB2L b2l 0 cap_cmim w=18.26u l=18.26u
+XCB2L b2l 0 cap_cmim w={cu_side} l={cu_side}
 RA2L a2l vlo 1g
 RA2LX a2lx vlo 1g
 RB2L b2l vlo 1g
@@ -80,7 +80,7 @@ XT1H a1h b1h p1 p1b vdd 0 lf_tgate
 XT1HX a1hx b1h 0 vdd vdd 0 lf_tgate
 CA1H a1h 0 38p
 CA1HX a1hx 0 38p
-XCB1H b1h 0 cap_cmim w=18.26u l=18.26u
+XCB1H b1h 0 cap_cmim w={cu_side} l={cu_side}
 RA1H a1h vhi 1g
 RA1HX a1hx vhi 1g
 RB1H b1h vhi 1g
@@ -89,25 +89,25 @@ XT2H a2h b2h p2 p2b vdd 0 lf_tgate
 XT2HX a2hx b2h 0 vdd vdd 0 lf_tgate
 CA2H a2h 0 38p
 CA2HX a2hx 0 38p
-XCB2H b2h 0 cap_cmim w=18.26u l=18.26u
+XCB2H b2h 0 cap_cmim w={cu_side} l={cu_side}
 RA2H a2h vhi 1g
 RA2HX a2hx vhi 1g
 RB2H b2h vhi 1g
 * ---- third switch on each phase: plain load (10 pF held node, one unit)
 XT1X a1x b1x p1 p1b vdd 0 lf_tgate
 CA1X a1x 0 10p
-XCB1X b1x 0 cap_cmim w=18.26u l=18.26u
+XCB1X b1x 0 cap_cmim w={cu_side} l={cu_side}
 RA1X a1x vlo 1g
 RB1X b1x vlo 1g
 XT2X a2x b2x p2 p2b vdd 0 lf_tgate
 CA2X a2x 0 10p
-XCB2X b2x 0 cap_cmim w=18.26u l=18.26u
+XCB2X b2x 0 cap_cmim w={cu_side} l={cu_side}
 RA2X a2x vlo 1g
 RB2X b2x vlo 1g
 
 * ---- Cu at the corner: one unit driven by a 1 V/us ramp (I = Cu * 1e6)
 Vcu cus 0 PWL(0 0 1u 0 2u 1)
-XCU cus 0 cap_cmim w=18.26u l=18.26u
+XCU cus 0 cap_cmim w={cu_side} l={cu_side}
 * ---- capacitance on B of an open switch at 12.5 %: B ramped 0.1 V in 1 us
 Vcb cbs 0 PWL(0 {lo} 1u {lo} 2u {lo+0.1})
 XTCB vlo cbs 0 vdd vdd 0 lf_tgate
@@ -123,8 +123,8 @@ XTR ras rbs vdd 0 vdd 0 lf_tgate
 .control
 tran 1n 5u
 * phi1 opens after the CLK falling edge at 0.5 us + T/2 = 2.453 us; phi2 after 0.5 us + T = 4.406 us
-let tf = 0.5e-6 + 3.90625e-6/2
-let tr = 0.5e-6 + 3.90625e-6
+let tf = 0.5e-6 + tck/2
+let tr = 0.5e-6 + tck
 let tm1 = tf + 0.5e-6
 let tm2 = tr + 0.5e-6
 meas tran cu_i avg vcu#branch from=1.3u to=1.9u > /dev/null

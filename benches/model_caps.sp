@@ -1,5 +1,5 @@
 leifilt model bench: the extracted core's capacitances and R_aa with the PWM driver
-* Run by design/model_bench.py, which puts signoff's header and cell netlist in place of the two
+* Run by leifilt/measure/model_bench.py, which puts signoff's header and cell netlist in place of the two
 * include lines.  Every switch of lf_core is open (P1 = P2 = 0, P1B = P2B = VDD); each ladder node
 * and switched node is held by a source at vh = 0.3125 VDD (the middle of the 12.5-50 % duty
 * range).  One node at a time rises by 0.2 V in 0.2 us and falls back (1 V/us): the current of its

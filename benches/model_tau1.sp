@@ -1,5 +1,5 @@
 leifilt model bench: the first section's step response on the extracted core, 64 clock periods
-* Run by design/model_bench.py, which puts signoff's header and cell netlist in place of the two
+* Run by leifilt/measure/model_bench.py, which puts signoff's header and cell netlist in place of the two
 * include lines and writes model_clk.inc.  As the tau1 bench, shorter: lf_core driven by lf_clkgen, CK, RUN and the input
 * through lf_lvlshift from 1.2 V bench sources (1 ns edges, 1 kohm, 100 fF of wire); phase nets
 * carry their estimated 100 fF.  Every state starts at 0 V; at the first CK rising edge t0 RUN rises
@@ -10,7 +10,7 @@ leifilt model bench: the first section's step response on the extracted core, 64
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
-.param tck = 3.90625u
+.include benches/constants.inc
 .param t0 = 4u
 
 * POWER-UP: a state node pulled to p x VDD through 1 mS, faded to nothing by 1 us (switches open)
@@ -21,7 +21,7 @@ BPRE N 0 i = 1m * (v(N) - {p} * v(VDD)) * max(0, min(1, (1u - time) / 0.1u))
 * SUPPLIES AND INPUTS
 VDD vdd 0 pwl(0 0 0.2u {vdd})
 VDDL vddl 0 pwl(0 0 0.2u {vddl})
-* CLK: rising at t0 + n T (model_clk.inc, written beside the deck by design/model_bench.py)
+* CLK: rising at t0 + n T (model_clk.inc, written beside the deck by leifilt/measure/model_bench.py)
 .include model_clk.inc
 RCLK clk_s clk 1k
 VRUN run_s 0 pwl(0 0 {t0+0.3n} 0 {t0+1.3n} {vddl})

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Command bench `seq_reset`: the reset test (rtl/tb_seq_reset.sv) on lf_seq's gate netlist in Icarus.
-# design/gen_seq.py --check makes the gate netlist from rtl/lf_seq.sv in a copy under the work folder
+# leifilt.gen.seq --check makes the gate netlist from rtl/lf_seq.sv in a copy under the work folder
 # ($SIGNOFF_DIR, or build/seq_reset outside signoff), and fails if ip/lf_seq.spice is stale.
 # Prints `unknown_outputs = N`; exits non-zero when anything fails to run.
 set -euo pipefail
@@ -17,9 +17,9 @@ export PDK_ROOT TMPDIR=/tmp TERM=${TERM:-dumb}
 
 W=${SIGNOFF_DIR:-$ROOT/build/seq_reset}
 SRC=$W/src
-rm -rf "$SRC" && mkdir -p "$SRC/rtl" "$SRC/design" "$SRC/ip"
-cp rtl/lf_seq.sv "$SRC/rtl/" && cp design/gen_seq.py "$SRC/design/" && cp ip/lf_seq.spice "$SRC/ip/"
-(cd "$SRC" && python3 design/gen_seq.py --check)
+rm -rf "$SRC" && mkdir -p "$SRC/rtl" "$SRC/ip"
+cp rtl/lf_seq.sv "$SRC/rtl/" && cp -r leifilt "$SRC/" && cp ip/lf_seq.spice "$SRC/ip/"
+(cd "$SRC" && python3 -m leifilt.gen.seq --check)
 GL=$SRC/build/lf_seq/lf_seq_gl.v
 
 # one FLOP(instance) line a flop of the netlist
@@ -27,7 +27,7 @@ awk '$1 ~ /^sg13g2_(s?df|dl)/ { print "`FLOP(" $2 ")" }' "$GL" > "$W/flops.svh"
 [ -s "$W/flops.svh" ] || { echo "seq_reset: no flop found in $GL" >&2; exit 1; }
 
 # Icarus prints 'sorry: ifnone with an edge-sensitive path' for the kit's cell models: harmless
-iverilog -g2012 -I "$W" -s tb_seq_reset -o "$W/tb_seq_reset.vvp" rtl/tb_seq_reset.sv "$GL" \
+iverilog -g2012 -I "$W" -I rtl -s tb_seq_reset -o "$W/tb_seq_reset.vvp" rtl/tb_seq_reset.sv "$GL" \
     "$CELLS/sg13g2_stdcell.v" "$CELLS/sg13g2_udp.v" 2> "$W/iverilog.log" \
     || { grep -v "sorry: ifnone" "$W/iverilog.log" >&2; exit 1; }
 vvp -n "$W/tb_seq_reset.vvp" > "$W/vvp.log" 2>&1 || { cat "$W/vvp.log" >&2; exit 1; }

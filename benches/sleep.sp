@@ -5,7 +5,7 @@ leifilt sleep: hold through 2 ms of sleep and a frame-aligned wake, the whole ci
 * transistor netlist of lf_seq costs about 8 s of CPU a clock period here (idd bench), 6 times the
 * analog part; the idd bench keeps it on transistors.  Bench sources on 1.2 V levels, 1 ns edges,
 * 1 kohm, 100 fF of input wire.  Times in clock periods T of the CLK grid, rising edges at
-* tg + n T, tg = 1 us (design/gen_stimuli.py holds the schedule):
+* tg + n T, tg = 1 us (leifilt/gen/stimuli.py holds the schedule):
 *   RST_N low until 0.5 us (a pulse from 0.35 us); PWM 50 %, rising at 4.25 T + 32 k T; READY at edge 1, RUN at edge 8
 *   (the sequencer's start after reset); states preset to the model's periodic state there;
 *   SLEEP rises at 50.5 T in PWM's high half: RUN falls at edge 52 (stop phase 12), EN and READY
@@ -14,13 +14,13 @@ leifilt sleep: hold through 2 ms of sleep and a frame-aligned wake, the whole ci
 *   CLK runs again from edge 582; SLEEP falls at 584.25 T (533.75 T = 2.085 ms, 16.7 frames, asleep;
 *   the wake in PWM's high half); READY at edge 586; the next frame start restarts the ladder at
 *   edge 628 (the stop phase); two frames are observed, to edge 692.
-* benches/sleep_post.py prints step_mv, settle_us, ready_us, wake_dev_mv, na_drift_mv,
+* leifilt/measure/sleep_post.py prints step_mv, settle_us, ready_us, wake_dev_mv, na_drift_mv,
 * en_asleep_max_v and times of the bias and buffer.  The rows judge it at 85 C.
 
 .include benches/presets.inc
 .include benches/stim_sleep.inc
 
-.param tck = 3.90625u
+.include benches/constants.inc
 .param tg = 1u
 .csparam tg = {tg}
 * CLK's lateness against PWM after the wake, in periods (0 here; `make sleep-r13` runs a copy at 0.9)
@@ -62,7 +62,7 @@ CREADY ready 0 5f
 
 XPRE xana.xch.xcore.na xana.xch.n1 xana.xch.n2 xana.xch.n3 xana.xch.xcore.s1 xana.xch.xcore.s2 xana.xch.xcore.s3 vdd lf_state_p50s
 
-.save v(vout) v(xana.xch.xcore.na) v(xana.xch.n1) v(xana.xch.n2) v(xana.xch.n3) v(run) v(ready) v(en) v(xana.xch.vbp) i(vdd) i(vddl)
+.save v(vout) v(xana.xch.xcore.na) v(xana.xch.n1) v(xana.xch.n2) v(xana.xch.n3) v(run) v(ready) v(en) v(xana.vbp) v(xana.enh) v(xana.enhb) i(vdd) i(vddl)
 
 .control
 set wr_singlescale
@@ -70,6 +70,6 @@ set wr_vecnames
 tran 1u 2.7075m 0 0.5u uic
 let t0v = tg + 0*time
 let latev = clk_late + 0*time
-wrdata sleep_rec.txt v(vout) v(xana.xch.xcore.na) v(xana.xch.n1) v(xana.xch.n2) v(xana.xch.n3) v(run) v(ready) v(en) v(xana.xch.vbp) i(vdd) i(vddl) t0v latev
+wrdata sleep_rec.txt v(vout) v(xana.xch.xcore.na) v(xana.xch.n1) v(xana.xch.n2) v(xana.xch.n3) v(run) v(ready) v(en) v(xana.vbp) v(xana.enh) v(xana.enhb) i(vdd) i(vddl) t0v latev
 .endc
 .end

@@ -9,7 +9,7 @@ startup: lf_bias start-up from ENH rising and from a supply ramp with ENH high, 
 *     current is the expected running current (design review R1).
 * Each OTA is the unity-gain buffer into 10 pF, its INP on 38 pF fed through 1 MOhm (50 % VDD).
 * The current that counts is the one delivered: the OTA tail (2 units of the bias reference),
-* read from the tail device XMT inside lf_ota.  benches/startup_post.py prints startup_en_us,
+* read from the tail device XMT inside lf_ota.  leifilt/measure/startup_post.py prints startup_en_us,
 * startup_ramp_us, startup_us (the worse: time from the start until the tail stays above 90 % of
 * the expected running current), itail_ua, itail_ref_ua and itail_ratio (settled tail of (a)
 * over the reference's), and the supply currents of (a) on and off.

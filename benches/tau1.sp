@@ -2,14 +2,14 @@ leifilt tau1: first-section time constant of lf_core after an input step
 * lf_core driven by lf_clkgen; CK, RUN and the input come through lf_lvlshift instances from 1.2 V
 * bench sources (1 ns edges, 1 kohm), phase nets carry their estimated 100 fF of wire.  Every state
 * starts at 0 (V), as benches/presets.inc's power-up says; at the first CK rising edge t0 RUN rises and VIN steps to VDD.  Node 1 is sampled
-* just before every CK rising edge (end of phi2) for 64 clock periods; benches/tau1_post.py checks
+* just before every CK rising edge (end of phi2) for 64 clock periods; leifilt/measure/tau1_post.py checks
 * that the phases never overlap and fits tau1 with the exact ladder equations (anti-alias RC
 * included).
 
 .include benches/presets.inc
 .include benches/stim_tau1.inc
 
-.param tck = 3.90625u
+.include benches/constants.inc
 .param t0 = 4u
 .csparam t0 = {t0}
 
@@ -41,20 +41,20 @@ CWN3 n3 0 20f
 
 * The corner's R_aa and unit capacitor, beside the core (the fit needs the corner's R_aa C:
 * second review, case 1): 1 V across a copy of R_aa's ten rppd strips, and one Cu unit driven by a
-* 12.5 kV/s ramp (6 nA); benches/tau1_post.py takes R = 1 V / I and C = I / slope.
+* 12.5 kV/s ramp (6 nA); leifilt/measure/tau1_post.py takes R = 1 V / I and C = I / slope.
 VRM rm 0 pwl(0 0 0.2u 1)
-XRM01 rm rm1 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM02 rm1 rm2 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM03 rm2 rm3 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM04 rm3 rm4 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM05 rm4 rm5 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM06 rm5 rm6 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM07 rm6 rm7 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM08 rm7 rm8 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM09 rm8 rm9 0 rppd w=0.5u l=75u b=0 ps=0.18u
-XRM10 rm9 0 0 rppd w=0.5u l=75u b=0 ps=0.18u
+XRM01 rm rm1 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM02 rm1 rm2 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM03 rm2 rm3 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM04 rm3 rm4 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM05 rm4 rm5 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM06 rm5 rm6 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM07 rm6 rm7 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM08 rm7 rm8 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM09 rm8 rm9 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
+XRM10 rm9 0 0 rppd w={raa_strip_w} l={raa_strip_l} b=0 ps=0.18u
 VCM cm 0 pwl(0 0 10u 0 250u 3)
-XCM cm 0 cap_cmim w=18.26u l=18.26u
+XCM cm 0 cap_cmim w={cu_side} l={cu_side}
 
 * states preset to 0 V (benches/presets.inc)
 XPRENA xcore.na vdd lf_preset p=0

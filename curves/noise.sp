@@ -2,7 +2,7 @@ leifilt noise: output noise of the lf_ota unity-gain buffer into 10 pF, biased b
 * Hand-written deck, run once outside CI (curves/curves.toml, `make curves`).  lf_bias + lf_ota as in
 * lf_chan: OUT tied to INN, 10 pF on OUT, INP held at 31.25 % of VDD (the working range's centre) by
 * a noiseless source, so this is the buffer's (and its bias's) own noise; the ladder's sampled kT/C
-* noise on N3 comes by calculation (curves/noise_post.py).  Every device's noise source is written
+* noise on N3 comes by calculation (leifilt/measure/noise_post.py).  Every device's noise source is written
 * out (noise_dev.txt: spectra; run.log: integrated) so a negative or missing kit noise shows.
 .include ip/lf_bias.spice
 .include ip/lf_ota.spice

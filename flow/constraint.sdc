@@ -2,7 +2,6 @@
 current_design lf_seq
 
 # CLOCK
-set clk_period 3906.25
 create_clock -name CLK -period $clk_period [get_ports CLK]
 set_clock_uncertainty -setup 1.0 [get_clocks CLK]
 set_clock_uncertainty -hold 0.05 [get_clocks CLK]

@@ -1,7 +1,10 @@
 * lf_analog
 .subckt lf_analog VDD VSS VDDL CLK PWM EN RUN VOUT
 XCLK VDD VSS VDDL CLK EN RUN RUNH RUNHB ENH ENHB P1 P1B P2 P2B lf_clocks
-XCH VDD VSS VDDL PWM RUNH RUNHB ENH ENHB P1 P1B P2 P2B VOUT lf_chan
+XBIAS VDD VSS ENH ENHB VBP lf_bias
+XCH VDD VSS VDDL PWM RUNH RUNHB ENH ENHB VBP P1 P1B P2 P2B VOUT lf_chan
+* WIRE LOADS (estimated, ~200 um at 0.1 fF/um)
+CWVBP VBP VSS 20f
 .ends lf_analog
 
 * lf_clocks: CLK, RUN and EN shifted to VDD, the two phases
@@ -23,16 +26,14 @@ CWEN ENH VSS 20f
 CWENB ENHB VSS 20f
 .ends lf_clocks
 
-* lf_chan: the PWM path, the ladder core, bias and buffer
-.subckt lf_chan VDD VSS VDDL PWM RUNH RUNHB ENH ENHB P1 P1B P2 P2B VOUT
+* lf_chan: the PWM path, the ladder core and the buffer, on the bias VBP
+.subckt lf_chan VDD VSS VDDL PWM RUNH RUNHB ENH ENHB VBP P1 P1B P2 P2B VOUT
 XLSPWM VDDL VDD VSS PWM VINH VINHB lf_lvlshift
 * matched, three-state while RUNH is low: NA holds through sleep
 XDRV VDD VSS VINH RUNH RUNHB VIN lf_pwmdrv
 XCORE VDD VSS VIN RUNH RUNHB P1 P1B P2 P2B N1 N2 N3 lf_core
-XBIAS VDD VSS ENH ENHB VBP lf_bias
 XBUF VDD VSS ENH ENHB VBP N3 VOUT VOUT lf_ota
 * WIRE LOADS (estimated, ~200 um each)
-CWVBP VBP VSS 20f
 CWVINH VINH VSS 20f
 CWVIN VIN VSS 20f
 CWN3 N3 VSS 20f

@@ -15,7 +15,7 @@ import sys
 from leifilt import constants
 from leifilt.layout.kit import Drawer
 
-# ---- array -----------------------------------------------------------------------------------
+# ---- ARRAY
 CU_SIDE = f"{constants.CU_SIDE_UM:.2f}u"    # 0.5 pF unit
 CS_SIDE = f"{constants.CS_SIDE_UM:.2f}u"    # switched units: a unit less their drawn wiring (DR3)
 CS_OFF = (constants.CU_SIDE_UM - constants.CS_SIDE_UM) / 2     # the smaller plate centred in its site
@@ -64,7 +64,7 @@ def site_map():
     return {k: ("NA" if v == "AA" else v) for k, v in m.items()}
 
 
-# ---- the unit array --------------------------------------------------------------------------
+# ---- THE UNIT ARRAY
 def draw_array(d, sites):
     """Units on all 24 x 23 sites; TM1 joins same-node neighbours in a column and every pair of
     adjacent dummies; Metal5 bridges join all bottom plates (VSS).  Returns each column's top
@@ -150,7 +150,7 @@ def column_tops(node_at):
     return tops
 
 
-# ---- transmission gates ----------------------------------------------------------------------
+# ---- TRANSMISSION GATES
 # One lf_tgate (A held side, B switched unit): main NMOS and its half-width dummy in the NMOS row,
 # main PMOS and its dummy in the PMOS row (one n-well for the whole row), 2.4 um to the right so
 # that the NMOS gate straps (Metal2) pass it.  Local x: A joins at the left, B at BX (shared with

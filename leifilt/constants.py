@@ -28,7 +28,7 @@ FRAME = 32                  # clock periods in one 8 kHz PWM frame
 VDD_MIN, VDD_TYP, VDD_MAX = 3.0, 3.3, 3.6       # V
 VDDL_MIN, VDDL_TYP, VDDL_MAX = 1.08, 1.2, 1.32  # V, the 1.2 V core rail +-10 %
 
-# ---- UNIT CAPACITOR (cap_cmim, 1.5 fF/um^2)
+# ---- UNIT CAPACITOR: cap_cmim, 1.5 fF/um^2
 CU = 0.5e-12                # F
 CU_SIDE_UM = 18.26          # 18.26^2 um^2 x 1.5 fF/um^2 = 0.500 pF
 CS_SIDE_UM = 18.17          # a unit less the switched node's wiring over an array unit's (design review DR3)
@@ -38,7 +38,7 @@ CS_UNITS = (1, 1, 1)
 C_UNITS = (76, 76, 76)
 CAA_UNITS = 180
 
-# ---- R_aa (rppd, 260 ohm/sq): straight strips in series
+# ---- ANTI-ALIAS RESISTOR: rppd (260 ohm/sq) in straight strips in series
 RAA = 390e3                 # ohm
 RAA_STRIPS = 10
 RAA_W_UM = 0.5

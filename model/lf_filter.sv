@@ -23,7 +23,7 @@
 
 module lf_filter #(
     parameter real VDD = 3.3,
-    parameter real RAA = 390e3,       // design/sizes.py: R_aa
+    parameter real RAA = 390e3,       // leifilt/constants.py: R_aa
     parameter real CAA = 90e-12,      // 180 Cu
     parameter real CS1 = 0.5e-12,     // 1 Cu
     parameter real CS2 = 0.5e-12,

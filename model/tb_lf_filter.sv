@@ -1,4 +1,4 @@
-// tb_lf_filter: the model bench's drive of lf_filter (design/model_bench.py runs it)
+// tb_lf_filter: the model bench's drive of lf_filter (leifilt/measure/model_bench.py runs it)
 //   +mode=step    every state 0; at the first CK rising edge RUN rises and PWM goes high for good
 //   +mode=sine    PWM high for d_n of clock period n from its CK rising edge,
 //                 d_n = duty + amp sin(2 pi freq n T); the states preset to duty x VDD
@@ -8,7 +8,8 @@
 `timescale 1ns / 1fs
 
 module tb_lf_filter;
-    localparam real TCK = 3906.25;        // ns, 256 kHz
+    `include "lf_constants.svh"
+    localparam real TCK = LF_TCK_NS;
     localparam real PI = 3.141592653589793;
 
     reg clk = 1'b0, run = 1'b0, pwm = 1'b0;

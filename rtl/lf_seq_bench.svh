@@ -7,9 +7,10 @@
 // that drive the cases and the power-up reset.  Each bench keeps its own schedule and summary.
 
     // TIMING
-    localparam real T   = 3906.25;           // 256 kHz
+    `include "lf_constants.svh"
+    localparam real T   = LF_TCK_NS;
     localparam real OFS = 0.4 * T;           // PWM edges 0.4 T after a CLK rising edge
-    localparam int  F   = 32;                // clocks a frame (8 kHz)
+    localparam int  F   = LF_FRAME;
     localparam int  NC  = 13;                // cases
 
     // CLOCK: rising edge m at (m - 1/2) T (+ any shift); cg counts the edges whether CLK runs or not

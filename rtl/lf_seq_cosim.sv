@@ -1,7 +1,7 @@
 // lf_seq_cosim: the sequencer's gate netlist as ngspice's d_cosim sees it (Icarus, ivlng).
 // d_cosim maps its input vector to the first ports and its output vector to the rest, in order;
 // it needs a timescale.  Built by `make seq-cosim` with build/lf_seq/lf_seq_gl.v (from
-// design/gen_seq.py) and the kit's cell models; used by the sleep bench.
+// leifilt/gen/seq.py) and the kit's cell models; used by the sleep bench.
 `timescale 1ns / 1ps
 
 module lf_seq_cosim (

@@ -7,7 +7,8 @@
 `timescale 1ns / 1ps
 
 module tb_seq_reset;
-    localparam real T  = 3906.25;            // 256 kHz
+    `include "lf_constants.svh"
+    localparam real T  = LF_TCK_NS;
     localparam int  NS = 6;                  // copies
 
     // SLEEP and PWM of each copy: 0 low, 1 high, 2 PWM running at 25 % (8 of 32 clocks)

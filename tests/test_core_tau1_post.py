@@ -1,18 +1,15 @@
 import dataclasses
-import importlib.util
 import pathlib
 
 import numpy as np
 import pytest
 
-import ladder
-import measure
-import sizes
+from leifilt import constants
+from leifilt.design import ladder
+from leifilt.measure import core_tau1_post as post
+from leifilt.measure import waves
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("core_tau1_post", ROOT / "benches" / "core_tau1_post.py")
-post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(post)
 
 VDD = 3.3
 T0 = 4e-6
@@ -23,7 +20,7 @@ def record(cs_scale=1.0, overlap=False):
     with clean phases and the corner copies at their design values."""
     lad = ladder.design()
     lad = dataclasses.replace(lad, cs=(lad.cs[0] * cs_scale, lad.cs[1], lad.cs[2]))
-    v1 = measure.step_response_v1(lad, VDD, post.PERIODS + 1)
+    v1 = waves.step_response_v1(lad, VDD, post.PERIODS + 1)
     t = np.arange(0, T0 + (post.PERIODS + 1) * ladder.T_CLK, ladder.T_CLK / 200)
     tp = (t - T0) / ladder.T_CLK
     frac = tp - np.floor(tp)
@@ -32,8 +29,8 @@ def record(cs_scale=1.0, overlap=False):
     p2 = np.where(run & (frac > 0.51) & (frac < 0.99), VDD, 0.0)
     n1 = np.where(run, v1[np.clip(np.ceil(tp).astype(int), 0, len(v1) - 1)], 0.0)
     return {"time": t, "v(n1)": n1, "v(p1)": p1, "v(p2)": p2, "v(p1b)": VDD - p1, "v(p2b)": VDD - p2,
-            "i(vrm)": np.full(t.size, -1.0 / (sizes.RAA - post.R_SRC)),
-            "i(vcm)": np.full(t.size, -sizes.CU * post.C_SLOPE), "t0v": np.full(t.size, T0)}
+            "i(vrm)": np.full(t.size, -1.0 / (constants.RAA - post.R_SRC)),
+            "i(vcm)": np.full(t.size, -constants.CU * post.C_SLOPE), "t0v": np.full(t.size, T0)}
 
 
 def test_design_ladder_reads_zero():

@@ -1,4 +1,4 @@
-"""benches/dcerr_post.py: it names its bench, and a missing or garbled record fails."""
+"""leifilt.measure.dcerr_post: it names its bench, and a missing or garbled record fails."""
 
 import os
 import pathlib
@@ -6,12 +6,11 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-POST = ROOT / "benches" / "dcerr_post.py"
 
 
 def run(tmp_path, *args):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="3.3")
-    return subprocess.run([sys.executable, str(POST), *args], env=env, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "leifilt.measure.dcerr_post", *args], cwd=ROOT, env=env, capture_output=True, text=True)
 
 
 def test_needs_its_bench(tmp_path):

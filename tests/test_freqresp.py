@@ -1,13 +1,13 @@
-"""Tests of design/freqresp.py: the sine fit on known signals, the model's frame gain, the orbit."""
+"""Tests of leifilt/design/freqresp.py: the sine fit on known signals, the model's frame gain, the orbit."""
 
 import math
 
 import numpy as np
 import pytest
 
-import freqresp
-import gen_curves
-import ladder
+from leifilt.design import freqresp
+from leifilt.design import ladder
+from leifilt.gen import curves as gen_curves
 
 
 def test_fit_sine_known_phasor_and_drift():

@@ -1,12 +1,9 @@
-"""Tests of design/generated.py, the generators' write-or-check ending."""
+"""Tests of leifilt/gen/generated.py, the generators' write-or-check ending."""
 
-import pathlib
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "design"))
-import generated  # noqa: E402
+from leifilt.gen import generated
 
 
 def test_writes_then_check_passes(tmp_path):

@@ -1,14 +1,14 @@
-"""Tests of the ladder model (design/ladder.py) and the chosen sizes (design/sizes.py)."""
+"""Tests of the ladder model (leifilt/design/ladder.py) and the chosen sizes (leifilt/constants.py)."""
 
 import dataclasses
 
 import numpy as np
 import pytest
 
-import ladder
-import sizes
+from leifilt import constants
+from leifilt.design import ladder
 
-CU = sizes.CU
+CU = constants.CU
 
 
 @pytest.mark.parametrize("c_int, c_s", [(78 * CU, CU), (20 * CU, 2 * CU), (5 * CU, 3 * CU)])
@@ -56,7 +56,7 @@ def test_tau1_is_the_exact_slow_mode_of_the_first_section():
     assert ladder.tau1_periods(lad) == pytest.approx(-1 / np.log(lam), rel=1e-6)
     assert ladder.tau1_periods(lad) == pytest.approx(80.80, abs=0.01)     # the plan's figure
     # the first cut's sum C1/Cs + R_aa C1 / T read 0.62 % short of it
-    old = ladder.tau1_periods(bare) + sizes.RAA * lad.c[0] / lad.period
+    old = ladder.tau1_periods(bare) + constants.RAA * lad.c[0] / lad.period
     assert old / ladder.tau1_periods(lad) - 1 == pytest.approx(-0.0062, abs=0.0005)
 
 
@@ -128,8 +128,8 @@ def test_bad_ladders_and_inputs_fail():
 
 
 def test_design_units_finds_the_chosen_count():
-    units, f = ladder.design_units(100.0, raa=sizes.RAA, caa=sizes.CAA_UNITS * CU)
-    assert units == sizes.C_UNITS and abs(f - 100.0) < 0.5
+    units, f = ladder.design_units(100.0, raa=constants.RAA, caa=constants.CAA_UNITS * CU)
+    assert units == constants.C_UNITS and abs(f - 100.0) < 0.5
 
 
 @pytest.mark.parametrize("duty, rise", [(0.4, 0.37), (0.125, 0.25), (0.5, 0.0)])

@@ -1,11 +1,13 @@
-import pathlib
-import sys
+import importlib.util
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
-import lf_core  # noqa: E402
-import sizes  # noqa: E402
+from leifilt import ROOT, constants
+
+# layout/lf_core.py is a KLayout script, not a module of the package: loaded from its file
+_spec = importlib.util.spec_from_file_location("lf_core", ROOT / "layout" / "lf_core.py")
+lf_core = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(lf_core)
 
 
 def sites_of(m, node):
@@ -14,10 +16,10 @@ def sites_of(m, node):
 
 def test_unit_counts_follow_sizes():
     m = lf_core.site_map()
-    assert len(sites_of(m, "NA")) == sizes.CAA_UNITS
+    assert len(sites_of(m, "NA")) == constants.CAA_UNITS
     for k in range(3):
-        assert len(sites_of(m, f"N{k+1}")) == sizes.C_UNITS[k]
-        assert len(sites_of(m, f"S{k+1}")) == sizes.CS_UNITS[k]
+        assert len(sites_of(m, f"N{k+1}")) == constants.C_UNITS[k]
+        assert len(sites_of(m, f"S{k+1}")) == constants.CS_UNITS[k]
     assert len(m) == 411 and all(0 <= c < 22 and 0 <= r < 21 for c, r in m)
 
 
@@ -77,24 +79,24 @@ def test_dummies_must_reach_the_ring():
 
 
 def test_switched_units_trimmed_and_centred():
-    assert sizes.CU_SIDE_UM - 0.5 < sizes.CS_SIDE_UM < sizes.CU_SIDE_UM
-    assert lf_core.CS_SIDE == f"{sizes.CS_SIDE_UM:.2f}u" and lf_core.CU_SIDE == f"{sizes.CU_SIDE_UM:.2f}u"
-    assert 2 * lf_core.CS_OFF + sizes.CS_SIDE_UM == pytest.approx(sizes.CU_SIDE_UM)
+    assert constants.CU_SIDE_UM - 0.5 < constants.CS_SIDE_UM < constants.CU_SIDE_UM
+    assert lf_core.CS_SIDE == f"{constants.CS_SIDE_UM:.2f}u" and lf_core.CU_SIDE == f"{constants.CU_SIDE_UM:.2f}u"
+    assert 2 * lf_core.CS_OFF + constants.CS_SIDE_UM == pytest.approx(constants.CU_SIDE_UM)
 
 
 def test_netlist_isolation_gate_and_ports():
-    import gen_core
+    from leifilt.gen import core as gen_core
     text = gen_core.netlist()
     assert ".subckt lf_core VDD VSS VIN RUNH RUNHB P1 P1B P2 P2B N1 N2 N3\n" in text
     assert "\nXTAA NA RA10 RUNH RUNHB VDD VSS lf_tgiso\n" in text
     assert "\nXRAA10 RA9 RA10 VSS rppd " in text and " NA VSS rppd" not in text
-    s = f"w={sizes.CS_SIDE_UM:.2f}u l={sizes.CS_SIDE_UM:.2f}u"
+    s = f"w={constants.CS_SIDE_UM:.2f}u l={constants.CS_SIDE_UM:.2f}u"
     for k in (1, 2, 3):
         assert f"\nXCS{k}_1 S{k} VSS cap_cmim {s}\n" in text
-    assert text.count(f"cap_cmim w={sizes.CU_SIDE_UM:.2f}u") == sizes.CAA_UNITS + sum(sizes.C_UNITS)
+    assert text.count(f"cap_cmim w={constants.CU_SIDE_UM:.2f}u") == constants.CAA_UNITS + sum(constants.C_UNITS)
 
 
 def test_isolation_gate_drawn_as_its_netlist():
-    text = (pathlib.Path(__file__).resolve().parent.parent / "ip" / "lf_tgiso.spice").read_text()
+    text = (ROOT / "ip" / "lf_tgiso.spice").read_text()
     assert f"sg13_hv_nmos w={lf_core.ISO_NW} l={lf_core.MOS_L} " in text
     assert f"sg13_hv_pmos w={lf_core.ISO_PW} l={lf_core.MOS_L} " in text

@@ -1,4 +1,4 @@
-"""Tests of the benches' measurements (design/measure.py): known answers, both orders, bad input."""
+"""Tests of the benches' measurements (leifilt/measure/waves.py): known answers, both orders, bad input."""
 
 import dataclasses
 import math
@@ -6,14 +6,14 @@ import math
 import numpy as np
 import pytest
 
-import ladder
-import measure
-import sizes
+from leifilt import constants
+from leifilt.design import ladder
+from leifilt.measure import waves
 
 LAD = ladder.design()
 
 
-# ---- read_wrdata ----------------------------------------------------------------------------------
+# ---- READ_WRDATA
 
 def _write(tmp_path, text):
     p = tmp_path / "rec.txt"
@@ -23,7 +23,7 @@ def _write(tmp_path, text):
 
 def test_read_wrdata_known_columns(tmp_path):
     p = _write(tmp_path, " time v(a) v(b)\n 0 1 2\n 1e-6 3 4\n 2e-6 5 6\n")
-    d = measure.read_wrdata(p, ["v(b)", "v(a)"])
+    d = waves.read_wrdata(p, ["v(b)", "v(a)"])
     assert list(d["v(a)"]) == [1, 3, 5] and list(d["v(b)"]) == [2, 4, 6]
 
 
@@ -32,17 +32,17 @@ def test_read_wrdata_known_columns(tmp_path):
                                   "time v(a)\n0 1\n0 2\n1 3\n"])
 def test_read_wrdata_garbled_fails(tmp_path, text):
     with pytest.raises(ValueError):
-        measure.read_wrdata(_write(tmp_path, text), ["v(a)"])
+        waves.read_wrdata(_write(tmp_path, text), ["v(a)"])
 
 
 def test_read_wrdata_missing_file_or_column_fails(tmp_path):
     with pytest.raises(ValueError):
-        measure.read_wrdata(tmp_path / "none.txt", ["v(a)"])
+        waves.read_wrdata(tmp_path / "none.txt", ["v(a)"])
     with pytest.raises(ValueError):
-        measure.read_wrdata(_write(tmp_path, "time v(a)\n0 1\n1 2\n2 3\n"), ["v(c)"])
+        waves.read_wrdata(_write(tmp_path, "time v(a)\n0 1\n1 2\n2 3\n"), ["v(c)"])
 
 
-# ---- phases -------------------------------------------------------------------------------------
+# ---- PHASES
 
 def _phases(gap, periods=4, n=4000, vdd=3.3):
     """Ideal two-phase clock with a gap (fraction of a period) between the phases; negative = overlap."""
@@ -58,7 +58,7 @@ def _phases(gap, periods=4, n=4000, vdd=3.3):
 
 def test_check_phases_passes_a_clean_clock():
     t, p1, p2, vdd = _phases(0.01)
-    measure.check_phases(t, p1, p2, vdd, vdd - p1, vdd - p2)
+    waves.check_phases(t, p1, p2, vdd, vdd - p1, vdd - p2)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -66,78 +66,78 @@ def test_check_phases_rejects_overlap_in_both_orders(swap):
     t, p1, p2, vdd = _phases(-0.01)
     a, b = (p2, p1) if swap else (p1, p2)
     with pytest.raises(ValueError):
-        measure.check_phases(t, a, b, vdd)
+        waves.check_phases(t, a, b, vdd)
 
 
 def test_check_phases_rejects_overlap_seen_only_at_the_pmos_gates():
     t, p1, p2, vdd = _phases(0.01)
     _, q1, q2, _ = _phases(-0.01)
     with pytest.raises(ValueError):
-        measure.check_phases(t, p1, p2, vdd, vdd - q1, vdd - q2)
+        waves.check_phases(t, p1, p2, vdd, vdd - q1, vdd - q2)
 
 
 def test_check_phases_garbled_fails():
     t, p1, p2, vdd = _phases(0.01)
     with pytest.raises(ValueError):
-        measure.check_phases(t, p1[:-5], p2, vdd)
+        waves.check_phases(t, p1[:-5], p2, vdd)
     p1 = p1.copy()
     p1[3] = np.nan
     with pytest.raises(ValueError):
-        measure.check_phases(t, p1, p2, vdd)
+        waves.check_phases(t, p1, p2, vdd)
 
 
-# ---- tau1 ---------------------------------------------------------------------------------------
+# ---- TAU1
 
 @pytest.mark.parametrize("scale", [0.97, 1.0, 1.03, 0.5, 2.0])
 def test_fit_tau1_known_answer_switched_unit(scale):
     # a parasitic on the switched node scales Cs1: the fit returns that ladder's tau1
     truth = dataclasses.replace(LAD, cs=(LAD.cs[0] * scale, LAD.cs[1], LAD.cs[2]))
-    v1 = measure.step_response_v1(truth, 1.65, 64)
-    assert measure.fit_tau1(v1, 1.65, LAD) == pytest.approx(ladder.tau1_periods(truth), rel=1e-4)
+    v1 = waves.step_response_v1(truth, 1.65, 64)
+    assert waves.fit_tau1(v1, 1.65, LAD) == pytest.approx(ladder.tau1_periods(truth), rel=1e-4)
 
 
 @pytest.mark.parametrize("cs_scale, rc_scale", [(0.95, 1.2), (1.05, 0.8)])
 def test_fit_tau1_needs_the_corners_anti_alias_rc(cs_scale, rc_scale):
     # the corner moves R_aa C_aa by about 20 % (rppd and cap_cmim each about 10 %): given that
-    # corner's R_aa C (benches/tau1_post.py measures it), the fit returns the true tau1, R_aa C1
+    # corner's R_aa C (leifilt/measure/tau1_post.py measures it), the fit returns the true tau1, R_aa C1
     # included, in both orders of the two errors; held at the design value, it is several % off
     truth = dataclasses.replace(LAD, cs=(LAD.cs[0] * cs_scale, LAD.cs[1], LAD.cs[2]), raa=LAD.raa * rc_scale)
-    v1 = measure.step_response_v1(truth, 3.3, 64)
+    v1 = waves.step_response_v1(truth, 3.3, 64)
     corner = dataclasses.replace(LAD, raa=LAD.raa * rc_scale)
-    assert measure.fit_tau1(v1, 3.3, corner) == pytest.approx(ladder.tau1_periods(truth), rel=1e-4)
-    assert abs(measure.fit_tau1(v1, 3.3, LAD) / ladder.tau1_periods(truth) - 1) > 0.02
+    assert waves.fit_tau1(v1, 3.3, corner) == pytest.approx(ladder.tau1_periods(truth), rel=1e-4)
+    assert abs(waves.fit_tau1(v1, 3.3, LAD) / ladder.tau1_periods(truth) - 1) > 0.02
 
 
 @pytest.mark.parametrize("scale", [0.97, 1.03])
 def test_fit_tau1_reads_an_integrating_error_with_its_sign(scale):
     # C1 off by 3 %: read as 70-100 % of the true tau1 deviation, never the wrong sign or twice it
     truth = dataclasses.replace(LAD, c=(LAD.c[0] * scale, LAD.c[1], LAD.c[2]))
-    v1 = measure.step_response_v1(truth, 1.65, 64)
+    v1 = waves.step_response_v1(truth, 1.65, 64)
     true_dev = ladder.tau1_periods(truth) / ladder.tau1_periods(LAD) - 1
-    got_dev = measure.fit_tau1(v1, 1.65, LAD) / ladder.tau1_periods(LAD) - 1
+    got_dev = waves.fit_tau1(v1, 1.65, LAD) / ladder.tau1_periods(LAD) - 1
     assert 0.7 < got_dev / true_dev < 1.0
 
 
 def test_fit_tau1_rejects_overlapping_phases():
-    v1 = measure.step_response_v1(LAD, 1.65, 64)
+    v1 = waves.step_response_v1(LAD, 1.65, 64)
     with pytest.raises(ValueError, match="overlap"):
-        measure.fit_tau1(v1, 1.65, LAD, phases=_phases(-0.005))
-    measure.fit_tau1(v1, 1.65, LAD, phases=_phases(0.005))
+        waves.fit_tau1(v1, 1.65, LAD, phases=_phases(-0.005))
+    waves.fit_tau1(v1, 1.65, LAD, phases=_phases(0.005))
 
 
 def test_fit_tau1_bad_records_fail():
-    v1 = measure.step_response_v1(LAD, 1.65, 64)
+    v1 = waves.step_response_v1(LAD, 1.65, 64)
     with pytest.raises(ValueError):
-        measure.fit_tau1(v1[:4], 1.65, LAD)
+        waves.fit_tau1(v1[:4], 1.65, LAD)
     with pytest.raises(ValueError):
-        measure.fit_tau1(np.zeros(65), 1.65, LAD)          # nothing moved
+        waves.fit_tau1(np.zeros(65), 1.65, LAD)          # nothing moved
     bad = v1.copy()
     bad[10] = np.inf
     with pytest.raises(ValueError):
-        measure.fit_tau1(bad, 1.65, LAD)
+        waves.fit_tau1(bad, 1.65, LAD)
 
 
-# ---- DC error and ripple ------------------------------------------------------------------------
+# ---- DC ERROR AND RIPPLE
 
 def _model_record(duty, vdd, e0, offset=0.0, frames=2):
     pwm = ladder.Pwm(duty, vdd)
@@ -153,8 +153,8 @@ def test_settled_error_known_offset(offset):
     duty, vdd = 0.25, 3.3
     e0 = np.array([0.02, 0.015, 0.012, 0.010])          # a state still drifting
     t, v, x0, x1, x_ss = _model_record(duty, vdd, e0, offset)
-    mean0 = measure.frame_mean(t, v, 0.0)
-    err, got_ss = measure.settled_error(LAD, x0, x1, mean0, duty * vdd)
+    mean0 = waves.frame_mean(t, v, 0.0)
+    err, got_ss = waves.settled_error(LAD, x0, x1, mean0, duty * vdd)
     assert np.allclose(got_ss, x_ss, atol=1e-9)
     assert err == pytest.approx(offset + ladder.dc_error(LAD, ladder.Pwm(duty, vdd)), abs=0.02e-3)
 
@@ -163,25 +163,25 @@ def test_settled_error_differs_from_the_raw_mean():
     # the raw mean of a drifting frame is off by mV; the conversion must take that out
     e0 = np.array([0.02, 0.015, 0.012, 0.010])
     t, v, x0, x1, _ = _model_record(0.5, 3.3, e0)
-    raw = measure.frame_mean(t, v, 0.0) - 1.65
-    err, _ = measure.settled_error(LAD, x0, x1, measure.frame_mean(t, v, 0.0), 1.65)
+    raw = waves.frame_mean(t, v, 0.0) - 1.65
+    err, _ = waves.settled_error(LAD, x0, x1, waves.frame_mean(t, v, 0.0), 1.65)
     assert abs(raw) > 3e-3 and abs(err) < 0.05e-3
 
 
 def test_settled_error_bad_input_fails():
     with pytest.raises(ValueError):
-        measure.settled_error(LAD, np.zeros(3), np.zeros(4), 1.0, 1.0)
+        waves.settled_error(LAD, np.zeros(3), np.zeros(4), 1.0, 1.0)
     with pytest.raises(ValueError):
-        measure.settled_error(LAD, np.zeros(4), np.zeros(4), math.nan, 1.0)
+        waves.settled_error(LAD, np.zeros(4), np.zeros(4), math.nan, 1.0)
 
 
 def test_frame_mean_known_answer():
     t = np.linspace(0, 64, 6401)
     v = 1.0 + 0.5 * np.sin(2 * np.pi * t / 32) + 0.25 * (t > 40)
-    assert measure.frame_mean(t, v, 0.0) == pytest.approx(1.0, abs=1e-6)
-    assert measure.frame_mean(t, v, 32.0) == pytest.approx(1.0 + 0.25 * 24 / 32, abs=1e-3)
+    assert waves.frame_mean(t, v, 0.0) == pytest.approx(1.0, abs=1e-6)
+    assert waves.frame_mean(t, v, 32.0) == pytest.approx(1.0 + 0.25 * 24 / 32, abs=1e-3)
     with pytest.raises(ValueError):
-        measure.frame_mean(t, v, 40.0)
+        waves.frame_mean(t, v, 40.0)
 
 
 @pytest.mark.parametrize("pp", [1.2e-3, 0.6e-3])
@@ -195,7 +195,7 @@ def test_dr4_ripple_with_a_decaying_offset(pp):
     ripple = pp / 2 * np.sin(2 * np.pi * t / 32 + 0.3)
     v = 1.65 + ripple + ladder.decaying_part(LAD, e0, t)
     x_ss = np.full(4, 1.65)
-    got = measure.periodic_ripple(LAD, t, v, x_ss + e0, x_ss, 0.0)
+    got = waves.periodic_ripple(LAD, t, v, x_ss + e0, x_ss, 0.0)
     assert abs(got - pp) < 0.05e-3
     assert np.ptp(v) > pp + 0.2e-3        # read raw, the drift would count as ripple
 
@@ -203,46 +203,46 @@ def test_dr4_ripple_with_a_decaying_offset(pp):
 def test_dr4_ripple_of_the_model_record():
     e0 = np.array([0.01, 0.01, 0.01, 0.01])
     t, v, x0, _, x_ss = _model_record(0.5, 3.3, e0, frames=1)
-    got = measure.periodic_ripple(LAD, t, v, x0, x_ss, 0.0)
+    got = waves.periodic_ripple(LAD, t, v, x0, x_ss, 0.0)
     assert got == pytest.approx(ladder.ripple_pp(LAD, ladder.Pwm(0.5, 3.3)), abs=0.05e-3)
 
 
 def test_periodic_ripple_bad_input_fails():
     t = np.linspace(0, 32, 100)
     with pytest.raises(ValueError):
-        measure.periodic_ripple(LAD, t, np.ones(99), np.zeros(4), np.zeros(4), 0.0)
+        waves.periodic_ripple(LAD, t, np.ones(99), np.zeros(4), np.zeros(4), 0.0)
     with pytest.raises(ValueError):
-        measure.periodic_ripple(LAD, t, np.ones(100), np.zeros(4), np.zeros(4), 20.0)
+        waves.periodic_ripple(LAD, t, np.ones(100), np.zeros(4), np.zeros(4), 20.0)
 
 
-# ---- settle and step ------------------------------------------------------------------------------
+# ---- SETTLE AND STEP
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_settle_time_known_answer(sign):
     t = np.linspace(0, 20e-6, 20001)
     t0, tau = 2e-6, 1e-6
     v = 1.0 + sign * 0.1 * np.exp(-np.clip(t - t0, 0, None) / tau)
-    assert measure.settle_time(t, v, t0, 1.0, 1e-3) == pytest.approx(tau * math.log(100), rel=1e-3)
+    assert waves.settle_time(t, v, t0, 1.0, 1e-3) == pytest.approx(tau * math.log(100), rel=1e-3)
 
 
 def test_settle_time_never_settled_fails():
     t = np.linspace(0, 1, 100)
     with pytest.raises(ValueError):
-        measure.settle_time(t, 1 + 0.1 * t, 0.0, 1.0, 1e-3)
+        waves.settle_time(t, 1 + 0.1 * t, 0.0, 1.0, 1e-3)
     with pytest.raises(ValueError):
-        measure.settle_time(t, np.ones(100), 2.0, 1.0, 1e-3)
+        waves.settle_time(t, np.ones(100), 2.0, 1.0, 1e-3)
 
 
 def test_step_ratio_known_and_signs():
-    assert measure.step_ratio(0.8, 1.4, 0.8, 1.4) == pytest.approx(1.0)
-    assert measure.step_ratio(0.8, 1.1, 0.8, 1.4) == pytest.approx(0.5)
-    assert measure.step_ratio(1.4, 0.8, 0.8, 1.4) == pytest.approx(-1.0)
+    assert waves.step_ratio(0.8, 1.4, 0.8, 1.4) == pytest.approx(1.0)
+    assert waves.step_ratio(0.8, 1.1, 0.8, 1.4) == pytest.approx(0.5)
+    assert waves.step_ratio(1.4, 0.8, 0.8, 1.4) == pytest.approx(-1.0)
     with pytest.raises(ValueError):
-        measure.step_ratio(0.8, 1.4, 1.0, 1.0)
+        waves.step_ratio(0.8, 1.4, 1.0, 1.0)
 
 
 def test_ideal_step_means():
-    before, after = measure.ideal_step_means(LAD, 0.25, 0.5, 3.3, 16)
+    before, after = waves.ideal_step_means(LAD, 0.25, 0.5, 3.3, 16)
     assert before == pytest.approx(0.825, abs=0.2e-3)
     # 16 frames after the step the ladder has covered 1 - 0.92^16 ~ 0.7 of the step
     assert 0.6 < (after - before) / 0.825 < 0.8
@@ -253,54 +253,59 @@ def test_rising_crossing_known_answer_and_edge():
     v = np.where(t < 3, 0.0, np.where(t < 6, 1.2, 0.0))   # rises near 3, falls near 6
     ramp = np.clip((t - 7) / 1.0, 0, 1) * 1.2             # a second rise from 7 to 8
     v = np.maximum(v, ramp)
-    assert measure.rising_crossing(t, v, 0.6, 0.0) == pytest.approx(2.995, abs=0.01)
+    assert waves.rising_crossing(t, v, 0.6, 0.0) == pytest.approx(2.995, abs=0.01)
     # after the first rise it finds the second, half-way up the ramp (not the falling edge at 6)
-    assert measure.rising_crossing(t, v, 0.6, 4.0) == pytest.approx(7.5, abs=1e-6)
+    assert waves.rising_crossing(t, v, 0.6, 4.0) == pytest.approx(7.5, abs=1e-6)
     # already high at the start: the crossing is the next rise, not the start
-    assert measure.rising_crossing(t, v, 0.6, 5.0) == pytest.approx(7.5, abs=1e-6)
+    assert waves.rising_crossing(t, v, 0.6, 5.0) == pytest.approx(7.5, abs=1e-6)
 
 
 def test_rising_crossing_fails_without_rise_or_on_bad_input():
     t = np.linspace(0, 1, 100)
     with pytest.raises(ValueError):
-        measure.rising_crossing(t, 1.2 - t, 0.6, 0.0)        # only a fall
+        waves.rising_crossing(t, 1.2 - t, 0.6, 0.0)        # only a fall
     with pytest.raises(ValueError):
-        measure.rising_crossing(t, np.full(100, np.nan), 0.6, 0.0)
+        waves.rising_crossing(t, np.full(100, np.nan), 0.6, 0.0)
     with pytest.raises(ValueError):
-        measure.rising_crossing(t, t, 0.6, 2.0)              # start outside the record
+        waves.rising_crossing(t, t, 0.6, 2.0)              # start outside the record
 
 
 def test_window_mean_known_answer_and_bad_window():
     t = np.linspace(0, 10, 1001)
     v = np.where(t < 5, 2.0, 6.0)
-    assert measure.window_mean(t, v, 0.0, 4.0) == pytest.approx(2.0)
-    assert measure.window_mean(t, v, 6.0, 10.0) == pytest.approx(6.0)
-    assert measure.window_mean(t, v, 2.0, 8.0) == pytest.approx(4.0, abs=0.01)
+    assert waves.window_mean(t, v, 0.0, 4.0) == pytest.approx(2.0)
+    assert waves.window_mean(t, v, 6.0, 10.0) == pytest.approx(6.0)
+    assert waves.window_mean(t, v, 2.0, 8.0) == pytest.approx(4.0, abs=0.01)
     with pytest.raises(ValueError):
-        measure.window_mean(t, v, 8.0, 2.0)
+        waves.window_mean(t, v, 8.0, 2.0)
     with pytest.raises(ValueError):
-        measure.window_mean(t, v, 0.0, 11.0)
+        waves.window_mean(t, v, 0.0, 11.0)
 
 
 def test_tau1_bench_copies_r_aa_and_cu_as_the_core_draws_them():
-    # benches/tau1.sp measures a copy of R_aa and one Cu unit: both must stay the core's geometry
-    # (design/sizes.py, typed into ip/lf_core.spice by design/gen_core.py)
-    import pathlib
+    # benches/tau1.sp measures a copy of R_aa and one Cu unit, sized by benches/constants.inc: both
+    # must stay the core's geometry (leifilt/constants.py, typed into ip/lf_core.spice by leifilt.gen.core)
     import re
-    root = pathlib.Path(__file__).resolve().parent.parent
-    deck = (root / "benches" / "tau1.sp").read_text()
-    core = (root / "ip" / "lf_core.spice").read_text()
+    from leifilt import ROOT
+    deck = (ROOT / "benches" / "tau1.sp").read_text()
+    core = (ROOT / "ip" / "lf_core.spice").read_text()
+    inc = dict(re.findall(r"^\.param (\w+) = (\S+)$", (ROOT / "benches" / "constants.inc").read_text(), flags=re.M))
+    assert ".include benches/constants.inc" in deck
+
     def strips(text, prefix):
         return re.findall(rf"^{prefix}\d+ \S+ \S+ \S+ rppd (w=\S+ l=\S+ .*)$", text, flags=re.M)
-    copy, raa = strips(deck, "XRM"), strips(core, "XRAA")
-    assert len(copy) == len(raa) == 10 and set(copy) == set(raa)
-    assert f"{sizes.RAA_L_UM / len(raa):g}u" in raa[0] and f"w={sizes.RAA_W_UM:g}u" in raa[0]
+
+    copy = [re.sub(r"\{(\w+)\}", lambda m: inc[m.group(1)], s) for s in strips(deck, "XRM")]
+    raa = strips(core, "XRAA")
+    assert len(copy) == len(raa) == constants.RAA_STRIPS and set(copy) == set(raa)
+    assert f"{constants.RAA_L_UM / len(raa):g}u" in raa[0] and f"w={constants.RAA_W_UM:g}u" in raa[0]
     cm = re.findall(r"^XCM \S+ \S+ cap_cmim (w=\S+ l=\S+)$", deck, flags=re.M)
-    assert cm == [f"w={sizes.CU_SIDE_UM:g}u l={sizes.CU_SIDE_UM:g}u"]
+    cm = [re.sub(r"\{(\w+)\}", lambda m: inc[m.group(1)], s) for s in cm]
+    assert cm == [f"w={constants.CU_SIDE_UM:g}u l={constants.CU_SIDE_UM:g}u"]
     assert cm[0] in core
 
 
-# ---- start_time (design review R1) ----------------------------------------------------------------
+# ---- START_TIME (DESIGN REVIEW R1)
 
 def _rising(t, t_on, tau, final):
     return np.where(t < t_on, 0.0, final * (1 - np.exp(-(t - t_on) / tau)))
@@ -310,17 +315,17 @@ def test_start_time_known_answer():
     t = np.linspace(0, 30e-6, 30001)
     i = _rising(t, 5e-6, 1e-6, 2e-6)
     # 90 % of the expected 2 uA is reached after ln(10) tau
-    assert measure.start_time(t, i, 5e-6, 30e-6, 2e-6) == pytest.approx(math.log(10) * 1e-6, rel=1e-3)
+    assert waves.start_time(t, i, 5e-6, 30e-6, 2e-6) == pytest.approx(math.log(10) * 1e-6, rel=1e-3)
     # against an expected current of 2.1 uA, 90 % (1.89 uA) takes longer: -tau ln(1 - 1.89/2)
-    assert measure.start_time(t, i, 5e-6, 30e-6, 2.1e-6) == pytest.approx(-1e-6 * math.log(1 - 1.89 / 2), rel=1e-3)
+    assert waves.start_time(t, i, 5e-6, 30e-6, 2.1e-6) == pytest.approx(-1e-6 * math.log(1 - 1.89 / 2), rel=1e-3)
 
 
 def test_start_time_dead_or_low_block_fails():
     t = np.linspace(0, 30e-6, 3001)
     with pytest.raises(ValueError):
-        measure.start_time(t, np.full_like(t, 5.7e-18), 5e-6, 30e-6, 2e-6)   # never started
+        waves.start_time(t, np.full_like(t, 5.7e-18), 5e-6, 30e-6, 2e-6)   # never started
     with pytest.raises(ValueError):
-        measure.start_time(t, _rising(t, 5e-6, 1e-6, 1.5e-6), 5e-6, 30e-6, 2e-6)   # settles at 75 %
+        waves.start_time(t, _rising(t, 5e-6, 1e-6, 1.5e-6), 5e-6, 30e-6, 2e-6)   # settles at 75 %
 
 
 def test_start_time_bad_input_fails():
@@ -329,10 +334,10 @@ def test_start_time_bad_input_fails():
     for args in [(t, i, 5e-6, 40e-6, 2e-6), (t, i, 5e-6, 30e-6, 0.0), (t, i[:-1], 5e-6, 30e-6, 2e-6),
                  (t, np.where(t > 1e-5, np.nan, i), 5e-6, 30e-6, 2e-6)]:
         with pytest.raises(ValueError):
-            measure.start_time(*args)
+            waves.start_time(*args)
 
 
-# ---- clock_gaps (design review R2) ----------------------------------------------------------------
+# ---- CLOCK_GAPS (DESIGN REVIEW R2)
 
 def _clock(gap1=0.02, gap2=0.03, drop=None, runt_at=None, sleep_pulse=False, vdd=3.3, n=20000):
     """Two phases over periods 0-2 and 6-8 (RUN up there), phi1 in the first half; gap1 from phi1
@@ -358,24 +363,24 @@ def _clock(gap1=0.02, gap2=0.03, drop=None, runt_at=None, sleep_pulse=False, vdd
 
 def test_clock_gaps_known_answer():
     t, nets, run, vdd = _clock(0.02, 0.03)
-    g = measure.clock_gaps(t, nets, run, vdd, 6, 0.2)
+    g = waves.clock_gaps(t, nets, run, vdd, 6, 0.2)
     assert g["gap_12"] == pytest.approx(0.02 - 1e-3, abs=2e-3)      # p1b trails p1 by 1e-3 T
     assert g["gap_21"] == pytest.approx(0.03 - 1e-3, abs=2e-3)
     assert g["gap"] == pytest.approx(min(g["gap_12"], g["gap_21"]))
     # the worse direction is picked in both orders
-    g2 = measure.clock_gaps(*_clock(0.03, 0.02), 6, 0.2)
+    g2 = waves.clock_gaps(*_clock(0.03, 0.02), 6, 0.2)
     assert g2["gap_12"] == pytest.approx(0.03 - 1e-3, abs=2e-3) and g2["gap"] == pytest.approx(0.02 - 1e-3, abs=2e-3)
 
 
 def test_clock_gaps_overlap_is_negative():
     t, nets, run, vdd = _clock(-0.01, 0.03)
-    assert measure.clock_gaps(t, nets, run, vdd, 6, 0.2)["gap_n"] == pytest.approx(-0.01, abs=2e-3)
+    assert waves.clock_gaps(t, nets, run, vdd, 6, 0.2)["gap_n"] == pytest.approx(-0.01, abs=2e-3)
 
 
 @pytest.mark.parametrize("kw", [{"drop": ("p2", 7)}, {"drop": ("p1", 0)}, {"runt_at": 7}, {"sleep_pulse": True}])
 def test_clock_gaps_broken_clock_fails(kw):
     with pytest.raises(ValueError):
-        measure.clock_gaps(*_clock(**kw), 6, 0.2)
+        waves.clock_gaps(*_clock(**kw), 6, 0.2)
 
 
 def test_clock_gaps_dead_phase_fails():
@@ -384,25 +389,25 @@ def test_clock_gaps_dead_phase_fails():
     nets["p2"] = np.zeros_like(t)
     nets["p2b"] = np.full_like(t, vdd)
     with pytest.raises(ValueError):
-        measure.clock_gaps(t, nets, run, vdd, 6, 0.2)
+        waves.clock_gaps(t, nets, run, vdd, 6, 0.2)
 
 
 def test_clock_gaps_bad_input_fails():
     t, nets, run, vdd = _clock()
     with pytest.raises(ValueError):
-        measure.clock_gaps(t, {"p1": nets["p1"]}, run, vdd, 6, 0.2)
+        waves.clock_gaps(t, {"p1": nets["p1"]}, run, vdd, 6, 0.2)
     with pytest.raises(ValueError):
-        measure.clock_gaps(t, nets, run[:-1], vdd, 6, 0.2)
+        waves.clock_gaps(t, nets, run[:-1], vdd, 6, 0.2)
 
 
 def test_deck_t0():
-    assert measure.deck_t0({"t0v": np.full(5, 4e-6)}) == 4e-6
+    assert waves.deck_t0({"t0v": np.full(5, 4e-6)}) == 4e-6
     for rec in [{}, {"t0v": np.array([4e-6, 5e-6])}, {"t0v": np.zeros(3)}, {"t0v": np.array([])}]:
         with pytest.raises(ValueError):
-            measure.deck_t0(rec)
+            waves.deck_t0(rec)
 
 
-# ---- wake_deviation (design review R3, R4) --------------------------------------------------------
+# ---- WAKE_DEVIATION (DESIGN REVIEW R3, R4)
 
 def _sleep_case(na_error=0.0, slip=0, frames_after=2, vdd=3.3):
     """Ideal ladder, 50 % duty, boundaries at the stop's clock (16 into the frame), a little off its
@@ -430,14 +435,14 @@ def _sleep_case(na_error=0.0, slip=0, frames_after=2, vdd=3.3):
 
 def test_wake_deviation_perfect_hold_is_zero():
     args, truth = _sleep_case()
-    peak, measured = measure.wake_deviation(*args)
+    peak, measured = waves.wake_deviation(*args)
     assert abs(truth) < 1e-9 and abs(peak) < 1e-6 and max(map(abs, measured)) < 1e-6
 
 
 @pytest.mark.parametrize("case", [{"na_error": 0.05}, {"na_error": -0.02}, {"slip": 1}, {"slip": -3}])
 def test_wake_deviation_matches_simulated_frames(case):
     args, truth = _sleep_case(**case)
-    peak, _ = measure.wake_deviation(*args, slipped=case.get("slip", 0) != 0)
+    peak, _ = waves.wake_deviation(*args, slipped=case.get("slip", 0) != 0)
     assert abs(truth) > 2e-4
     assert peak == pytest.approx(truth, rel=1e-4, abs=2e-6)
 
@@ -446,14 +451,14 @@ def test_wake_deviation_unslipped_needs_no_orbit_extrapolation():
     # a held error at the restart, with the states before the sleep far off their orbit: the
     # projection from the error at the restart reads the truth; both ways agree on the ideal ladder
     args, truth = _sleep_case(na_error=0.03)
-    assert measure.wake_deviation(*args)[0] == pytest.approx(truth, rel=1e-4)
-    assert measure.wake_deviation(*args, slipped=True)[0] == pytest.approx(truth, rel=1e-4)
+    assert waves.wake_deviation(*args)[0] == pytest.approx(truth, rel=1e-4)
+    assert waves.wake_deviation(*args, slipped=True)[0] == pytest.approx(truth, rel=1e-4)
 
 
 def test_wake_deviation_sign_follows_the_error():
     up, _ = _sleep_case(na_error=0.05)
     down, _ = _sleep_case(na_error=-0.05)
-    assert measure.wake_deviation(*up)[0] > 0 > measure.wake_deviation(*down)[0]
+    assert waves.wake_deviation(*up)[0] > 0 > waves.wake_deviation(*down)[0]
 
 
 def test_wake_deviation_bad_input_fails():
@@ -462,4 +467,4 @@ def test_wake_deviation_bad_input_fails():
     for bad in [(lad, x_pre, x_stop, mean_pre, xs[:2], means[:1]), (lad, x_pre, x_stop, mean_pre, xs, means[:1]),
                 (lad, x_pre, x_stop, float("nan"), xs, means), (lad, x_pre, x_stop, mean_pre, xs[:, :3], means)]:
         with pytest.raises(ValueError):
-            measure.wake_deviation(*bad)
+            waves.wake_deviation(*bad)

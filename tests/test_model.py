@@ -1,5 +1,5 @@
 """The real-number model (model/lf_filter.sv) in Icarus against the exact equations, and the model
-bench's measurements (design/model_bench.py): known answers and bad input."""
+bench's measurements (leifilt/measure/model_bench.py): known answers and bad input."""
 
 import math
 import shutil
@@ -7,8 +7,8 @@ import shutil
 import numpy as np
 import pytest
 
-import ladder
-import model_bench as mb
+from leifilt.design import ladder
+from leifilt.measure import model_bench as mb
 
 VDD = 3.3
 LAD = ladder.design()
@@ -25,7 +25,7 @@ def _params(tmp_path, lad, name="p.txt"):
     return mb.write_params(tmp_path / name, lad, VDD)
 
 
-# ---- The model against the exact equations ------------------------------------------------------
+# ---- THE MODEL AGAINST THE EXACT EQUATIONS
 
 def test_model_tau1_matches_ladder(vvp, tmp_path):
     tau = mb.model_tau1(vvp, _params(tmp_path, LAD), VDD, LAD, 28)
@@ -33,9 +33,9 @@ def test_model_tau1_matches_ladder(vvp, tmp_path):
 
 
 def test_model_step_matches_ladder_boundaries(vvp, tmp_path):
-    import measure
+    from leifilt.measure import waves
     _, v1, _ = mb.run_model(vvp, _params(tmp_path, LAD), "+mode=step", "+periods=40")
-    assert np.allclose(v1, measure.step_response_v1(LAD, VDD, 40), rtol=1e-9, atol=1e-12)
+    assert np.allclose(v1, waves.step_response_v1(LAD, VDD, 40), rtol=1e-9, atol=1e-12)
 
 
 def test_model_corner_matches_ladder(vvp, tmp_path):
@@ -52,7 +52,7 @@ def test_model_single_section_pole(vvp, tmp_path):
     assert np.allclose(v1, VDD * (1 - p ** n), rtol=1e-9, atol=1e-12)
 
 
-# ---- Parameter file ------------------------------------------------------------------------------
+# ---- PARAMETER FILE
 
 def _bad_run(vvp, path):
     with pytest.raises(RuntimeError):
@@ -88,7 +88,7 @@ def test_comment_lines_are_skipped(vvp, tmp_path):
     assert v1[-1] > 0
 
 
-# ---- Measurements --------------------------------------------------------------------------------
+# ---- MEASUREMENTS
 
 def test_sine_fit_known_amplitude_with_harmonics():
     n = np.arange(3000)
@@ -137,8 +137,9 @@ def test_parse_model_output_known():
     assert list(n) == [3, 4] and list(v1) == [0.5, 0.75] and list(v3) == [0.25, 0.5]
 
 
-# ---- RUN gating (as lf_clkgen: a whole phi1 from the edge where RUN rises, a whole phi2 before
-# the edge where it falls; every state frozen while RUN is low) ------------------------------------
+# ---- RUN GATING
+# As lf_clkgen: a whole phi1 from the edge where RUN rises, a whole phi2 before the edge where it
+# falls; every state frozen while RUN is low.
 
 HOLD_TB = r"""
 `timescale 1ns / 1fs
@@ -173,7 +174,7 @@ endmodule
 
 def test_run_gating_whole_periods_and_hold(tmp_path):
     import subprocess
-    import measure
+    from leifilt.measure import waves
     tb = tmp_path / "tb_hold.sv"
     tb.write_text(HOLD_TB)
     out = tmp_path / "hold.vvp"
@@ -184,8 +185,8 @@ def test_run_gating_whole_periods_and_hold(tmp_path):
     held = [float(x) for x in lines[1].split()[1:]]
     last = float(lines[2].split()[1])
     # ten whole periods of the step, then frozen: V1 and NA do not move while RUN is low
-    assert first == pytest.approx(measure.step_response_v1(LAD, VDD, 10)[-1], rel=1e-9)
+    assert first == pytest.approx(waves.step_response_v1(LAD, VDD, 10)[-1], rel=1e-9)
     assert held == [0.0, 0.0]
     # five more whole periods after the restart: the ladder's 15-period step response, since NA
     # held its value through the hold (a period lost or added would miss by several per cent)
-    assert last == pytest.approx(measure.step_response_v1(LAD, VDD, 15)[-1], rel=1e-9)
+    assert last == pytest.approx(waves.step_response_v1(LAD, VDD, 15)[-1], rel=1e-9)

@@ -1,11 +1,11 @@
-"""The model bench's measurements on the extracted core (design/model_bench.py): known answers,
+"""The model bench's measurements on the extracted core (leifilt/measure/model_bench.py): known answers,
 both orders, bad input."""
 
 import numpy as np
 import pytest
 
-import ladder
-import model_bench as mb
+from leifilt.design import ladder
+from leifilt.measure import model_bench as mb
 
 VDD = 3.3
 
@@ -94,21 +94,6 @@ def test_clock_pwl_edges():
                                         4.001e-6 + ladder.T_CLK / 2, 0])
     assert pts[5][0] == pytest.approx(4e-6 + ladder.T_CLK)
     assert all(b[0] > a[0] for a, b in zip(pts[1:], pts[2:]))
-
-
-def test_place_deck(tmp_path):
-    deck = tmp_path / "d.sp"
-    deck.write_text("title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n.end\n")
-    text = mb.place_deck(deck, "/a/h.spice", "/a/c.spice")
-    assert ".include /a/h.spice\n.include /a/c.spice\n" in text and "$SIGNOFF" not in text
-    deck.write_text("title\n.include $SIGNOFF_HEADER\n.end\n")
-    with pytest.raises(ValueError):
-        mb.place_deck(deck, "/a/h.spice", "/a/c.spice")
-
-
-def test_spiceinit_needs_the_kit(tmp_path):
-    with pytest.raises(ValueError):
-        mb.spiceinit(tmp_path / "nokit")
 
 
 def test_transistor_v1_samples_before_each_edge_and_rejects_overlap():

@@ -1,11 +1,11 @@
-"""Tests of design/noise.py: band integrals with known answers, the sources' check, kT/C, bad input."""
+"""Tests of leifilt/design/noise.py: band integrals with known answers, the sources' check, kT/C, bad input."""
 
 import math
 
 import numpy as np
 import pytest
 
-import noise
+from leifilt.design import noise
 
 
 def test_band_rms_white_and_flicker():

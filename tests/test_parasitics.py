@@ -1,10 +1,8 @@
 import pathlib
-import sys
 
 import pytest
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
-import parasitics  # noqa: E402
+from leifilt.layout import parasitics
 
 CASE = pathlib.Path(__file__).parent / "cases" / "dr3_small.spice"
 

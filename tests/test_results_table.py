@@ -1,8 +1,8 @@
-"""Tests of design/results_table.py: the worst sample in both orders, bad input fails."""
+"""Tests of leifilt/docs/results_table.py: the worst sample in both orders, bad input fails."""
 
 import pytest
 
-import results_table
+from leifilt.docs import results_table
 
 
 def _csv(tmp_path, rows, name="v.csv"):

@@ -1,12 +1,8 @@
-import pathlib
-import sys
-
 import pytest
 
 import klayout.db as db
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "layout"))
-import rules  # noqa: E402
+from leifilt.layout import rules
 
 
 def layout_with(shapes):

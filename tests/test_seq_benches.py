@@ -27,7 +27,7 @@ def figure(text, name):
     return int(found[0])
 
 
-# ---- reset test ---------------------------------------------------------------------------
+# ---- RESET TEST
 
 @pytest.fixture(scope="module")
 def reset_work(tmp_path_factory):
@@ -41,7 +41,7 @@ def run_reset_tb(work, netlist, flops):
     (work / "bad").mkdir(exist_ok=True)
     (work / "bad" / "gl.v").write_text(netlist)
     (work / "bad" / "flops.svh").write_text(flops)
-    comp = run(["iverilog", "-g2012", "-I", str(work / "bad"), "-s", "tb_seq_reset", "-o",
+    comp = run(["iverilog", "-g2012", "-I", str(work / "bad"), "-I", "rtl", "-s", "tb_seq_reset", "-o",
                 str(work / "bad" / "tb.vvp"), "rtl/tb_seq_reset.sv", str(work / "bad" / "gl.v"),
                 str(CELLS / "sg13g2_stdcell.v"), str(CELLS / "sg13g2_udp.v")])
     assert comp.returncode == 0, comp.stderr[-2000:]
@@ -77,7 +77,7 @@ def test_reset_script_fails_without_cell_models(tmp_path):
     assert env_run.returncode != 0 and "unknown_outputs" not in env_run.stdout
 
 
-# ---- bench around the filter model --------------------------------------------------------
+# ---- BENCH AROUND THE FILTER MODEL
 
 def project_copy(tmp_path):
     dst = tmp_path / "proj"

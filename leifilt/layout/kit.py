@@ -11,7 +11,7 @@ import sys
 
 import pya
 
-# ---- KIT LAYERS (GDS layer, datatype)
+# ---- KIT LAYERS: GDS layer and datatype
 L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "pSD": (14, 0),
      "NWell": (31, 0), "TGO": (44, 0), "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0),
      "M3": (30, 0), "V3": (49, 0), "M4": (50, 0), "V4": (66, 0), "M5": (67, 0), "TV1": (125, 0),

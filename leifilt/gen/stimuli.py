@@ -1,0 +1,135 @@
+"""Write benches/stim_<bench>.inc: the clock and PWM sources of the whole-circuit benches as
+explicit piecewise-linear waveforms, one breakpoint per edge.
+
+Why: with ngspice's PULSE source (and PWL with repeat) the whole circuit stopped with "timestep too
+small" exactly at some CLK edges (the 4th, 10th, 13th ... after the start, with either
+integration method), while the same edges typed out as explicit PWL points ran through.  It is not
+a cure for every case: tau1 at ff_hot failed so later, until its inputs got their wire
+capacitance (doc/failures.md).  Every edge here is 1 ns long and starts at the instant the bench's timing
+names; levels are {vddl} (the 1.2 V domain).  Times in the files are in seconds.
+Run from the project root:  python3 -m leifilt.gen.stimuli [--check]
+"""
+
+from leifilt import ROOT
+from leifilt.design import ladder
+from leifilt.gen import generated
+
+T = ladder.T_CLK          # 3.90625 us
+FRAME = ladder.FRAME      # 32 clock periods
+EDGE = 1e-9
+BENCHES = ROOT / "benches"
+
+
+def pulses(highs):
+    """PWL points of a 0/{vddl} waveform that is high over each (start, stop) in highs (seconds):
+    it starts rising at start, is high 1 ns later, starts falling at stop."""
+    pts = [(0.0, "0")]
+    for start, stop in highs:
+        if start <= pts[-1][0] or stop <= start + EDGE:
+            raise ValueError("pulses must be ordered, apart and longer than an edge")
+        pts += [(start, "0"), (start + EDGE, "{vddl}"), (stop, "{vddl}"), (stop + EDGE, "0")]
+    return pts
+
+
+def clock(first_rise, periods, skip=(), late=0.0, late_from=None):
+    """CLK high in the first half of each period n = 0 .. periods-1 from first_rise, except n in skip;
+    from period late_from on, every edge comes `late` periods later."""
+    def start(n):
+        return first_rise + (n + (late if late_from is not None and n >= late_from else 0.0)) * T
+    return pulses([(start(n), start(n) + T / 2) for n in range(periods) if n not in skip])
+
+
+def pwm(t0, frames, high_periods, rise=0.0):
+    """PWM high for high_periods(k) clock periods in frame k, rising rise periods after the frame's
+    first CK rising edge t0 + 32 k T."""
+    out = []
+    for k in range(frames):
+        h = high_periods(k)
+        if h > 0:
+            start = t0 + (k * FRAME + rise) * T
+            out.append((start, start + h * T))
+    return pulses(out)
+
+
+def source(name, node, pts):
+    lines, cur = [], f"{name} {node} 0 pwl("
+    for t, v in pts:
+        item = f"{t:.12g} {v} "
+        if len(cur) + len(item) > 100:
+            lines.append(cur.rstrip())
+            cur = "+ "
+        cur += item
+    lines.append(cur.rstrip() + ")")
+    return "\n".join(lines)
+
+
+# The sleep bench, in clock periods of the CLK grid (rising edges at 1 us + n T); the sequencer
+# restarts RUN 4 edges after the CLK edge before a PWM rise (two synchroniser flops, the history
+# flop, the counter), so with PWM rising 0.25 T after edge 4 RUN first rises at edge 8 (t0).
+SEQ_PWM_RISE = 4.25          # first PWM rising edge; frames every 32 T after it
+SLEEP_AT = 50.5              # SLEEP rises (PWM's high half): RUN falls at edge 52 (stop phase 12)
+CLK_STOP = 55                # last CLK rising edge 54: CLK stops in the low half after READY fell
+CLK_RESUME = 582             # CLK runs again from edge 582
+WAKE_AT = SEQ_PWM_RISE + 18 * FRAME + 4     # 584.25: SLEEP falls in PWM's high half, 533.75 T asleep
+SLEEP_END = 693              # RUN rises again at edge 628; two frames observed to edge 692
+R13_LATE = 0.9               # design review R13's case: CLK resumed this many periods late
+
+
+def sleep_pwm(t_grid):
+    """PWM of the sleep bench: 50 %, stopped high from SLEEP, resumed at its old phase before the
+    wake (one long high pulse from the rise before SLEEP to the natural fall of the wake's frame)."""
+    highs = []
+    for k in range(int(SLEEP_END // FRAME) + 1):
+        rise = SEQ_PWM_RISE + k * FRAME
+        if SLEEP_AT < rise < WAKE_AT:
+            continue                               # stuck high: the pulse of SLEEP's frame goes on
+        if rise < SLEEP_AT < rise + FRAME:         # SLEEP's frame: high until the wake frame's fall
+            wake_frame = SEQ_PWM_RISE + ((WAKE_AT - SEQ_PWM_RISE) // FRAME) * FRAME
+            highs.append((rise, wake_frame + FRAME / 2))
+        elif rise < SLEEP_END:
+            highs.append((rise, rise + FRAME / 2))
+    return pulses([(t_grid + a * T, t_grid + b * T) for a, b in highs])
+
+
+def stimuli():
+    t_a = 4e-6               # func, dcerr, tau1: first CK rising edge (t0), where RUN rises
+    t_b = 1e-6               # sleep, idd: CLK grid from 1 us; RUN rises at edge 8 (t0 = 1 us + 8 T)
+    return {
+        "func": [source("VCLK", "clk_s", clock(t_a, 9 * FRAME + 2)),
+                 source("VPWM", "pwm_s", pwm(t_a, 10, lambda k: 8 if k == 0 else 16))],
+        "dcerr": [source("VCLK", "clk_s", clock(t_a, 46))]
+                 + [source(f"VP{i}", f"pwm{i}", pwm(t_a, 2, lambda k, h=h: h))
+                    for i, h in enumerate((4, 8, 16), start=1)],
+        # the off-grid duty alone (its row is judged on nominal runs, so the 24 mismatch runs of
+        # dcerr carry three channels, not four): 12.8 periods high, rising 0.37 T after a CK edge
+        "dcoff": [source("VCLK", "clk_s", clock(t_a, 46)),
+                  source("VP4", "pwm4", pwm(t_a, 2, lambda k: 12.8, rise=0.37))],
+        "tau1": [source("VCLK", "clk_s", clock(t_a, 66))],
+        "sleep": [source("VCLK", "clk_s", clock(t_b, SLEEP_END, skip=range(CLK_STOP, CLK_RESUME))),
+                  source("VPWM", "pwm_s", sleep_pwm(t_b))],
+        # design review R13, run once outside CI (make sleep-r13): CLK comes back 0.9 T late against PWM
+        "sleep_r13": [source("VCLK", "clk_s", clock(t_b, SLEEP_END - 1, skip=range(CLK_STOP, CLK_RESUME),
+                                                    late=R13_LATE, late_from=CLK_RESUME)),
+                      source("VPWM", "pwm_s", sleep_pwm(t_b))],
+        "idd": [source("VCLK", "clk_s", clock(t_b, 8 + FRAME + 4)),
+                source("VPWM", "pwm_s", pwm(t_b, 2, lambda k: 16, rise=SEQ_PWM_RISE))],
+    }
+
+
+DECKS = {"idd": "benches/idd_vdd.sp and benches/idd_seq.sp"}     # a stimulus shared by two decks
+
+
+def text(bench, sources):
+    head = [f"* GENERATED by leifilt/gen/stimuli.py for {DECKS.get(bench, f'benches/{bench}.sp')}; do not edit.",
+            "* Clock and PWM sources as explicit PWL (one breakpoint an edge, 1 ns edges, 0/{vddl})."]
+    return "\n".join(head + sources) + "\n"
+
+
+def main():
+    generated.write_or_check(
+        "leifilt/gen/stimuli.py", __doc__.splitlines()[0],
+        lambda: {BENCHES / f"stim_{bench}.inc": text(bench, sources) for bench, sources in stimuli().items()})
+
+
+if __name__ == "__main__":
+    main()

@@ -24,7 +24,7 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   and with hv instead of lv devices in the shifters' input inverters (which moved it to another
   edge, misleading at first); the same edges typed out as explicit PWL points ran through.
 - **Fix:** the clock and PWM sources of the whole-circuit benches are explicit PWL lists, one
-  breakpoint an edge (benches/stim_*.inc, written by design/gen_stimuli.py); the step stays capped
+  breakpoint an edge (benches/stim_*.inc, written by leifilt/gen/stimuli.py); the step stays capped
   at 0.5 us; gear integration as signoff sets it.
 - **Run:** a 60 us cut of the tau1 deck at tt, PULSE against explicit PWL (scratch); then
   `signoff sim signoff/leifilt.toml BENCH --corner tt` for func, dcerr, tau1, sleep, idd.
@@ -251,7 +251,7 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   the CK shifter's input node at a CK edge (tt, 35.25 us).
 - **Cause:** a PULSE source's corners are not break points that the gear integrator lands on the
   way the project's generated PWL stimuli are.
-- **Fix:** design/model_bench.py writes an explicit PWL clock (model_clk.inc), as the generated
+- **Fix:** leifilt/measure/model_bench.py writes an explicit PWL clock (model_clk.inc), as the generated
   stimuli of the other benches do.
 - **Run:** `signoff sim signoff/leifilt.toml model --corner tt --samples 0`.
 
@@ -274,7 +274,7 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Cause:** a PWM pulse's effect on NA is not linear in its width, so V3's mean against duty x VDD
   is not the small-signal DC gain (1.028 at 25 % duty).
 - **Fix:** the sine gain is normalised to the model's small-signal DC gain (duty 0.25 +- 0.2
-  steps); the model's corner then agrees with design/ladder.py on the same values within 1e-4.
+  steps); the model's corner then agrees with leifilt/design/ladder.py on the same values within 1e-4.
 
 ## tau1_agree read the drawn core's NA-N1 coupling as a time-constant error on a short window
 - **Failed:** with the transistors' step fitted over 28 periods (to save CPU) tau1_agree read
@@ -311,7 +311,7 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   when RUN falls and the sequencer's own bench covers PWM stopping at SLEEP.
 
 ## The exact-equation model applied part of a sub-step twice at an off-grid PWM edge
-- **Failed:** the datasheet's frame-rate gain from design/ladder.py came out 0.27 % short at DC and
+- **Failed:** the datasheet's frame-rate gain from leifilt/design/ladder.py came out 0.27 % short at DC and
   jumped between neighbouring duties.
 - **Cause:** ladder.waveform composed `_follow(...) @ m`, but `_follow` already returns the step
   applied to m: in a sub-step with a PWM edge inside it, the part before the edge ran twice.
@@ -349,7 +349,7 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Cause:** the recipe put "$(RUN)" into the shell's command line, where backquotes run.
 - **Fix:** the label reaches the recipe as an environment variable ("$$RUN"), whose value the
   shell does not parse again; the tables and curves of the datasheet were then made by calling
-  design/datasheet.py and design/plot_curves.py directly.
+  leifilt/docs/datasheet.py and leifilt/docs/plot_curves.py directly.
 
 ## The noise run's operating point did not converge
 - **Failed:** the .noise deck of the buffer and bias (curves/noise.sp) stopped with "Too many
@@ -364,4 +364,4 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Cause:** not found (ngspice with the kit's OSDI models); the individual sources add up in power
   to ngspice's own total within 1 %.
 - **Fix:** the estimate integrates the output spectrum and checks each source for a negative
-  density; it never uses those total lines (curves/noise_post.py).
+  density; it never uses those total lines (leifilt/measure/noise_post.py).
