@@ -10,8 +10,14 @@ XMP4 VBN VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XMN1 VBN VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 * K = 8 units: dVgs ~96 mV at tt
 XMN2 VBP VBN VR VSS sg13_hv_nmos w=32u l=2u ng=8
-* ~71 kohm rppd (low TC): IB = dVgs/R = 1.36 uA at tt
-XR1 VR VSS VSS rppd w=1u l=45u b=5
+* ~71 kohm rppd (low TC): IB = dVgs/R = 1.36 uA at tt; six straight strips as drawn, each
+* 45.83 um so the six (with their ten inner contact ends) equal one 45 um strip with b=5 (71.07 kohm)
+XR1A VR R1 VSS rppd w=1u l=45.83u
+XR1B R1 R2 VSS rppd w=1u l=45.83u
+XR1C R2 R3 VSS rppd w=1u l=45.83u
+XR1D R3 R4 VSS rppd w=1u l=45.83u
+XR1E R4 R5 VSS rppd w=1u l=45.83u
+XR1F R5 VSS VSS rppd w=1u l=45.83u
 
 * ENABLE
 * VBP to VDD when off; small, holds a gate node
