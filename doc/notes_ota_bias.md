@@ -69,6 +69,11 @@ bias_start's parts (extracted): startup_en_us 0.0183 / 0.0230 / 0.0156, startup_
 current (the kicked reference's nine-unit load) 12.296 / 9.110 / 16.340 uA, and both timed copies
 settle on it (ratio 1.000).
 
+A check that the row catches a bias that never starts: with the injector XMS1 commented out of
+ip/lf_bias.spice (not committed), `signoff sim signoff/lf_bias.toml bias_start --corner tt
+--schematic` printed iload_en_ua 0 and iload_ramp_ua 0.0012 against iref 12.296 and no
+startup_us, and the row was "not measured" (failed).
+
 ## CPU (user + sys, `time`)
 
 | run | CPU |
