@@ -92,8 +92,8 @@ def main():
     print(f"na_drift_mv = {1e3 * (na_restart - na_stop):.4f}")
     print(f"bias_ready_us = {1e6 * bias_ready:.4f}")
     print(f"buffer_ready_us = {1e6 * buffer_ready:.4f}")
-    print(f"en_asleep_max_v = {en_max:.4f}")
-    print(f"en_in_asleep_max_v = {en_in_max:.4f}")
+    print(f"en_asleep_max_v = {en_max:.6f}")
+    print(f"en_in_asleep_max_v = {en_in_max:.6f}")
     print(f"idd_sleep_ua = {1e6 * idd_sleep:.5f}")
 
 
