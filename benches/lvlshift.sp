@@ -36,15 +36,18 @@ XBN1 0 outb 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1
 XBN2 0 outb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 XBP3 vdd outb vdd vdd sg13_hv_pmos w=2.4u l=0.45u ng=1
 
-.save v(in) v(out) v(outb) v(vddl)
+.save v(in) v(out) v(outb) v(vddl) v(vdd)
 
+.tran 10p {2*tper}
 .control
-tran 10p {2*tper}
-meas tran d_out_r trig v(in) val={vddl/2} rise=1 targ v(out) val={vdd/2} rise=1
-meas tran d_out_f trig v(in) val={vddl/2} fall=1 targ v(out) val={vdd/2} fall=1
-meas tran d_outb_f trig v(in) val={vddl/2} rise=1 targ v(outb) val={vdd/2} fall=1
-meas tran d_outb_r trig v(in) val={vddl/2} fall=1 targ v(outb) val={vdd/2} rise=1
-meas tran vddl_v avg v(vddl) from=0 to={tper/8}
+run
+let vl_half = v(vddl)[0] / 2
+let vh_half = v(vdd)[0] / 2
+meas tran d_out_r trig v(in) val=$&vl_half rise=1 targ v(out) val=$&vh_half rise=1
+meas tran d_out_f trig v(in) val=$&vl_half fall=1 targ v(out) val=$&vh_half fall=1
+meas tran d_outb_f trig v(in) val=$&vl_half rise=1 targ v(outb) val=$&vh_half fall=1
+meas tran d_outb_r trig v(in) val=$&vl_half fall=1 targ v(outb) val=$&vh_half rise=1
+let vddl_v = v(vddl)[0]
 let d_out_r_ns = d_out_r * 1e9
 let d_out_f_ns = d_out_f * 1e9
 let d_outb_r_ns = d_outb_r * 1e9
