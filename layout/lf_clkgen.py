@@ -46,8 +46,10 @@ MID_P = [("XCKP", 1.0, 0.45, "VDD", "CK", "CKB"), ("XR1P", 0.6, 0.45, "VDD", "RU
          ("XR2P", 0.6, 0.45, "VDD", "R1", "R2"), ("XR3P", 1.0, 0.45, "VDD", "R2", "RUNB")]
 MID_N = [("XCKN", 0.5, 0.45, "VSS", "CK", "CKB"), ("XR1N", 0.3, 0.45, "VSS", "RUNH", "R1"),
          ("XR2N", 0.3, 0.45, "VSS", "R1", "R2"), ("XR3N", 0.5, 0.45, "VSS", "R2", "RUNB")]
-# tracks bottom to top; a pair shares one (the mirror images never meet)
-TRACKS = [["P1B", "P2B"], "P1", "P2", "P1N", "P2N", ["DP1", "DP2"], ["DN1", "DN2"], ["M2", "M22"],
+# tracks bottom to top; a pair shares one (the mirror images never meet).  Each phase net's
+# neighbours are the mirror images of its partner's: P1 between P1N and the P1B|P2B track, P2
+# between that track and P2N
+TRACKS = [["DP1", "DP2"], "P1N", "P1", ["P1B", "P2B"], "P2", "P2N", ["DN1", "DN2"], ["M2", "M22"],
           ["M1", "M21"], ["N1", "N2"], ["A13", "A23"], ["A12", "A22"], ["A11", "A21"], "CKB", "CK",
           "RUNB", "R2", "R1", "RUNH"]
 CAP_SIDE = "8u"               # delay capacitors as the schematic (cap_cmim 8 x 8 um)
@@ -86,7 +88,6 @@ def draw_caps(d, rows, net_lo, net_hi, x_edge, side):
     TopMetal1; the bottom plates (VSS) joined in Metal5 and stacked down to the tie strip."""
     xs = {net_lo: x_edge + side * 2.0, net_hi: x_edge + side * 1.0}
     x_in = x_edge + side * 3.5                      # plates' inner Metal5 edge
-    x_m5 = x_in if side < 0 else x_in + CAP_M5      # plates' outer Metal5 edge... as origin
     x0 = x_in - CAP_M5 + 0.6 if side < 0 else x_in + 0.6   # cmim origin (MIM's lower left)
     y_lo = rows.y_tap_n + 0.6
     y_hi = y_lo + CAP_M5 + 0.6
@@ -99,7 +100,7 @@ def draw_caps(d, rows, net_lo, net_hi, x_edge, side):
         d.box("V3", xsn - 0.095, ytr - 0.095, xsn + 0.095, ytr + 0.095)
         d.stack(xsn, yc, "M4", "TM1")
         d.box("TM1", min(xsn, x0 + 4.0) - 1.0, yc - 1.0, max(xsn, x0 + 4.0) + 1.0, yc + 1.0)
-        rows.extend[net] = (min(rows.extend.get(net, (xsn, xsn))[0], xsn), max(rows.extend.get(net, (xsn, xsn))[1], xsn))
+        rows.extend[net] = (xsn, xsn)          # the net's track reaches the upright
     # bottom plates: one Metal5 bridge between them, a stack to the tie strip's Metal1
     d.box("M5", x0 + 2.0, y_lo + 8.0, x0 + 6.0, y_hi)
     d.stack(x0 + 4.0, rows.y_tap_n + 0.5, "M1", "M5")

@@ -1,7 +1,8 @@
 """Picture of the drawn core for the documentation.
 
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
-    (-rd gds=PATH -rd out=PATH; defaults build/gds/lf_core.gds and doc/lf_core_layout.png)
+    (-rd gds=PATH -rd out=PATH; defaults build/gds/lf_core.gds and doc/lf_core_layout.png;
+    -rd width=PX -rd height=PX, default 1100 x 1250)
 """
 
 import os
@@ -20,5 +21,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(out, 1100, 1250)
+view.save_image(out, int(globals().get("width") or 1100), int(globals().get("height") or 1250))
 print(f"png.py: wrote {out}")
