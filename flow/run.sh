@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Command bench `flow`: rtl/lf_seq.sv through the kit's stock OpenROAD-flow-scripts (flow/config.mk),
-# in its own work folder ($SIGNOFF_DIR/orfs, or build/flow/orfs outside signoff); then flow/figures.py
-# prints violations and the worst setup and hold slack at the slow and fast corners from the flow's
-# final reports.  Runs from the project's root; exits non-zero when anything fails to run.
+# in its own work folder ($SIGNOFF_DIR/orfs, or build/flow/orfs outside signoff); then
+# leifilt/measure/flow_figures.py prints violations, the register-to-register setup and hold slack and
+# the SLEEP -> EN path's delay and slack at the slow and fast corners from the flow's final reports.  Runs from the project's root; exits non-zero when anything fails to run.
 set -euo pipefail
 
 ROOT=$(pwd)
@@ -26,4 +26,4 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOM
     echo "flow: the flow failed, see $WORK/flow.log" >&2
     exit 1
 fi
-python3 "$ROOT/flow/figures.py" "$WORK"
+python3 -m leifilt.measure.flow_figures "$WORK"

@@ -243,7 +243,7 @@ wake curves from that run's files).
   test; the first two share lf_seq_bench.svh: the clock and PWM grid, the checks, the episodes),
   its d_cosim wrapper.
 - flow/ - the sequencer through the kit's stock OpenROAD flow: config.mk, constraint.sdc, run.sh,
-  figures.py (the flow's figures from its reports).
+  corner_slack.tcl (its final slacks); the figures from its reports are leifilt/measure/flow_figures.py.
 - curves/ - the datasheet's once-only decks (frequency response on the extracted core, the
   buffer's noise) and their configuration (not run by CI).
 - crossings/ - the configuration of the crossings' corners (not run by CI).
