@@ -34,10 +34,11 @@ set_load 0.01 [all_outputs]
 # EN (= ready_q | ~SLEEP) enables lf_bias through its level shifter, which nothing clocks: no
 # output delay.  At wake SLEEP falling raises EN through that gate alone, and the wake budget (the
 # plan, Budgets) runs the bias (2 us) and the buffer (1.5 us) before the earliest READY, 3.9 us
-# after SLEEP falls: 0.4 us to spare, shared by this path, the EN shifter (at most 5 ns) and the
-# wiring.  The logic gets a quarter of it, 100 ns.  OpenSTA counts SLEEP's input delay (half a
-# period) in the path's arrival, so the bound is that plus 100 ns.  EN falling after ready_q
-# keeps the timing that the output delay gave it: within three quarters of a period of CLK's edge.
+# after SLEEP falls: 0.4 us to spare, shared by this path, the EN shifter (at most 5 ns in the
+# plan's row for the drawn lf_lvlshift) and the wiring.  The logic gets a quarter of it, 100 ns.
+# OpenSTA counts SLEEP's input delay (half a period) in the path's arrival, so the bound is that
+# plus 100 ns.  EN falling after ready_q keeps the timing that the output delay gave it: within
+# three quarters of a period of CLK's edge.
 set sleep_en_max 100.0
 set_max_delay [expr $clk_period / 2 + $sleep_en_max] -from [get_ports SLEEP] -to [get_ports EN]
 set_max_delay [expr $clk_period - $clk_period / 4] -from [all_registers -clock_pins] -to [get_ports EN]
