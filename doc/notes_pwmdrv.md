@@ -55,7 +55,8 @@ The extraction is capacitance only and the figure is a DC operating point, so th
 figure equals the schematic's (-0.92874 %).
 
 Runs of `signoff run signoff/lf_pwmdrv.toml -j 2` (from `time`): the first whole run 21.4 + 2.2 s
-CPU (15.1 s wall), the last (with doc changes only since) 22.9 + 2.4 s (15.5 s wall).  While
+CPU (15.1 s wall), the second (docs changed since) 22.9 + 2.4 s (15.5 s wall), the last (comments
+changed since) 18.2 + 2.3 s (14.0 s wall), each SIGNOFF PASS.  While
 iterating: `--only drc,lvs` 19.1 + 2.4 s (failed on the two DRC findings above), then 17.2 + 1.7 s
 (passed).
 
