@@ -12,7 +12,7 @@ outer end; P1/P1B at the left edge and P2/P2B at the right, their straps mirror 
 import os
 
 from leifilt.layout.kit import Drawer
-from leifilt.layout.rows import ACT_GAP, Mos, TwoRows, place
+from leifilt.layout.tworows import ACT_GAP, Mos, TwoRows, place
 
 # ---- PHASE 1 (left half, outer end first; left contact, gate, right contact as ip/lf_clkgen.spice)
 P1_P = [("XF1P", 0.6, 0.45, "VDD", "P1B", "P1N"),

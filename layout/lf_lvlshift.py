@@ -11,7 +11,7 @@ one cell serves every instance (CLK, RUN, EN, PWM).
 import os
 
 from leifilt.layout.kit import Drawer
-from leifilt.layout.rows import Mos, TwoRows, place
+from leifilt.layout.tworows import Mos, TwoRows, place
 
 # ---- DEVICES (as ip/lf_lvlshift.spice; left contact, gate, right contact)
 LV_N = [Mos("XMN1", "n", False, 0.5, 0.13, "VSS", "IN", "INB"),
