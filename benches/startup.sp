@@ -8,11 +8,13 @@ startup: lf_bias start-up from ENH rising and from a supply ramp with ENH high, 
 *     current pulse into VBN (1-2 us), so it runs whatever its own start-up does; its settled tail
 *     current is the expected running current (design review R1).
 * Each OTA is the unity-gain buffer into 10 pF, its INP on 38 pF fed through 1 MOhm (50 % VDD).
-* The current that counts is the one delivered: the OTA tail (2 units of the bias reference),
-* read from the tail device XMT inside lf_ota.  leifilt/measure/startup_post.py prints startup_en_us,
-* startup_ramp_us, startup_us (the worse: time from the start until the tail stays above 90 % of
-* the expected running current), itail_ua, itail_ref_ua and itail_ratio (settled tail of (a)
-* over the reference's), and the supply currents of (a) on and off.
+* The current that counts is the one delivered: the OTA's supply current, its tail and output
+* stage sources (9 units of the bias reference), read through a 0 V source in each OTA's VDD (the
+* drawn lf_ota is simulated from its extraction, whose devices have no schematic names to probe).
+* leifilt/measure/startup_post.py prints startup_en_us, startup_ramp_us, startup_us (the worse:
+* time from the start until that current stays above 90 % of the expected running current),
+* itail_ua, itail_ref_ua and itail_ratio (settled current of (a) over the reference's), and the
+* supply currents of (a) on and off.
 .include ip/lf_bias.spice
 .include ip/lf_ota.spice
 
@@ -47,11 +49,12 @@ CLB outb 0 10p
 
 * --- (r) reference, started by a bench current pulse ---
 VDDC vdc 0 {vdd}
+VMOC vdc vodc 0
 VENC enc_s 0 {vdd}
 RENC enc_s enc 2k
 RENBC 0 enbc 2k
 XBC vdc 0 enc enbc vbpc lf_bias
-XOC vdc 0 enc enbc vbpc inpc outc outc lf_ota
+XOC vodc 0 enc enbc vbpc inpc outc outc lf_ota
 IKICK 0 xbc.vbn pwl(0 0 1u 0 1.01u 5u 2u 5u 2.01u 0)
 VIC ic_s 0 {0.5*vdd}
 RIC ic_s inpc 1meg
@@ -61,11 +64,11 @@ CLC outc 0 10p
 .control
 set wr_singlescale
 set wr_vecnames
-save i(VMBA) i(VMOA) @n.xoa.xmt.nsg13_hv_pmos[ids] @n.xob.xmt.nsg13_hv_pmos[ids] @n.xoc.xmt.nsg13_hv_pmos[ids]
+save i(VMBA) i(VMOA) i(VMOB) i(VMOC)
 tran 10n 50u 0 10n
-let ita = @n.xoa.xmt.nsg13_hv_pmos[ids]
-let itb = @n.xob.xmt.nsg13_hv_pmos[ids]
-let itr = @n.xoc.xmt.nsg13_hv_pmos[ids]
+let ita = i(VMOA)
+let itb = i(VMOB)
+let itr = i(VMOC)
 let iba = i(VMBA)
 let ioa = i(VMOA)
 wrdata startup_rec.txt ita itb itr iba ioa

@@ -3,8 +3,6 @@
 XCLK VDD VSS VDDL CLK EN RUN RUNH RUNHB ENH ENHB P1 P1B P2 P2B lf_clocks
 XBIAS VDD VSS ENH ENHB VBP lf_bias
 XCH VDD VSS VDDL PWM RUNH RUNHB ENH ENHB VBP P1 P1B P2 P2B VOUT lf_chan
-* WIRE LOADS (estimated, ~200 um at 0.1 fF/um)
-CWVBP VBP VSS 20f
 .ends lf_analog
 
 * lf_clocks: CLK, RUN and EN shifted to VDD, the two phases
@@ -13,17 +11,6 @@ XLSCK VDDL VDD VSS CLK CKH CKHB lf_lvlshift
 XLSRUN VDDL VDD VSS RUN RUNH RUNHB lf_lvlshift
 XLSEN VDDL VDD VSS EN ENH ENHB lf_lvlshift
 XCG VDD VSS CKH RUNH P1 P1B P2 P2B lf_clkgen
-* WIRE LOADS (estimated, 0.1 fF/um)
-* phases: ~1 mm along the core's switch row and back
-CWP1 P1 VSS 100f
-CWP1B P1B VSS 100f
-CWP2 P2 VSS 100f
-CWP2B P2B VSS 100f
-* ~200 um each
-CWCK CKH VSS 20f
-CWRUN RUNH VSS 20f
-CWEN ENH VSS 20f
-CWENB ENHB VSS 20f
 .ends lf_clocks
 
 * lf_chan: the PWM path, the ladder core and the buffer, on the bias VBP
@@ -33,9 +20,4 @@ XLSPWM VDDL VDD VSS PWM VINH VINHB lf_lvlshift
 XDRV VDD VSS VINH RUNH RUNHB VIN lf_pwmdrv
 XCORE VDD VSS VIN RUNH RUNHB P1 P1B P2 P2B N1 N2 N3 lf_core
 XBUF VDD VSS ENH ENHB VBP N3 VOUT VOUT lf_ota
-* WIRE LOADS (estimated, ~200 um each)
-CWVINH VINH VSS 20f
-CWVIN VIN VSS 20f
-CWN3 N3 VSS 20f
-CWOUT VOUT VSS 20f
 .ends lf_chan

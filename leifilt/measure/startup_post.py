@@ -1,9 +1,10 @@
 """Post script of the startup bench: start-up times against the expected running current.
 
-Reads startup_rec.txt that benches/startup.sp wrote in $SIGNOFF_DIR.  The expected running current
-is the settled tail current of the reference copy (r), started by a bench current pulse; (a) is
-timed from ENH rising at 5 us, (b) from the start of its supply ramp at 5 us, each until its tail
-stays above 90 % of the expected current (leifilt/measure/waves.py, start_time).  The settled tail of
+Reads startup_rec.txt that benches/startup.sp wrote in $SIGNOFF_DIR.  The current of each copy is
+its OTA's supply current (tail and output stage, 9 units of the bias reference).  The expected
+running current is the reference copy's (r), started by a bench current pulse; (a) is timed from
+ENH rising at 5 us, (b) from the start of its supply ramp at 5 us, each until its current stays
+above 90 % of the expected current (leifilt/measure/waves.py, start_time).  The settled current of
 (a) over the expected current is printed first (row bias_itail); a copy that never starts gets no
 start-up time, so the row bias_startup is not measured and fails.
 """
