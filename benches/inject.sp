@@ -6,7 +6,7 @@ inject: charge left by one lf_tgate opening, driven by lf_clkgen's own edges
 * A switch under test joins A (the held node: 38 pF, ideal) to B (the switched unit: one 0.5 pF
 * cap_cmim).  B also carries the ladder's second switch, the one of the other phase, held open
 * (its gates on the rails) with its own 38 pF held node.  Every node starts at the level (12.5 %
-* or 50 % of VDD) through 1 Gohm, which sets the operating point and moves B by less than
+* or 50 % of VDD) from its initial condition, held there through 1 Gohm, which moves B by less than
 * 0.001 fC in the 500 ns after an opening (time constant 0.5 ms on B).
 * The phi1 switches open at the first CLK falling edge, the phi2 switches at the next rising edge.
 * After each opening, 500 ns later (the dummies' turn-on included, every edge long settled):
@@ -28,6 +28,7 @@ inject: charge left by one lf_tgate opening, driven by lf_clkgen's own edges
 .include ip/lf_tgate.spice
 
 .include benches/constants.inc
+.include benches/states.inc
 .param lo={0.125*vdd}
 .param hi={0.5*vdd}
 
@@ -116,12 +117,37 @@ Vra ras 0 {hi}
 Vrb rbs 0 {hi+0.01}
 XTR ras rbs vdd 0 vdd 0 lf_tgate
 
-.save v(p1) v(p1b) v(p2) v(p2b) v(vdd)
+* START: every held and switched node at its level, the rest from 0 (uic), and pulled to its
+* level (lf_preset, benches/states.inc: 1 mS, released from 0.9 to 1.0 us, before phi1's opening
+* at 2.45 us) so that the units' inner nodes charge from the bench, not from the held nodes.  With
+* the drawn lf_clkgen's extraction the operating point failed at tt and its transient fallback left
+* the held nodes near 0 V (1 Gohm into 38 pF settles in ms): the switches were measured at the
+* wrong level.
+.ic v(a1l)={lo} v(b1l)={lo} v(a1lx)={lo} v(a2l)={lo} v(b2l)={lo} v(a2lx)={lo} v(a1x)={lo} v(b1x)={lo}
++ v(a2x)={lo} v(b2x)={lo} v(a1h)={hi} v(b1h)={hi} v(a1hx)={hi} v(a2h)={hi} v(b2h)={hi} v(a2hx)={hi}
+XPA1L a1l vdd lf_preset p=0.125
+XPB1L b1l vdd lf_preset p=0.125
+XPA1LX a1lx vdd lf_preset p=0.125
+XPA2L a2l vdd lf_preset p=0.125
+XPB2L b2l vdd lf_preset p=0.125
+XPA2LX a2lx vdd lf_preset p=0.125
+XPA1X a1x vdd lf_preset p=0.125
+XPB1X b1x vdd lf_preset p=0.125
+XPA2X a2x vdd lf_preset p=0.125
+XPB2X b2x vdd lf_preset p=0.125
+XPA1H a1h vdd lf_preset p=0.5
+XPB1H b1h vdd lf_preset p=0.5
+XPA1HX a1hx vdd lf_preset p=0.5
+XPA2H a2h vdd lf_preset p=0.5
+XPB2H b2h vdd lf_preset p=0.5
+XPA2HX a2hx vdd lf_preset p=0.5
+
+.save v(p1) v(p1b) v(p2) v(p2b) v(vdd) v(vlo) v(vhi)
 .save v(a1l) v(b1l) v(a2l) v(b2l) v(a1h) v(b1h) v(a2h) v(b2h)
 .save vcu#branch vcb#branch vrb#branch
 
 .control
-tran 1n 5u
+tran 1n 5u uic
 * phi1 opens after the CLK falling edge at 0.5 us + T/2 = 2.453 us; phi2 after 0.5 us + T = 4.406 us
 let tf = 0.5e-6 + tck/2
 let tr = 0.5e-6 + tck
@@ -143,13 +169,19 @@ meas tran a2h_0 find v(a2h) at=4.403u > /dev/null
 meas tran a2h_1 find v(a2h) at=4.906u > /dev/null
 meas tran b2h_1 find v(b2h) at=4.906u > /dev/null
 * the phases must have switched as planned: phi1 off at 2.953 us, phi2 off at 4.906 us, and both
-* on somewhere before; otherwise the figures are voided (forced to 99 fC)
+* on somewhere before, and the held nodes at their levels; otherwise the figures are voided
+* (forced to 99 fC)
 meas tran p1_on max v(p1) from=0.6u to=2.4u > /dev/null
 meas tran p2_on max v(p2) from=2.6u to=4.35u > /dev/null
 meas tran p1_m1 find v(p1) at=2.953u > /dev/null
 meas tran p2_m2 find v(p2) at=4.906u > /dev/null
 let vddv = mean(v(vdd))
 let ok = (p1_on gt 0.9*vddv) & (p2_on gt 0.9*vddv) & (p1_m1 lt 0.1*vddv) & (p2_m2 lt 0.1*vddv)
+* and every held node at its level (within 1 mV) before its opening
+let lov = mean(v(vlo))
+let hiv = mean(v(vhi))
+let lvl_ok = (abs(a1l_0 - lov) lt 1m) & (abs(a2l_0 - lov) lt 1m) & (abs(a1h_0 - hiv) lt 1m) & (abs(a2h_0 - hiv) lt 1m)
+let ok = ok & lvl_ok
 
 let cu = -cu_i/1e6
 let q1l = cu*(b1l_1 - a1l_1)*1e15

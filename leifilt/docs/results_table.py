@@ -23,39 +23,106 @@ TARGETS = [(ROOT / "README.md", "<!-- results:begin -->", "<!-- results:end -->"
            (ROOT / "doc" / "design_review.rst", ".. results:begin", ".. results:end", "rst")]
 
 
+def config_of(path):
+    """The configuration a file belongs to: NAME for signoff/NAME.toml and signoff/NAME.limits.toml."""
+    return path.name.split(".")[0]
+
+
 def limits():
-    """{row: (min, max, unit, about, bench)} from every configuration and limits file in signoff/."""
+    """{row: (min, max, unit, about, (configuration, bench))} from every file in signoff/."""
     out = {}
     for path in sorted((ROOT / "signoff").glob("*.toml")):
         for spec in tomllib.loads(path.read_text()).get("spec", []):
             out[spec["name"]] = (spec.get("min"), spec.get("max"), spec.get("unit", ""), spec.get("about", ""),
-                                 spec["figure"].split(".")[0])
+                                 (config_of(path), spec["figure"].split(".")[0]))
     return out
 
 
-# command benches (no deck): what each simulates
+# command benches that simulate no drawn leaf: what each runs
 COMMAND_SOURCES = {
-    "model": "model, from the extracted core",
     "seq": "sequencer RTL around the model",
     "seq_reset": "sequencer gate netlist",
     "flow": "routed sequencer",
 }
+LEAVES = ("lf_core", "lf_bias", "lf_ota", "lf_clkgen", "lf_lvlshift", "lf_pwmdrv")
+UNDRAWN = ("lf_tgate", "lf_tgiso", "lf_seq")       # drawn inside lf_core, or routed with the macro
+INST_RE = re.compile(r"^\s*x\S*\s.*\s(\w+)\s*$", re.I)
+
+
+def subckts():
+    """{cell: [cells it instantiates]} of the hand-written levels above the leaves (ip/lf_analog.spice,
+    ip/leifilt.spice); a leaf's own devices are not followed."""
+    out, cur = {}, None
+    for name in ("lf_analog", "leifilt"):
+        for line in (ROOT / "ip" / f"{name}.spice").read_text().splitlines():
+            if line.lower().startswith(".subckt"):
+                cur = line.split()[1]
+                out[cur] = []
+            elif line.lower().startswith(".ends"):
+                cur = None
+            elif cur and (m := INST_RE.match(line)):
+                out[cur].append(m.group(1))
+    return out
+
+
+def cells_of(names, levels):
+    """The leaf cells under the instantiated names, through the levels above them."""
+    seen = set()
+    todo = list(names)
+    while todo:
+        c = todo.pop()
+        if c in seen:
+            continue
+        seen.add(c)
+        todo += levels.get(c, [])
+    return seen - set(levels)
+
+
+def drawn(conf):
+    """The cells a configuration simulates from their drawing."""
+    lib = conf.get("library", {})
+    out = {c for c in lib.get("cells", []) if lib.get("layout")}
+    for cell in conf.get("cell", []):
+        if cell.get("layout"):
+            out.add(cell["name"])
+        elif cell.get("layout") == "":
+            out.discard(cell["name"])
+    return out
+
+
+def source_text(cells, ext, command=False):
+    """Words for the source column: which leaves are extracted, which are schematics."""
+    leaves = [c for c in LEAVES if c in cells]
+    done = [c for c in leaves if c in ext]
+    inside = ("lf_tgate", "lf_tgiso") if "lf_core" in done else ()     # drawn in the extracted core
+    rest = [c for c in leaves if c not in ext] + [c for c in UNDRAWN if c in cells and c not in inside]
+    words = "schematic" if not done else ("extracted (all six leaves)" if len(done) == len(LEAVES)
+                                            else "extracted " + ", ".join(done))
+    if done and rest:
+        words += "; " + ", ".join(rest) + " as schematic"
+    return ("model, from " + words) if command else words
 
 
 def sources():
-    """{bench: source} from the configurations: a deck that holds the ladder core (lf_core, or a level
-    above it) runs the drawn core's extraction, the rest are schematics; a configuration of kind
-    analog judges its drawn cell's extraction throughout."""
+    """{(configuration, bench): source} from the configurations: the drawn leaves a bench holds (its deck's instances
+    through lf_analog and leifilt, or a command bench's cells) are extracted, the rest schematics."""
     out = {}
+    levels = subckts()
     for path in sorted((ROOT / "signoff").glob("*.toml")):
         conf = tomllib.loads(path.read_text())
+        ext = drawn(conf)
         for bench in conf.get("bench", []):
-            deck = (ROOT / bench["deck"]).read_text() if "deck" in bench else ""
-            core = any(re.match(r"\s*x\S*\s.*\s(lf_core|lf_chan|lf_analog|leifilt)\s*$", line, re.I)
-                       for line in deck.splitlines())
-            out[bench["name"]] = "extracted" if core or path.name == "lf_core.toml" else "schematic"
-            if "command" in bench and bench["name"] in COMMAND_SOURCES:
-                out[bench["name"]] = COMMAND_SOURCES[bench["name"]]
+            name = bench["name"]
+            if name in COMMAND_SOURCES:
+                out[(config_of(path), name)] = COMMAND_SOURCES[name]
+                continue
+            if "deck" in bench:
+                insts = [m.group(1) for line in (ROOT / bench["deck"]).read_text().splitlines()
+                         if (m := INST_RE.match(line))]
+            else:
+                cell = bench.get("cell", [])
+                insts = [cell] if isinstance(cell, str) else list(cell)
+            out[(config_of(path), name)] = source_text(cells_of(insts, levels), ext, command=name == "model")
     return out
 
 
@@ -98,7 +165,7 @@ def table(rows, lims, srcs=None):
     body = []
     srcs = srcs or {}
     for name, e in rows.items():
-        lo, hi, unit, _, bench = lims.get(name, (None, None, e["unit"], "", ""))
+        lo, hi, unit, _, bench = lims.get(name, (None, None, e["unit"], "", None))
         worst = ""
         centre = ((lo if lo is not None else hi) + (hi if hi is not None else lo)) / 2 if (lo, hi) != (None, None) else 0.0
 

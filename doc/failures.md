@@ -365,3 +365,84 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   to ngspice's own total within 1 %.
 - **Fix:** the estimate integrates the output spectrum and checks each source for a negative
   density; it never uses those total lines (leifilt/measure/noise_post.py).
+
+## Drawing the five leaves: kit rules met on the way
+- **Failed:** the kit's KLayout deck found NW.e1 on lf_bias, lf_lvlshift and lf_pwmdrv (the n-well
+  0.3-0.6 um past its ntap1 strip; inside the thick-oxide marker it must reach 0.62 um), M3.b and
+  M4.b notches on lf_bias (a PMOS dummy's gate pads 0.2 um from the VDD track's landing pads),
+  pSD.b on lf_lvlshift (the pmosHV PCells' own pSD pieces left a notch under 0.31 um between
+  neighbours), M1.d on lf_lvlshift (a 0.21 x 0.3 um Metal1 pad under Via1 on a 0.3 um device,
+  0.063 um^2 against 0.09) and Sal.b on lf_pwmdrv (rppd strips on a 2.8 um pitch left 0.4 um
+  between their SalBlocks against 0.42).
+- **Cause:** each is a rule the PCells do not carry to their neighbours: the well, implant, pad
+  area and SalBlock are the drawing's.
+- **Fix:** the n-well drawn 0.8-1.0 um past every tie strip; the activ edge 1.4 um from the nearest
+  track (leifilt/layout/rows.py, EDGE_GAP); one pSD box over each PMOS row; the via pads 0.45 um
+  long, out of the activ; the rppd strips on a 2.9 um pitch.
+- **Run:** `signoff run signoff/lf_bias.toml` (and lf_lvlshift, lf_pwmdrv) `--only drc,lvs`.
+
+## lf_bias's bent resistor against its straight strips
+- **Failed:** ip/lf_bias.spice had XR1 as one rppd l=45u b=5; drawn as six straight 45 um strips it
+  would have been 2.3 % low (the bias current 2.3 % high).
+- **Cause:** the kit's model counts each bend: leff = 6 x 45 um + 5 (2 w / 1.85 + ps) = 276.3 um.
+- **Fix:** the schematic restated as six series strips of l=45.83u, as drawn: 71.066 kohm (b=5) and
+  71.067 kohm (six strips) in an ngspice operating point; pm, startup and bufdc at tt unchanged to
+  the fourth digit.
+- **Run:** `signoff sim signoff/leifilt.toml pm --corner tt` (and startup, bufdc), schematic.
+
+## lf_clkgen's phase nets unequal, and its bench's load gates judged as a schematic
+- **Failed:** (1) with the first track order the extracted P1 carried 15.2 fF and P2 17.3 fF (P1B
+  8.6, P2B 7.9 fF); (2) the first whole run of signoff/lf_clkgen.toml ended FAIL: "lf_tgate has no
+  layout yet; met on the schematic".
+- **Cause:** (1) P1 and P2 had different neighbouring tracks; (2) the bench's phase loads (three
+  lf_tgate a phase) were declared a listed cell with no layout, so signoff judged the row as a
+  schematic run.
+- **Fix:** (1) the order DP | P1N | P1 | P1B, P2B | P2 | P2N | DN gives each the mirror of the
+  other's neighbours: P1 17.36, P2 17.77, P1B 8.94, P2B 8.99 fF; (2) the deck reads the load gates
+  from ip/lf_tgate.spice as bench devices (signoff notes them as kit devices in no layout), and the
+  configuration lists lf_clkgen alone; lf_tgate is drawn only inside lf_core.
+- **Run:** `signoff run signoff/lf_clkgen.toml` (extracted).
+
+## Control blocks do not evaluate {expressions}
+- **Failed:** the lvlshift bench's `tran` and `meas` with {expressions} in the .control block
+  aborted ("unknown parameter on .tran"); the same in the first cut of the idd decks.
+- **Cause:** braces are evaluated on cards, not in ngspice's control language.
+- **Fix:** .csparam carries the deck's parameters (tck, tg) into the control block, `let` computes
+  the times, and the commands take them as $&name.
+- **Run:** `signoff sim signoff/lf_lvlshift.toml lvlshift --corner tt`; `signoff sim
+  signoff/leifilt.toml idd --corner tt`.
+
+## The SLEEP -> EN max-delay read the input and output delays
+- **Failed:** `set_max_delay 100 -from SLEEP -to EN` gave -2830.84 ns of slack (a four-cell test
+  netlist in OpenSTA with the kit's slow Liberty); reading OpenSTA's path properties, `arrival` on a
+  path end is an error and `required` on its last point read back 0.
+- **Cause:** OpenSTA counts SLEEP's input delay (T/2) in the arrival and EN's clocked output delay
+  (T/4) in the required time.
+- **Fix:** EN has no clocked output delay (the EN shifter into lf_bias is not clocked); the bound is
+  T/2 + 100 ns; flow/corner_slack.tcl takes the arrivals of the path's first and last points and
+  the slack of its end; EN from ready_q keeps three quarters of a period from the clock pins.
+- **Run:** `signoff sim signoff/leifilt.toml flow --corner tt`: SLEEP -> EN 0.60 ns, slack 99.40 ns.
+
+## The model bench's decks lost their include once the constants had one source
+- **Failed:** the model bench stopped: "Could not find include file benches/constants.inc".
+- **Cause:** a command bench runs its own decks in its run folder, where the project's relative
+  includes do not resolve (signoff resolves them only in its plain decks).
+- **Fix:** leifilt.measure.ngspice.place_deck writes the project's includes (benches/, ip/) and
+  $ROOT by their full paths (tests/test_ngspice.py).
+- **Run:** `signoff sim signoff/leifilt.toml model --corner tt`.
+
+## The startup bench probed a device that the extraction renames
+- **Failed:** with lf_ota keyed to its layout, the startup bench stopped: "no such vector ita"
+  (it read @n.xoa.xmt.nsg13_hv_pmos[ids], the OTA's tail device).
+- **Cause:** the extracted netlist's devices are renumbered; only nets keep their names.
+- **Fix:** each OTA's VDD runs through its own 0 V source, and the rows read that supply current
+  (tail and output stage, 9 bias units): bias_startup 0.690 us and bias_itail 1.000 at tt.
+- **Run:** `signoff sim signoff/leifilt.toml startup --corner tt` (extracted leaves).
+
+## A schematic-only fault would not reach an extracted block
+- **Failed:** the planted fault bias_injector_gate_vss patched ip/lf_bias.spice only; with lf_bias
+  simulated from its drawing, the benches would have run the unpatched layout.
+- **Cause:** a drawn block's benches simulate its extraction, not its schematic.
+- **Fix:** the patch plants the same slip in the schematic and in layout/lf_bias.py, and the fault
+  rebuilds the drawing: the copy still matches in LVS and bias_itail reads 0 (startup_us absent).
+- **Run:** the patch applied to a copy, `signoff sim signoff/leifilt.toml startup --corner tt`.
