@@ -15,6 +15,8 @@ from pathlib import Path
 from leifilt import ROOT
 
 CONFIG = "crossings/crossings.toml"
+# benches of a drawn leaf's own configuration
+BENCH_CONFIG = {"lvlshift": "crossings/lf_lvlshift.toml"}
 OUT_MD = ROOT / "doc" / "crossings.md"
 
 # the blocks' shortest benches
@@ -28,6 +30,12 @@ SKEW_BENCHES = ("inject", "drv", "bufdc", "pm")
 # cut (ss, 85 C, 3.6 V) and where the switches' residual at the 50 % level is largest (fs, -40 C,
 # 3.6 V); tau1 with the passives against the transistors
 WHOLE = (("dcerr", "ss_hot_hi"), ("dcerr", "fs_cold_hi"), ("tau1", "ss_cold_bcs"), ("tau1", "ff_hot_wcs"))
+# design review LD3: VDDL 1.08 V with VDD 3.6 V and 1.32 V with 3.0 V, for the shifters, the clocks
+# and the sleep bench (which runs at 85 C at every corner)
+X_HI = ("tt_x_hi", "ss_cold_x_hi", "sf_cold_x_hi")
+X_LO = ("tt_x_lo", "ff_hot_x_lo", "fs_hot_x_lo")
+SUPPLY_PAIRS = ([("clk", c) for c in X_HI + X_LO] + [("lvlshift", c) for c in X_HI]
+                + [("sleep", "ss_cold_x_hi"), ("sleep", "ff_hot_x_lo")])
 
 ROW_RE = re.compile(r"^row (?P<row>[\w.-]+), (?P<verdict>met|missed) on the (?P<src>[\w ]+?): "
                     r"(?P<value>\S+) ?(?P<unit>[^(]*?) \((?P<limit>[^)]*)\) at (?P<corner>\S+)\s*$")
@@ -37,11 +45,11 @@ def plan():
     """The default (bench, corner) list."""
     runs = [(b, c) for c in MAIN_CORNERS for b in ALL_BENCHES]
     runs += [(b, c) for c in SKEW_CORNERS for b in SKEW_BENCHES]
-    return runs + list(WHOLE)
+    return runs + list(WHOLE) + SUPPLY_PAIRS
 
 
 def command(bench, corner):
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1",
+    return ["signoff", "sim", BENCH_CONFIG.get(bench, CONFIG), bench, "--corner", corner, "--samples", "0", "-j", "1",
             "--out", f"build/crossings/{bench}.{corner}"]
 
 
@@ -95,11 +103,13 @@ def table(results):
              "# Corner crossings",
              "",
              "Each block's shortest bench at the crossings that the specification's ranges allow, beyond",
-             "the three locked corners (no mismatch samples; block benches on their schematics with estimated",
-             "wire loads, dcerr and tau1 on the extracted core).  Corners",
-             "are defined in crossings/crossings.toml; the rows and their limits are the project's own",
-             "(signoff/leifilt.toml and its locked limits), judged by signoff.  Command for each line:",
-             "`signoff sim crossings/crossings.toml BENCH --corner CORNER --samples 0 -j 1`.",
+             "the three locked corners (no mismatch samples; every drawn leaf from its extraction).  Corners",
+             "are defined in crossings/crossings.toml (and crossings/lf_lvlshift.toml for the drawn shifter's",
+             "own bench); the rows and their limits are the project's own (signoff/leifilt.toml,",
+             "signoff/lf_lvlshift.toml and their locked limits), judged by signoff.  The corners *_x_hi",
+             "and *_x_lo are design review LD3's supply pairs (VDDL 1.08 V with VDD 3.6 V, 1.32 V with",
+             "3.0 V); the sleep bench runs at 85 C at every corner.  Command for each line:",
+             "`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`.",
              f"Run: `make crossings` on commit {commit()}" + (" with uncommitted changes" if dirty() else "") + ".",
              "",
              "| bench | corner | row | figure | limit | verdict |",
