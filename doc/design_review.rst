@@ -3,10 +3,13 @@ leifilt design review: the project's table
 
 The plan was reviewed before any circuit (faults DR1-DR6), a second review of the plan gave
 three more cases (second review, cases 1-3), the built first cut was reviewed (R1-R9) and the
-revised plan once more (R10-R14); the model and the logic brought M1-M2 and L1-L3.  Each row: the failing case found in the plan, its
-severity, the fix taken, the test or run that covers it, and its status now.  Figures name their
-run and source (model: leifilt/design/ladder.py; schematic: the transistor benches with estimated wire
-loads; extracted: the drawn lf_core's extraction inside the transistor-level circuit).  The
+revised plan once more (R10-R14); the model and the logic brought M1-M2 and L1-L3; the review of
+the landed design brought LD1-LD9 and the review of the plan beyond the specification G1-G5.  Each
+row: the failing case found in the plan, its severity, the fix taken, the test or run that covers
+it, and its status now (done here, planned for the hard macro or the gear, or listed).  Figures
+name their run and source (model: leifilt/design/ladder.py; schematic: the transistor benches with
+estimated wire loads, as the first cut had them; extracted: the drawn leaves' extractions inside
+the transistor-level circuit, all six since the leaves were drawn).  The
 failing-case column quotes the reviews' own figures, not runs of the project.  The results of the
 named run follow the table.
 
@@ -232,8 +235,8 @@ named run follow the table.
    * - L2 PWM stops at SLEEP at the other level
      - RUN falls at the second CLK edge after SLEEP, so a PWM that stops at SLEEP at the level it
        would not have had feeds the ladder a wrong input for up to two clocks: the frame mean after
-       the restart moves by up to 11.86 mV at 3.3 V and 12.94 mV at 3.6 V (model: `python3
-       leifilt/design/ladder.py`, stop_window_deviation, worst over stop clock, level and 12.5/25/50 % duty)
+       the restart moves by up to 11.86 mV at 3.3 V and 12.94 mV at 3.6 V (model: `python3 -m
+       leifilt.design.ladder`, stop_window_deviation, worst over stop clock, level and 12.5/25/50 % duty)
      - moderate (outside the contract as now written)
      - the contract: PWM, like CLK, runs unchanged until READY falls (the datasheet's Sleep and wake
        and Known limitations); stopping the ladder at SLEEP itself would cut a phase and lose the
@@ -253,6 +256,90 @@ named run follow the table.
        deck's 13 global density and 800 x 800 um coverage findings apart (drc_density): those
        rules read a chip, not a 140 um block
      - built
+   * - LD1 flow figure
+     - the flow's setup slack (975 ns) was the asynchronous SLEEP -> EN path built from the input delay T/2 and the output delay T/4; the register-to-register paths never set it, so the row could not move
+     - moderate
+     - SLEEP -> EN has its own max-delay (T/2 + 100 ns: 100 ns of logic, a quarter of the wake budget's 0.4 us to spare); EN has no clocked output delay; the flow prints the register-to-register setup and hold slack and the SLEEP -> EN delay and slack apart (leifilt/measure/flow_figures.py)
+     - flow rows flow_setup and flow_hold on the register-to-register figures; new row flow_sleep_en; tests/test_flow_figures.py
+     - done here: setup 3903.8 ns (slow), hold 0.134 ns (fast), SLEEP -> EN 0.60 ns, slack 99.40 ns (`signoff sim signoff/leifilt.toml flow --corner tt`)
+   * - LD2 ENH not measured
+     - sleep_en_off read the ideal 1.2 V EN of the d_cosim bridge, not ENH after its level shifter
+     - moderate
+     - the sleep bench reads ENH and ENHB at lf_bias's pins; the figure is the larger of ENH and VDD - ENHB while CLK is stopped; EN itself is printed apart (en_in_asleep_max_v)
+     - sleep bench, row sleep_en_off
+     - done here (see the results)
+   * - LD3 shifter's worst ratio
+     - VDDL 1.08 V with VDD 3.6 V (and 1.32 V with 3.0 V) was never simulated: the crossings tied VDDL to VDD
+     - moderate
+     - six crossing corners (tt, ss_cold, sf_cold at 3.6 V and 1.08 V; tt, ff_hot, fs_hot at 3.0 V and 1.32 V) for the clk bench, the drawn shifter's own bench (its rows hold VDDL at 1.08 V) and the sleep bench
+     - `make crossings`, doc/crossings.md
+     - done here (doc/crossings.md names its run)
+   * - LD4 wake glitch
+     - VOUT moves +-19 mV in the first 0.3 us after SLEEP falls (tt, 85 C), before READY; no figure gives it to the PLL designer
+     - moderate
+     - peak and area in the datasheet; aim <= 5 mV by enabling the buffer's output stage after its first stage
+     - sleep bench figures; datasheet
+     - planned with the integration data (the hard macro's issue)
+   * - LD5 model phase
+     - the transistors' frequency response sits +0.5 to +2.6 deg (about 0.9 T of delay) off the model, 0.02-0.08 dB in gain, unexplained
+     - moderate
+     - find the delay (measurement instant or the model's output definition) and fix the model or the bench
+     - the curves' run against the model
+     - planned with the integration data
+   * - LD6 datasheet text
+     - 'bias ready in 0.15 us' contradicts bias_startup (0.69-0.80 us); parameter texts cite the plan and the design review by tag; the frequency-response plot names a commit that is not on main
+     - minor
+     - words fixed; curves rerun on a landed commit
+     - datasheet generator
+     - planned with the integration data (the datasheet's next edition)
+   * - LD7 fresh machine
+     - `make pytest` failed in a bare Python (no dependency on deps); `make main` took 9 min 39 s against the README's 7; its terminal said schematic where the plot said extracted
+     - minor
+     - make pytest depends on deps; README gives make main's time and words from a run on a clean clone with a bare venv and an empty HOME; with every leaf drawn signoff's own line says 'met' (it said 'met on the schematic' while a listed leaf had no layout)
+     - a clean clone with an empty HOME
+     - done here (README, Commands)
+   * - LD8 cs_unshared
+     - the out-of-reach argument (6.0 fF of fringe to the four dummy neighbours) holds only at the present spacing
+     - minor
+     - a fourth attempt with more room around the switched units when the array is re-planned for the gear
+     - lf_core's cs_unshared row
+     - planned for the gear; the row stays pending
+   * - LD9 one source
+     - the clock period, the unit's side and R_aa's strips were typed in about 13 places (8 decks, RTL, SDC, layout, a generator); 17 sys.path.insert lines
+     - minor
+     - leifilt/constants.py holds the constants; leifilt.gen.constants writes benches/constants.inc (the one `.param tck`), rtl/lf_constants.svh and flow/lf_seq.sdc; the layout scripts and the Python import it; the Python is one package by role (leifilt.design, measure, gen, docs, layout) run from the root, no sys.path lines
+     - `make check-generated` (every output); pytest (tests/test_measure.py checks the tau1 bench's copy of R_aa and Cu against the core through constants.inc)
+     - done here
+   * - G1 gear kick
+     - a gear change 3 -> 0 at the worst clock moves VOUT's frame mean by 28 mV (3.3 V, 50 %), 0 -> 3 by 17 mV; gear_step against the ideal ladder kicks the same way and cannot see it
+     - serious
+     - one step at a time, at most every 8 frames, at the quiet clock c* = 22 + floor(d/2) after PWM's rising edge: <= 2.1 mV ideal at 3.6 V
+     - gear_kick (model with the sequencer's RTL); gear_step (transistors against the ideal)
+     - planned for the gear
+   * - G2 tau1_g3
+     - R_aa carries 24 % of tau1 at g = 3, so the passive corners move tau1 by +6.8 % (ss_cold) and -5.8 % (ff_hot) against one design value
+     - serious
+     - tau1_g3_agree: transistors against the model with the same corner's measured passives, +-2 %
+     - model bench
+     - planned for the gear
+   * - G3 CPU
+     - the work beyond the specification adds about 50-115 CPU min to 169.6; both totals pass 200
+     - serious
+     - savings measured before they land: idd in two runs (the analog part with the sequencer in d_cosim, the sequencer's transistors over four periods: 223 s of wall time at tt against 597 s); one bias for dcerr's three channels (203.3 s against 231.4 s of CPU for one run at tt, measured side by side); the leaves' five configurations; an allowance per item
+     - .ci/run's CPU line; README's CPU table
+     - done here for the leaves and the savings (README names the run); the gear's and the macro's allowances stand
+   * - G4 sequencer netlist
+     - ip/lf_seq.spice is Yosys's mapping (80 cells); the routed design has 120, so the macro's LVS cannot match and idd and seq_reset simulate a netlist that is not built
+     - serious
+     - ip/lf_seq.spice generated from the flow's final Verilog; one netlist for idd, seq_reset, d_cosim and LVS
+     - LVS of the routed sequencer, then of the macro
+     - planned for the hard macro
+   * - G5 supply rejection
+     - an .ac run freezes every switch, N3 has no DC path, and VDD -> VOUT reads junction coupling
+     - serious
+     - transients with a VDD tone at 1 kHz and 8 kHz, demodulated, D H(f) v_dd taken out; at 100 Hz the model and lf_ota's own .ac
+     - recorded runs named in the datasheet
+     - planned with the integration data
 
 Results of the named run (generated):
 
