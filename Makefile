@@ -1,12 +1,12 @@
 SHELL := /bin/bash
 # leifilt: generators, the main job, the tests.  Run from the project's root.
-#   make main    the whole circuit at typical (func bench, extracted core): figures, progress lines,
+#   make main    the whole circuit at typical (func bench, the drawn leaves extracted): figures, progress lines,
 #                and a PNG of VOUT under build/
-#   make test    what CI runs: pytest, generator checks, the sequencer's benches, the drawn core,
+#   make test    what CI runs: pytest, generator checks, the sequencer's benches, the drawn blocks,
 #                then `signoff run` on each configuration in signoff/
-#   make netlists    regenerate ip/lf_core.spice, benches/presets.inc, benches/stim_*.inc, ip/lf_seq.spice
+#   make netlists    regenerate the constants' outputs, ip/lf_core.spice, benches/presets.inc, states.inc, stim_*.inc, ip/lf_seq.spice
 #   make seq-rtl seq-gl    the sequencer's Icarus bench on the RTL and on the gate netlist
-#   make layout  the drawn core, build/gds/lf_core.gds
+#   make layout  the drawn blocks, build/gds/<block>.gds (every layout/lf_*.py)
 #   make crossings, make sleep-r13    runs made once, outside CI (doc/crossings.md)
 
 PYTHON ?= python3

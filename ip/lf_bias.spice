@@ -4,9 +4,9 @@
 * CORE
 * PMOS unit; W/L 2 keeps |Vov| ~0.18 V for the OTA tail's headroom at ss_cold
 XMP3 VBP VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-* mirror
+* the unit again: mirrors IB into the NMOS side
 XMP4 VBN VBP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-* NMOS unit diode
+* NMOS unit, diode-connected: the reference of the K = 8 units
 XMN1 VBN VBN VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 * K = 8 units: dVgs ~96 mV at tt
 XMN2 VBP VBN VR VSS sg13_hv_nmos w=32u l=2u ng=8
@@ -26,7 +26,7 @@ XMD1 VBP ENH VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XMD2 VBN ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * START-UP
-* injector enable
+* minimum: it only lets the injector act while ENH is high
 XMS2 VBP ENH SI VSS sg13_hv_nmos w=1u l=0.45u ng=1
 * injector; long L caps the kick near 20 uA
 XMS1 SI S VBN VSS sg13_hv_nmos w=0.5u l=10u ng=1
@@ -41,7 +41,7 @@ XMTN T S VSS VSS sg13_hv_nmos w=0.5u l=10u ng=1
 * ~0.22 pF each: a supply ramp leaves the latch not started
 XCS S VDD cap_cmim w=12u l=12u
 XCT T VSS cap_cmim w=12u l=12u
-* presets while off
+* minimum: S high and T low while off, so the latch starts from not started
 XMR1 S ENH VDD VDD sg13_hv_pmos w=0.5u l=0.45u ng=1
 XMR2 T ENHB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 .ends lf_bias

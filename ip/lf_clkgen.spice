@@ -29,7 +29,7 @@ XC11 M1 VSS cap_cmim w=8u l=8u
 XD12P M2 M1 VDD VDD sg13_hv_pmos w=0.3u l=2u ng=1
 XD12N M2 M1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XC12 M2 VSS cap_cmim w=8u l=8u
-* DN1, DP1
+* minimum inverters: DN1 and DP1 square the slow edge for the output stage
 XE11P DN1 M2 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XE11N DN1 M2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XE12P DP1 DN1 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
@@ -39,7 +39,7 @@ XO1P P1 DN1 VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XO1N P1 DN1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
 XO1BP P1B DP1 VDD VDD sg13_hv_pmos w=3u l=0.45u ng=1
 XO1BN P1B DP1 VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1
-* P1N
+* P1N for phase 2's NOR: minimum, a gate load only
 XF1P P1N P1B VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1
 XF1N P1N P1B VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1
 
