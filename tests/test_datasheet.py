@@ -29,15 +29,15 @@ def test_known_table(tmp_path):
     # extremes in both orders: tau1 has its max second and its min last, ripple the other way
     assert (rows["tau1"]["min"], rows["tau1"]["typ"], rows["tau1"]["max"]) == ("-1.8", "-0.5", "1")
     assert (rows["ripple"]["min"], rows["ripple"]["typ"], rows["ripple"]["max"]) == ("0.4", "0.6", "0.8")
-    assert rows["tau1"]["limit"] == "-3 to 3" and rows["tau1"]["source"] == "extracted"
+    assert rows["tau1"]["limit"] == "-3 to 3" and rows["tau1"]["source"] == "extracted lf_core, lf_clkgen, lf_lvlshift"
     # mismatch only: min and max over the samples in both orders, typ the mean at tt
     d = rows["dc_err_25"]
     assert (d["min"], d["max"]) == ("-3.5", "3") and d["typ"].startswith("-0.5 (mean of 2 at tt)")
     assert "4 mismatch samples" in d["over"]
     assert "temp=85" in rows["ready"]["over"] and rows["ready"]["limit"] == "<= 10"
-    assert rows["kit_lu_b"]["source"] == "extracted"                  # layout rows
-    assert rows["buffer_pm"]["source"] == "schematic" and rows["buffer_pm"]["over"] == "not in this run"
-    assert rows["corner"]["over"] == "not in this run" and rows["corner"]["source"].startswith("model, from the extracted core")
+    assert rows["kit_lu_b"]["source"] == "extracted lf_core"          # layout rows
+    assert rows["buffer_pm"]["source"] == "extracted lf_bias, lf_ota" and rows["buffer_pm"]["over"] == "not in this run"
+    assert rows["corner"]["over"] == "not in this run" and rows["corner"]["source"].startswith("model, from extracted lf_core")
     assert rows["extra_row"]["typ"] == "5"                            # a row no configuration names
 
 
