@@ -12,10 +12,11 @@ XM3 D1 D1 VSS VSS sg13_hv_nmos w=12u l=6u ng=2
 XM4 X D1 VSS VSS sg13_hv_nmos w=12u l=6u ng=2
 
 * SECOND STAGE
-* common source: gm2 ~150 uS, output pole gm2/10 pF above 3x the unity-gain frequency
-XM6 OUT X SN VSS sg13_hv_nmos w=40u l=1.5u ng=4
-* source switch, ~0.4 kOhm on
-XMSN SN ENH VSS VSS sg13_hv_nmos w=8u l=1u ng=2
+* common source: gm2 ~150 uS, output pole gm2/10 pF above 3x the unity-gain frequency;
+* three fingers of 13.33 um (each under 20 um of its tie strip, LU.b)
+XM6 OUT X SN VSS sg13_hv_nmos w=40u l=1.5u ng=3
+* source switch, ~0.4 kOhm on; one finger (each drawn finger is a device to simulate)
+XMSN SN ENH VSS VSS sg13_hv_nmos w=8u l=1u ng=1
 * current source: 7 bias units (9.5 uA at tt)
 XM7 M7 VBP VDD VDD sg13_hv_pmos w=28u l=2u ng=7
 * drain switch: narrow, for little drain leakage onto OUT in sleep

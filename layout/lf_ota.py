@@ -40,10 +40,9 @@ def draw(d):
                               ("X", "D1", "VSS"), ("D1", "D1", "VSS"), ("VSS", "VSS", "VSS")):
         x = nr.dev(x, 6.0, 6.0, left, gate, right) + G              # XM3 A, XM4 B (6/6 fingers)
     x += 0.2
-    for k in range(4):                                              # XM6, 10/1.5 fingers
-        x = nr.dev(x, 10.0, 1.5, *(("SN", "X", "OUT") if k % 2 == 0 else ("OUT", "X", "SN"))) + G
-    for k in range(2):                                              # XMSN, 4/1 fingers
-        x = nr.dev(x, 4.0, 1.0, *(("VSS", "ENH", "SN") if k == 0 else ("SN", "ENH", "VSS"))) + G
+    for k in range(3):                                              # XM6, 13.33/1.5 fingers (40 um within LVS's 1 %)
+        x = nr.dev(x, 13.33, 1.5, *(("SN", "X", "OUT") if k % 2 == 0 else ("OUT", "X", "SN"))) + G
+    x = nr.dev(x, 8.0, 1.0, "VSS", "ENH", "SN") + G                 # XMSN, one 8/1 finger
     x = nr.dev(x, 1.5, 2.0, "X", "ENH", "XC") + G                   # XMSW
     x = nr.dev(x, 1.0, 0.45, "VSS", "ENHB", "X")                    # XMOFF
     xn_end = x + 2.0

@@ -16,7 +16,9 @@ from leifilt.layout.kit import Drawer
 L_MOS = "0.45u"
 PITCH = 0.83                  # the PCell's finger pitch (hv, l 0.45)
 GAP = 2.0                     # activ to activ between devices: room for a gate tap and its drop
-Y_TIE = 10.6                  # tie strips above the tallest part (the rppd strips' heads at 10.01)
+LEG_W, LEG_NG = 47.0, 2       # XMP1, XMP2: two 23.5 um fingers (few devices: the simulation's cost follows them)
+Y_TIE = LEG_W / LEG_NG + 0.6  # tie strips above the tallest part (the PMOS legs' fingers)
+Y_TIE_LO = -9.0               # and below the channel of tracks
 YR = 0.58                     # rppd origin: its bottom head's centre at 0.3, the level of the bottom straps
 R_W, R_L = 2.0, 9.0           # XRP, XRN as in ip/lf_pwmdrv.spice
 R_X0 = [-5.35, -2.45, 0.45, 3.35]   # dummy, XRP, XRN, dummy: 2.9 um pitch (Sal.b: their SalBlock 0.5 apart)
@@ -100,16 +102,16 @@ def main():
         d.box("V1", xc - 0.095, 0.3 - 0.095, xc + 0.095, 0.3 + 0.095)
 
     # ---- PULL-UP (left, mirrored by the pull-down): XMP2 beside the resistors, then XMP1
-    x = R_X0[0] - 2.8 - (0.3 + PITCH * 10)
-    mp2 = Mos(d, "pmosHV", x, 47.0, 10)
-    mp1 = Mos(d, "pmosHV", x - GAP - mp2.width, 47.0, 10)
+    x = R_X0[0] - 2.8 - (0.3 + PITCH * LEG_NG)
+    mp2 = Mos(d, "pmosHV", x, LEG_W, LEG_NG)
+    mp1 = Mos(d, "pmosHV", x - GAP - mp2.width, LEG_W, LEG_NG)
     gates.append(("RUNHB", mp2.gate()))
     gates.append(("GP", mp1.gate()))
-    mp1.rail(range(0, 11, 2))                                   # VDD
-    y_xp = mp1.strap(list(range(1, 10, 2)), True)               # XP, shared with XMP2's sources
-    mp2.strap(list(range(0, 11, 2)), True, x_to=mp1.sx(9))
-    mp2.strap(list(range(1, 10, 2)), False, x_to=x_yp)          # YP to XRP's bottom head
-    taps["XP"].append(drop(d, mp2.sx(10), y_xp, "XP"))
+    mp1.rail(range(0, LEG_NG + 1, 2))                           # VDD
+    y_xp = mp1.strap(list(range(1, LEG_NG, 2)), True)           # XP, shared with XMP2's sources
+    mp2.strap(list(range(0, LEG_NG + 1, 2)), True, x_to=mp1.sx(LEG_NG - 1))
+    mp2.strap(list(range(1, LEG_NG, 2)), False, x_to=x_yp)      # YP to XRP's bottom head
+    taps["XP"].append(drop(d, mp2.sx(LEG_NG), y_xp, "XP"))
 
     # ---- PULL-DOWN: XMN2 beside the resistors, then XMN1
     x = R_X0[3] + R_W + 2.8
@@ -129,15 +131,15 @@ def main():
     gates.append(("RUNH", mxn.gate()))
     mxn.rail([0])
     taps["XN"].append(drop(d, mxn.sx(1), mxn.strap([1], False), "XN"))
-    x -= GAP + 0.3 + 2 * PITCH
-    no1 = Mos(d, "pmosHV", x, 8.0, 2)                           # XNO1: NOM -> GN
-    x -= GAP + 0.3 + 2 * PITCH
-    no2 = Mos(d, "pmosHV", x, 8.0, 2)                           # XNO2: VDD -> NOM
+    x -= GAP + 0.3 + PITCH
+    no1 = Mos(d, "pmosHV", x, 8.0, 1)                           # XNO1: NOM -> GN
+    x -= GAP + 0.3 + PITCH
+    no2 = Mos(d, "pmosHV", x, 8.0, 1)                           # XNO2: VDD -> NOM
     gates.append(("IN", no1.gate()))
     gates.append(("RUNHB", no2.gate()))
-    no2.rail([0, 2])
-    no2.strap([1], False, x_to=no1.sx(2))                       # NOM
-    no1.strap([0, 2], False)
+    no2.rail([0])
+    no2.strap([1], False, x_to=no1.sx(0))                       # NOM
+    no1.via(0, False)
     taps["GN"].append(drop(d, no1.sx(1), no1.strap([1], True), "GN"))
     for name, gate in (("XNA2", "RUNH"), ("XNA1", "IN")):
         x -= GAP + 0.3 + PITCH
@@ -183,15 +185,20 @@ def main():
         d.box("M2", x_left, Y_TRACK[net] - 0.2, min(taps[net]), Y_TRACK[net] + 0.2)
         d.label("M2", net, x_left + 0.3, Y_TRACK[net])
 
-    # ---- TIES: the n-well's tie strip (VDD) over the PMOS, the substrate's (VSS) over the rest
+    # ---- TIES: the n-well's tie strips (VDD) over and under the PMOS, the substrate's (VSS) over
+    # and under the rest, below the channel (the fingers are 23.5 um tall: LU.a, LU.b want a tie
+    # within 20 um); Metal1 at the block's two ends joins each pair
     x_nw = R_X0[0] - 1.8                                        # the n-well's right edge
-    d.box("NWell", x_left - 1.0, -1.0, x_nw, Y_TIE + 1.8)     # 0.8 round the tie (NW.e1)
-    d.pcell("ntap1", x_left, Y_TIE, w=f"{mp2.x + mp2.width - x_left:.2f}u", l="1u")
+    d.box("NWell", x_left - 1.0, Y_TIE_LO - 1.0, x_nw, Y_TIE + 1.8)    # 0.8-1.0 round the ties (NW.e1)
     x_pt = R_X0[0] - 0.75
-    d.pcell("ptap1", x_pt, Y_TIE, w=f"{x_right - x_pt:.2f}u", l="1u")
+    for y in (Y_TIE, Y_TIE_LO):
+        d.pcell("ntap1", x_left, y, w=f"{mp2.x + mp2.width - x_left:.2f}u", l="1u")
+        d.pcell("ptap1", x_pt, y, w=f"{x_right - x_pt:.2f}u", l="1u")
+    d.box("M1", x_left, Y_TIE_LO, x_left + 0.3, Y_TIE + 1.0)
+    d.box("M1", x_right - 0.3, Y_TIE_LO, x_right, Y_TIE + 1.0)
     d.label("M1", "VDD", x_left + 0.5, Y_TIE + 0.5)
     d.label("M1", "VSS", x_right - 0.5, Y_TIE + 0.5)
-    d.box("TGO", x_left - 1.5, -1.5, x_right + 1.0, Y_TIE + 2.3)
+    d.box("TGO", x_left - 1.5, Y_TIE_LO - 1.5, x_right + 1.0, Y_TIE + 2.3)
 
     d.write(out)
     print(f"lf_pwmdrv.py: wrote {out}")

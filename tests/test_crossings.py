@@ -9,7 +9,7 @@ def test_met_and_missed_rows_read_with_value_unit_limit():
     out = "pm sf_hot_lo: pm_deg=75.3\n" + MET + "\nNot a sign-off.\n"
     rows = crossings.parse(out, "pm", "sf_hot_lo", 0)
     assert rows == [{"row": "buffer_pm", "verdict": "met", "value": "75.3844", "unit": "deg",
-                     "limit": "at least 55", "source": "schematic"}]
+                     "limit": "at least 55", "source": "schematic", "cond": ""}]
     rows = crossings.parse(MISSED, "drv", "ff_hot", 0)
     assert rows[0]["verdict"] == "missed" and rows[0]["value"] == "261.274"
     assert rows[0]["limit"] == "at least 0, at most 18"
@@ -49,3 +49,13 @@ def test_missed_row_with_exit_1_is_kept_and_not_measured_is_not_run():
     rows = crossings.parse(MISSED + "\n" + nm, "drv", "ff_hot", 1)
     assert [r["verdict"] for r in rows] == ["missed", "not run"]
     assert "Timestep too small" in rows[1]["reason"]
+
+
+def test_rows_of_an_all_drawn_run_and_their_conditions():
+    out = ("row hold_step, met: 0.1133 mV (at least -5, at most 5) at ss_cold_x_hi temp=85\n"
+           "row lvlshift_delay, missed: 5.5 ns (at most 5) at ss_cold_x_hi vddl=1.08\n")
+    rows = crossings.parse(out, "sleep", "ss_cold_x_hi", 0)
+    assert [(r["row"], r["verdict"], r["value"], r["unit"], r["cond"], r["source"]) for r in rows] == [
+        ("hold_step", "met", "0.1133", "mV", "temp=85", "extracted"),
+        ("lvlshift_delay", "missed", "5.5", "ns", "vddl=1.08", "extracted")]
+    assert crossings.parse(out, "sleep", "tt", 0)[0]["verdict"] == "not run"    # another corner's lines

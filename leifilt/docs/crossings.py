@@ -37,8 +37,10 @@ X_LO = ("tt_x_lo", "ff_hot_x_lo", "fs_hot_x_lo")
 SUPPLY_PAIRS = ([("clk", c) for c in X_HI + X_LO] + [("lvlshift", c) for c in X_HI]
                 + [("sleep", "ss_cold_x_hi"), ("sleep", "ff_hot_x_lo")])
 
-ROW_RE = re.compile(r"^row (?P<row>[\w.-]+), (?P<verdict>met|missed) on the (?P<src>[\w ]+?): "
-                    r"(?P<value>\S+) ?(?P<unit>[^(]*?) \((?P<limit>[^)]*)\) at (?P<corner>\S+)\s*$")
+# signoff's row line: "met on the schematic: ..." while a listed block has no layout, "met: ..." when
+# every block is drawn; a row run at conditions names them after the corner ("at tt temp=85")
+ROW_RE = re.compile(r"^row (?P<row>[\w.-]+), (?P<verdict>met|missed)(?: on the (?P<src>[\w ]+?))?: "
+                    r"(?P<value>\S+) ?(?P<unit>[^(]*?) \((?P<limit>[^)]*)\) at (?P<corner>\S+)(?P<cond>(?: \S+=\S+)*)\s*$")
 
 
 def plan():
@@ -66,7 +68,8 @@ def parse(text, bench, corner, returncode):
         if m and m.group("corner") == corner:
             rows.append({"row": m.group("row"), "verdict": m.group("verdict"),
                          "value": m.group("value"), "unit": m.group("unit").strip(),
-                         "limit": m.group("limit"), "source": m.group("src")})
+                         "limit": m.group("limit"), "source": m.group("src") or "extracted",
+                         "cond": m.group("cond").strip()})
         elif not m and line.startswith("row ") and "," in line:
             name, _, rest = line[4:].partition(",")
             rows.append({"row": name, "verdict": "not run", "value": "-", "unit": "",
@@ -85,6 +88,9 @@ def parse(text, bench, corner, returncode):
 def run_one(bench, corner):
     cmd = command(bench, corner)
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+    log = ROOT / "build" / "crossings" / f"{bench}.{corner}.log"      # what signoff printed, kept
+    log.parent.mkdir(parents=True, exist_ok=True)
+    log.write_text(p.stdout + p.stderr)
     return bench, corner, cmd, parse(p.stdout + p.stderr, bench, corner, p.returncode)
 
 
@@ -118,7 +124,8 @@ def table(results):
         for r in rows:
             verdict = r["verdict"] if r["verdict"] != "not run" else f"not run ({r['reason']})"
             fig = f"{r['value']} {r['unit']}".strip()
-            lines.append(f"| {bench} | {corner} | {r['row']} | {fig} | {r['limit']} | {verdict} |")
+            where = f"{corner} {r['cond']}" if r.get("cond") else corner
+            lines.append(f"| {bench} | {where} | {r['row']} | {fig} | {r['limit']} | {verdict} |")
     missed = sum(1 for *_x, rows in results for r in rows if r["verdict"] != "met")
     lines += ["", f"Lines not met (missed or not run): {missed}."]
     return "\n".join(lines) + "\n"
