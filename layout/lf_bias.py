@@ -9,9 +9,7 @@ in one row between dummies; XR1 as six straight rppd strips between two dummy st
 start-up MIMs beside them.  Rows face channels of Metal3 tracks (leifilt.layout.rows).
 """
 
-import os
-
-from leifilt.layout.kit import Drawer
+from leifilt.layout.kit import write_block
 from leifilt.layout.rows import EDGE_GAP, Channel, Row, join, tie
 
 P = 3.48                      # pitch of the 4/2 units: activ 2.68 and 0.8 between uprights
@@ -22,11 +20,7 @@ C_SIDE = 12.0                 # XCS, XCT
 
 
 def main():
-    out = globals().get("out") or os.path.join("build", "gds", "lf_bias.gds")
-    d = Drawer("lf_bias")
-    draw(d)
-    d.write(out)
-    print(f"lf_bias.py: wrote {out}")
+    write_block("lf_bias", draw, globals().get("out"))
 
 
 def draw(d):

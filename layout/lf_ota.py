@@ -10,9 +10,7 @@ copies of lf_bias's 4/2 PMOS unit, in one row between dummies; Rz one straight r
 MIM.  Rows face one channel of Metal3 tracks (leifilt.layout.rows).
 """
 
-import os
-
-from leifilt.layout.kit import Drawer
+from leifilt.layout.kit import write_block
 from leifilt.layout.rows import EDGE_GAP, Channel, Row, tie
 
 G = 0.8                       # gap after a device
@@ -21,11 +19,7 @@ CC_SIDE = 51.6                # um (ip/lf_ota.spice)
 
 
 def main():
-    out = globals().get("out") or os.path.join("build", "gds", "lf_ota.gds")
-    d = Drawer("lf_ota")
-    draw(d)
-    d.write(out)
-    print(f"lf_ota.py: wrote {out}")
+    write_block("lf_ota", draw, globals().get("out"))
 
 
 def draw(d):

@@ -68,3 +68,12 @@ class Drawer:
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.ly.write(path)
+
+
+def write_block(name, draw, out=None):
+    """Draw one block's top cell with draw(d) and write it to out (default build/gds/NAME.gds)."""
+    d = Drawer(name)
+    draw(d)
+    path = out or os.path.join("build", "gds", f"{name}.gds")
+    d.write(path)
+    print(f"{name}.py: wrote {path}")

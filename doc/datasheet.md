@@ -8,9 +8,11 @@ the loop state with its bias, buffer and clocks off and the 3.3 V rail up, and i
 again within 10 us of wake.
 
 Every figure below names the run that made it and its source: **model** (the ladder's exact charge
-equations in z), **schematic** (hand-written transistor netlists with estimated wire loads) or
-**extracted** (benches that hold the drawn ladder core lf_core as extracted from its layout, with the
-other blocks as schematics).  Noise is an estimate (section Output noise).
+equations in z, or the real-number model fed by simulations of the drawn blocks), **schematic**
+(hand-written transistor netlists) or **extracted** (the drawn blocks as extracted from their
+layouts, capacitance only; the source column names them).  Every analog block is drawn; the wiring
+between the blocks and the sequencer's routed block come with the hard macro.  Noise is an
+estimate (section Output noise).
 
 ## Features
 
@@ -47,11 +49,18 @@ other blocks as schematics).  Noise is an estimate (section Output noise).
 |---|---|
 | lf_seq | sleep/wake sequencer (kit standard cells, 1.2 V): EN, RUN, READY; counts the PWM frame so the ladder stops and restarts at the same clock of the frame |
 | lf_lvlshift | 1.2 V to VDD level shifter, no static current (CLK, RUN, EN, PWM) |
-| lf_clkgen | two non-overlapping phases (gap 24 ns or more), both held off while RUN is low |
+| lf_clkgen | two non-overlapping phases (gap 23 ns or more), both held off while RUN is low |
 | lf_pwmdrv | matched PWM driver into R_aa (pull-up and pull-down within 5 %, about 1.4 kohm), three-state while RUN is low |
-| lf_core | anti-alias RC, isolation gate, three switched-capacitor sections (411 units of 0.5 pF, common-centroid); the drawn block |
+| lf_core | anti-alias RC, isolation gate, three switched-capacitor sections (411 units of 0.5 pF, common-centroid) |
 | lf_bias | beta-multiplier bias with start-up, off while EN is low |
 | lf_ota | unity-gain output buffer into 10 pF, output floating while EN is low |
+
+Each block is drawn by its own script (layout/) with the matching its job needs: lf_core's unit
+array in a ring of dummies, columns mirrored; lf_ota's input pair common-centroid (ABBA) in its own
+well and its mirror interdigitated, both between dummies; lf_bias's nine NMOS units in a 3 x 3
+with the reference at the centre; lf_clkgen's two phases mirrored with equal straps; lf_pwmdrv's
+legs mirrored about their resistors; one lf_lvlshift for every instance.  The drawn blocks take
+about 0.320 mm^2 (the core 0.304 mm^2), before the sequencer and the wiring between them (doc/blocks.md).
 
 ## Pins
 
