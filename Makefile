@@ -37,13 +37,12 @@ main: deps tools layout
 
 test: deps tools pytest check-generated seq-rtl seq-gl seq-cosim layout signoff
 
-# the drawn blocks: each layout/lf_*.py writes build/gds/<block>.gds (no GDS is committed).  KLayout
-# finds the kit's PCells through KLAYOUT_PATH and the project's package through KLAYOUT_PYTHONPATH.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=$(CURDIR) klayout -zz -r
+# the drawn blocks: each layout/lf_*.py writes build/gds/<block>.gds (no GDS is committed), through
+# layout/draw.sh (the kit's PCells, the project's package, a temporary folder of its own)
 LAYOUTS := $(wildcard layout/lf_*.py)
 layout:
 	mkdir -p build/gds
-	@set -e; for s in $(LAYOUTS); do echo "$(KLAYOUT) $$s"; $(KLAYOUT) $$s; done
+	@set -e; for s in $(LAYOUTS); do b=$$(basename $$s .py); echo "bash layout/draw.sh $$b"; PDK_ROOT=$(PDK_ROOT) bash layout/draw.sh $$b; done
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

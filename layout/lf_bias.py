@@ -1,6 +1,6 @@
 """Draw lf_bias, the bias generator, with klayout.db and the kit's PCells (library SG13_dev).
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. klayout -zz -r layout/lf_bias.py
+    bash layout/draw.sh lf_bias
     (-rd out=PATH for another file)
 
 writes build/gds/lf_bias.gds.  The plan, section "Drawn blocks and the hard macro": XMN1 and the

@@ -1,7 +1,7 @@
 """Draw lf_clkgen, the two-phase non-overlapping clock generator, with klayout.db and the kit's
 PCells.
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. klayout -zz -r layout/lf_clkgen.py
+    bash layout/draw.sh lf_clkgen
     (-rd out=PATH for another file)
 
 writes build/gds/lf_clkgen.gds.  The plan ("Drawn blocks"): the two phase paths mirrored about the

@@ -1,6 +1,6 @@
 """Draw lf_core, the ladder core, with klayout.db and the kit's PCells (library SG13_dev).
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. klayout -zz -r layout/lf_core.py
+    bash layout/draw.sh lf_core
     (-rd out=PATH for another file; -rd part=tg for a test cell of one unit and one switch pair)
 
 writes build/gds/lf_core.gds.  The plan, section "Layout of lf_core": one grid of 22 x 21

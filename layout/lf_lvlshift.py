@@ -1,6 +1,6 @@
 """Draw lf_lvlshift, the 1.2 V to VDD level shifter, with klayout.db and the kit's PCells.
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. klayout -zz -r layout/lf_lvlshift.py
+    bash layout/draw.sh lf_lvlshift
     (-rd out=PATH for another file)
 
 writes build/gds/lf_lvlshift.gds.  The plan ("Drawn blocks"): the VDDL input side (lv devices, their

@@ -1,6 +1,6 @@
 """Draw lf_ota, the output buffer, with klayout.db and the kit's PCells (library SG13_dev).
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. klayout -zz -r layout/lf_ota.py
+    bash layout/draw.sh lf_ota
     (-rd out=PATH for another file)
 
 writes build/gds/lf_ota.gds.  The plan, section "Drawn blocks and the hard macro": the input pair

@@ -1,6 +1,6 @@
 """Draw lf_pwmdrv, the PWM driver, with klayout.db and the kit's PCells (library SG13_dev).
 
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout KLAYOUT_PYTHONPATH=. klayout -zz -r layout/lf_pwmdrv.py
+    bash layout/draw.sh lf_pwmdrv
     (-rd out=PATH for another file)
 
 writes build/gds/lf_pwmdrv.gds.  The plan, "Drawn blocks": the two legs mirrored about the leg

@@ -29,10 +29,15 @@ def test_read_wrdata_known_columns(tmp_path):
 
 @pytest.mark.parametrize("text", ["time v(a)\n0 1\n1 x\n2 3\n", "time v(a)\n0 1\n1 2 3\n2 3\n",
                                   "time v(a)\n0 1\n", "time v(a)\n0 1\n1 nan\n2 3\n",
-                                  "time v(a)\n0 1\n0 2\n1 3\n"])
+                                  "time v(a)\n0 1\n2 2\n1 3\n"])
 def test_read_wrdata_garbled_fails(tmp_path, text):
     with pytest.raises(ValueError):
         waves.read_wrdata(_write(tmp_path, text), ["v(a)"])
+
+
+def test_read_wrdata_keeps_the_last_row_of_a_printed_time(tmp_path):
+    d = waves.read_wrdata(_write(tmp_path, "time v(a)\n0 1\n1e-6 2\n1e-6 5\n1e-6 7\n2e-6 3\n"), ["v(a)"])
+    assert list(d["time"]) == [0, 1e-6, 2e-6] and list(d["v(a)"]) == [1, 7, 3]
 
 
 def test_read_wrdata_missing_file_or_column_fails(tmp_path):

@@ -56,7 +56,9 @@ def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames set.
 
     Returns {name: array} with 'time' and every name asked for; fails on a missing file, a missing
-    column, a garbled line or an empty table."""
+    column, a garbled line, an empty table or a time that goes back.  Rows of one printed time
+    (ngspice's steps of under 1e-13 s at an event, printed with 11 digits) are kept as their last
+    row, the value after the event."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such record")
@@ -75,6 +77,11 @@ def read_wrdata(path, names):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: non-finite values")
+    t = table[:, header.index("time")] if "time" in header else None
+    if t is not None:
+        if np.any(np.diff(t) < 0):
+            raise ValueError(f"{path}: time goes back")
+        table = table[np.append(np.diff(t) > 0, True)]       # the last row of each printed time
     out = {}
     for name in ["time", *names]:
         key = name.lower()
