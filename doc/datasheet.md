@@ -60,7 +60,7 @@ array in a ring of dummies, columns mirrored; lf_ota's input pair common-centroi
 well and its mirror interdigitated, both between dummies; lf_bias's nine NMOS units in a 3 x 3
 with the reference at the centre; lf_clkgen's two phases mirrored with equal straps; lf_pwmdrv's
 legs mirrored about their resistors; one lf_lvlshift for every instance.  The drawn blocks take
-about 0.320 mm^2 (the core 0.304 mm^2), before the sequencer and the wiring between them (doc/blocks.md).
+about 0.321 mm^2 (the core 0.304 mm^2), before the sequencer and the wiring between them (doc/blocks.md).
 
 ## Pins
 

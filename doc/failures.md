@@ -446,3 +446,36 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Fix:** the patch plants the same slip in the schematic and in layout/lf_bias.py, and the fault
   rebuilds the drawing: the copy still matches in LVS and bias_itail reads 0 (startup_us absent).
 - **Run:** the patch applied to a copy, `signoff sim signoff/leifilt.toml startup --corner tt`.
+
+## The drawn leaves made the whole-circuit benches half as long again
+- **Failed:** with the five leaves first drawn, one dcerr run at tt took 289.7 s of CPU against 196.3
+  s for the same deck on the leaves' schematics (+48 %, where the plan allowed +5 %); the whole
+  CI would have passed its 200 CPU minutes.
+- **Cause:** not the extracted capacitance (the deck without the leaves' parasitic capacitors: 296.7
+  s) but the devices: each drawn finger and dummy is a device of its own in the extraction (lf_ota
+  11 -> 32, lf_pwmdrv 14 -> 36, lf_bias 14 -> 26), and the run's CPU follows the MOS count (the
+  same extraction with parallel fingers merged and dummies dropped: 181.4 s).
+- **Fix:** the fingers that no matching needs were drawn wider: lf_pwmdrv's legs as two 23.5 um
+  fingers (was ten of 4.7 um) and its NOR PMOS as one, with tie strips under the track channel too
+  (LU.a, LU.b); lf_ota's XM6 as three fingers and XMSN as one.  dcerr at tt: 232.4 s.  The
+  matched structures keep their units and dummies (lf_ota 29 devices, lf_bias 26).
+- **Run:** ngspice on the dcerr run's deck at tt, side by side (`/usr/bin/time`), four variants.
+
+## Two drawings at once removed each other's kit files
+- **Failed:** in the CI run of f2ac290 the planted fault cs_side_typo was not caught: its build drew
+  nothing ("FileNotFoundError: /tmp/via_stack_code_pre.py" from the kit's PCell library), KLayout
+  still exited 0, and the model bench read the unchanged core.
+- **Cause:** the kit's PCell library writes its preprocessed modules under a fixed name in TMPDIR
+  and deletes them; signoff ran the faults' builds (lf_core and lf_bias drawn) side by side.
+- **Fix:** layout/draw.sh runs each drawing with a temporary folder of its own and fails unless
+  KLayout printed no error and the block's GDS was written; the Makefile and every fault's build
+  draw through it.
+- **Run:** three drawings at once in a copy; `signoff run signoff/leifilt.toml` (the faults).
+
+## The sleep bench's record had three rows at one printed time
+- **Failed:** in the same CI run the sleep bench at ff_hot, 85 C gave no figures: "time must
+  increase strictly" (2.3056885000e-03 s three times).
+- **Cause:** ngspice took steps of under 1e-13 s at an event and wrdata prints 11 digits.
+- **Fix:** leifilt.measure.waves.read_wrdata keeps the last row of each printed time (the value after
+  the event) and still fails where time goes back (tests/test_measure.py).
+- **Run:** `.ci/run` on a clean clone of f2ac290.
