@@ -58,7 +58,7 @@ def step(rec_path, vdd, label, out):
     tm = np.concatenate([t0[:-1], t1 + F])
     vm = np.concatenate([v0[:-1, 3], v1[:, 3]])
     fig, ax = plt.subplots(figsize=(6.4, 3.2))
-    ax.plot(t[keep] * T * 1e3, rec["v(vout)"][keep], lw=0.7, label="VOUT, transistors (extracted core)")
+    ax.plot(t[keep] * T * 1e3, rec["v(vout)"][keep], lw=0.7, label="VOUT, transistors (drawn blocks extracted)")
     ax.step(tm * T * 1e3, vm, where="post", lw=0.9, ls="--", color="k", label="V3, model (ideal ladder)")
     ax.set_xlabel("time from the first clock (ms)")
     ax.set_ylabel("V")
@@ -107,7 +107,7 @@ def dcerr(values, label, out):
     ax.set_ylim(-16, 16)
     ax.set_xlabel("duty (%)  (open diamonds: 40 %, edges off the clock grid)")
     ax.set_ylabel("DC error (mV)")
-    ax.set_title(f"DC error against duty x VDD, states preset, extracted core; limits +-15 mV, stretch +-5 mV\n{label}",
+    ax.set_title(f"DC error against duty x VDD, states preset, drawn blocks extracted; limits +-15 mV, stretch +-5 mV\n{label}",
                  fontsize=8)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
@@ -141,7 +141,7 @@ def wake(rec_path, label, out):
     axes[1, 0].set_ylabel("VOUT - VOUT at the stop (mV)")
     axes[0, 0].set_title("wake (zoom)", fontsize=8)
     axes[0, 1].set_title("wake to the restart of the clocks", fontsize=8)
-    fig.suptitle(f"Wake after 2.1 ms asleep, tt, 85 C, 50 % duty, extracted core, sequencer gates\n{label}",
+    fig.suptitle(f"Wake after 2.1 ms asleep, tt, 85 C, 50 % duty, drawn blocks extracted, sequencer gates\n{label}",
                  fontsize=8)
     _save(fig, out)
 
