@@ -246,15 +246,21 @@ signed off; `SIGNOFF OPEN` means that everything failing is on the pending list.
 On a fresh machine, from the project's root (each installs or checks its Python packages and
 tools first):
 
-- `make main` - the main job: the drawn core, then the whole circuit at typical (the func bench,
-  about 7 minutes of one core), with a progress line every 30 s, its figures, and a PNG of VOUT
-  at build/vout_func_tt.png.
+- `make main` - the main job: the six drawn blocks, then the whole circuit at typical on their
+  extractions (the func bench), with a progress line every 30 s, its figures and signoff's words
+  for its rows ("row func_tt, met: 1.01292 ..."), and a PNG of VOUT at build/vout_func_tt.png.  On
+  a clean clone of 397e478 with a bare venv and an empty HOME it took 11 min 42 s (702 s, the func
+  run 670 s of it), with two crossings runs going beside it; the func bench alone took 548-565 s
+  a corner in the CI run.
 - `make test` - the tests, what `.ci/run` runs: pytest, the generated files' checks, the
-  sequencer's Icarus benches, the drawn core, then `signoff run` on each configuration in signoff/
-  (leifilt.toml, lf_core.toml); it fails on SIGNOFF FAIL or ERROR and prints signoff/pending.
+  sequencer's Icarus benches, the drawn blocks, then `signoff run` on each configuration in
+  signoff/ (leifilt.toml and the six leaves' lf_*.toml); it fails on SIGNOFF FAIL or ERROR and
+  prints signoff/pending.
   `.ci/run` installs what it needs first (apt: make, patch; pip: requirements.txt).
 
-While designing, one bench at one corner: `signoff sim signoff/leifilt.toml BENCH --corner tt`;
+While designing, one bench at one corner: `signoff sim signoff/leifilt.toml BENCH --corner tt`
+(or a leaf's own, `signoff sim signoff/lf_ota.toml ota_pm --corner tt`); one drawing: `bash
+layout/draw.sh lf_ota`;
 the sequencer's command benches alone: `make seq-bench`, `make seq-reset`, `make flow` (the kit's
 stock OpenROAD flow, `$FLOW_HOME`).  Once, outside CI: `make crossings`, `make sleep-r13`, `make
 curves` (the datasheet's frequency-response points and noise estimate, about 40 CPU minutes), and

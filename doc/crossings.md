@@ -9,125 +9,127 @@ signoff/lf_lvlshift.toml and their locked limits), judged by signoff.  The corne
 and *_x_lo are design review LD3's supply pairs (VDDL 1.08 V with VDD 3.6 V, 1.32 V with
 3.0 V); the sleep bench runs at 85 C at every corner.  Command for each line:
 `signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`.
-Run: `make crossings` on commit 755586c.
+Run: `make crossings` on commit 6c2f061 with uncommitted changes.
 
 | bench | corner | row | figure | limit | verdict |
 |---|---|---|---|---|---|
-| pm | ss_cold | buffer_pm | - | - | not run (met: 78.3482 deg (at least 55) at ss_cold) |
-| startup | ss_cold | bias_startup | - | - | not run (met: 0.7764 us (at least 0, at most 10) at ss_cold) |
-| startup | ss_cold | bias_itail | - | - | not run (met: 1 (at least 0.7) at ss_cold) |
+| pm | ss_cold | buffer_pm | 78.3484 deg | at least 55 | met |
+| startup | ss_cold | bias_startup | 0.7764 us | at least 0, at most 10 | met |
+| startup | ss_cold | bias_itail | 1 | at least 0.7 | met |
 | clk | ss_cold | nonoverlap | 30.6992 ns | at least 10 | met |
 | inject | ss_cold | injection | -0.0534148 fC | at least -0.25, at most 0.25 | met |
-| drv | ss_cold | drv_match | - | - | not run (met: 4.2184 % (at least -10, at most 10) at ss_cold) |
-| drv | ss_cold | drv_r | - | - | not run (met: 1573.79 ohm (at least 0, at most 3900) at ss_cold) |
-| drv | ss_cold | drv_err | - | - | not run (met: 0.0896986 mV (at least 0, at most 1) at ss_cold) |
-| bufdc | ss_cold | buffer_floor | - | - | not run (met: 0.00504713 mV (at least -0.5, at most 0.5) at ss_cold) |
-| pm | ff_hot_lo | buffer_pm | - | - | not run (met: 76.6757 deg (at least 55) at ff_hot_lo) |
-| startup | ff_hot_lo | bias_startup | - | - | not run (met: 0.7218 us (at least 0, at most 10) at ff_hot_lo) |
-| startup | ff_hot_lo | bias_itail | - | - | not run (met: 1 (at least 0.7) at ff_hot_lo) |
+| drv | ss_cold | drv_match | 4.72206 % | at least -10, at most 10 | met |
+| drv | ss_cold | drv_r | 1581.74 ohm | at least 0, at most 3900 | met |
+| drv | ss_cold | drv_err | 0.101273 mV | at least 0, at most 1 | met |
+| bufdc | ss_cold | buffer_floor | 0.00499533 mV | at least -0.5, at most 0.5 | met |
+| pm | ff_hot_lo | buffer_pm | 76.7312 deg | at least 55 | met |
+| startup | ff_hot_lo | bias_startup | 0.7218 us | at least 0, at most 10 | met |
+| startup | ff_hot_lo | bias_itail | 1 | at least 0.7 | met |
 | clk | ff_hot_lo | nonoverlap | 34.8165 ns | at least 10 | met |
 | inject | ff_hot_lo | injection | -0.0458584 fC | at least -0.25, at most 0.25 | met |
-| drv | ff_hot_lo | drv_match | - | - | not run (met: -4.34373 % (at least -10, at most 10) at ff_hot_lo) |
-| drv | ff_hot_lo | drv_r | - | - | not run (met: 1370.99 ohm (at least 0, at most 3900) at ff_hot_lo) |
-| drv | ff_hot_lo | drv_err | - | - | not run (met: 0.0981672 mV (at least 0, at most 1) at ff_hot_lo) |
-| bufdc | ff_hot_lo | buffer_floor | - | - | not run (met: 0.00223038 mV (at least -0.5, at most 0.5) at ff_hot_lo) |
-| pm | ss_cold_bcs | buffer_pm | - | - | not run (met: 75.3332 deg (at least 55) at ss_cold_bcs) |
-| startup | ss_cold_bcs | bias_startup | - | - | not run (met: 0.7967 us (at least 0, at most 10) at ss_cold_bcs) |
-| startup | ss_cold_bcs | bias_itail | - | - | not run (met: 1 (at least 0.7) at ss_cold_bcs) |
+| drv | ff_hot_lo | drv_match | -3.78357 % | at least -10, at most 10 | met |
+| drv | ff_hot_lo | drv_r | 1370.98 ohm | at least 0, at most 3900 | met |
+| drv | ff_hot_lo | drv_err | 0.0849938 mV | at least 0, at most 1 | met |
+| bufdc | ff_hot_lo | buffer_floor | 0.00203513 mV | at least -0.5, at most 0.5 | met |
+| pm | ss_cold_bcs | buffer_pm | 75.3391 deg | at least 55 | met |
+| startup | ss_cold_bcs | bias_startup | 0.7967 us | at least 0, at most 10 | met |
+| startup | ss_cold_bcs | bias_itail | 1 | at least 0.7 | met |
 | clk | ss_cold_bcs | nonoverlap | 26.7079 ns | at least 10 | met |
 | inject | ss_cold_bcs | injection | -0.0499144 fC | at least -0.25, at most 0.25 | met |
-| drv | ss_cold_bcs | drv_match | - | - | not run (met: 4.95956 % (at least -10, at most 10) at ss_cold_bcs) |
-| drv | ss_cold_bcs | drv_r | - | - | not run (met: 1343.42 ohm (at least 0, at most 3900) at ss_cold_bcs) |
-| drv | ss_cold_bcs | drv_err | - | - | not run (met: 0.0943654 mV (at least 0, at most 1) at ss_cold_bcs) |
-| bufdc | ss_cold_bcs | buffer_floor | - | - | not run (met: 0.00406417 mV (at least -0.5, at most 0.5) at ss_cold_bcs) |
-| pm | ff_hot_wcs | buffer_pm | - | - | not run (met: 78.8876 deg (at least 55) at ff_hot_wcs) |
-| startup | ff_hot_wcs | bias_startup | - | - | not run (met: 0.5958 us (at least 0, at most 10) at ff_hot_wcs) |
-| startup | ff_hot_wcs | bias_itail | - | - | not run (met: 1 (at least 0.7) at ff_hot_wcs) |
+| drv | ss_cold_bcs | drv_match | 5.54922 % | at least -10, at most 10 | met |
+| drv | ss_cold_bcs | drv_r | 1351.37 ohm | at least 0, at most 3900 | met |
+| drv | ss_cold_bcs | drv_err | 0.105754 mV | at least 0, at most 1 | met |
+| bufdc | ss_cold_bcs | buffer_floor | 0.00400398 mV | at least -0.5, at most 0.5 | met |
+| pm | ff_hot_wcs | buffer_pm | 78.9264 deg | at least 55 | met |
+| startup | ff_hot_wcs | bias_startup | 0.5958 us | at least 0, at most 10 | met |
+| startup | ff_hot_wcs | bias_itail | 1 | at least 0.7 | met |
 | clk | ff_hot_wcs | nonoverlap | 33.661 ns | at least 10 | met |
 | inject | ff_hot_wcs | injection | -0.0565367 fC | at least -0.25, at most 0.25 | met |
-| drv | ff_hot_wcs | drv_match | - | - | not run (met: -3.93296 % (at least -10, at most 10) at ff_hot_wcs) |
-| drv | ff_hot_wcs | drv_r | - | - | not run (met: 1578.33 ohm (at least 0, at most 3900) at ff_hot_wcs) |
-| drv | ff_hot_wcs | drv_err | - | - | not run (met: 0.11774 mV (at least 0, at most 1) at ff_hot_wcs) |
-| bufdc | ff_hot_wcs | buffer_floor | - | - | not run (met: 0.00529426 mV (at least -0.5, at most 0.5) at ff_hot_wcs) |
+| drv | ff_hot_wcs | drv_match | -3.51424 % | at least -10, at most 10 | met |
+| drv | ff_hot_wcs | drv_r | 1578.32 ohm | at least 0, at most 3900 | met |
+| drv | ff_hot_wcs | drv_err | 0.108536 mV | at least 0, at most 1 | met |
+| bufdc | ff_hot_wcs | buffer_floor | 0.00516522 mV | at least -0.5, at most 0.5 | met |
 | inject | sf_cold_lo | injection | -0.05462 fC | at least -0.25, at most 0.25 | met |
-| drv | sf_cold_lo | drv_match | - | - | not run (met: -0.864467 % (at least -10, at most 10) at sf_cold_lo) |
-| drv | sf_cold_lo | drv_r | - | - | not run (met: 1387.82 ohm (at least 0, at most 3900) at sf_cold_lo) |
-| drv | sf_cold_lo | drv_err | - | - | not run (met: 0.0238238 mV (at least 0, at most 1) at sf_cold_lo) |
-| bufdc | sf_cold_lo | buffer_floor | - | - | not run (met: 0.00406798 mV (at least -0.5, at most 0.5) at sf_cold_lo) |
-| pm | sf_cold_lo | buffer_pm | - | - | not run (met: 76.4918 deg (at least 55) at sf_cold_lo) |
+| drv | sf_cold_lo | drv_match | -0.368179 % | at least -10, at most 10 | met |
+| drv | sf_cold_lo | drv_r | 1387.82 ohm | at least 0, at most 3900 | met |
+| drv | sf_cold_lo | drv_err | 0.0137082 mV | at least 0, at most 1 | met |
+| bufdc | sf_cold_lo | buffer_floor | 0.00401704 mV | at least -0.5, at most 0.5 | met |
+| pm | sf_cold_lo | buffer_pm | 76.4937 deg | at least 55 | met |
 | inject | sf_cold_hi | injection | -0.0595488 fC | at least -0.25, at most 0.25 | met |
-| drv | sf_cold_hi | drv_match | - | - | not run (met: -1.69229 % (at least -10, at most 10) at sf_cold_hi) |
-| drv | sf_cold_hi | drv_r | - | - | not run (met: 1375.22 ohm (at least 0, at most 3900) at sf_cold_hi) |
-| drv | sf_cold_hi | drv_err | - | - | not run (met: 0.0490469 mV (at least 0, at most 1) at sf_cold_hi) |
-| bufdc | sf_cold_hi | buffer_floor | - | - | not run (met: 0.00524099 mV (at least -0.5, at most 0.5) at sf_cold_hi) |
-| pm | sf_cold_hi | buffer_pm | - | - | not run (met: 75.817 deg (at least 55) at sf_cold_hi) |
+| drv | sf_cold_hi | drv_match | -1.25139 % | at least -10, at most 10 | met |
+| drv | sf_cold_hi | drv_r | 1375.22 ohm | at least 0, at most 3900 | met |
+| drv | sf_cold_hi | drv_err | 0.0372544 mV | at least 0, at most 1 | met |
+| bufdc | sf_cold_hi | buffer_floor | 0.00518624 mV | at least -0.5, at most 0.5 | met |
+| pm | sf_cold_hi | buffer_pm | 75.8188 deg | at least 55 | met |
 | inject | sf_hot_lo | injection | -0.0497133 fC | at least -0.25, at most 0.25 | met |
-| drv | sf_hot_lo | drv_match | - | - | not run (met: -4.74522 % (at least -10, at most 10) at sf_hot_lo) |
-| drv | sf_hot_lo | drv_r | - | - | not run (met: 1518.87 ohm (at least 0, at most 3900) at sf_hot_lo) |
-| drv | sf_hot_lo | drv_err | - | - | not run (met: 0.111396 mV (at least 0, at most 1) at sf_hot_lo) |
-| bufdc | sf_hot_lo | buffer_floor | - | - | not run (met: -0.00022673 mV (at least -0.5, at most 0.5) at sf_hot_lo) |
-| pm | sf_hot_lo | buffer_pm | - | - | not run (met: 78.9544 deg (at least 55) at sf_hot_lo) |
+| drv | sf_hot_lo | drv_match | -4.22068 % | at least -10, at most 10 | met |
+| drv | sf_hot_lo | drv_r | 1518.87 ohm | at least 0, at most 3900 | met |
+| drv | sf_hot_lo | drv_err | 0.0989211 mV | at least 0, at most 1 | met |
+| bufdc | sf_hot_lo | buffer_floor | -0.00042856 mV | at least -0.5, at most 0.5 | met |
+| pm | sf_hot_lo | buffer_pm | 79.0083 deg | at least 55 | met |
 | inject | sf_hot_hi | injection | -0.0570596 fC | at least -0.25, at most 0.25 | met |
-| drv | sf_hot_hi | drv_match | - | - | not run (met: -4.94521 % (at least -10, at most 10) at sf_hot_hi) |
-| drv | sf_hot_hi | drv_r | - | - | not run (met: 1488.47 ohm (at least 0, at most 3900) at sf_hot_hi) |
-| drv | sf_hot_hi | drv_err | - | - | not run (met: 0.136473 mV (at least 0, at most 1) at sf_hot_hi) |
-| bufdc | sf_hot_hi | buffer_floor | - | - | not run (met: 0.0016495 mV (at least -0.5, at most 0.5) at sf_hot_hi) |
-| pm | sf_hot_hi | buffer_pm | - | - | not run (met: 77.9663 deg (at least 55) at sf_hot_hi) |
+| drv | sf_hot_hi | drv_match | -4.48202 % | at least -10, at most 10 | met |
+| drv | sf_hot_hi | drv_r | 1488.46 ohm | at least 0, at most 3900 | met |
+| drv | sf_hot_hi | drv_err | 0.12376 mV | at least 0, at most 1 | met |
+| bufdc | sf_hot_hi | buffer_floor | 0.00147908 mV | at least -0.5, at most 0.5 | met |
+| pm | sf_hot_hi | buffer_pm | 78.0161 deg | at least 55 | met |
 | inject | fs_cold_lo | injection | -0.0506467 fC | at least -0.25, at most 0.25 | met |
-| drv | fs_cold_lo | - | - | - | not run (exit 1: Not a sign-off. Configured netlists; runs in build/crossings/drv.fs_cold_lo/spec) |
-| bufdc | fs_cold_lo | buffer_floor | - | - | not run (met: 0.00632069 mV (at least -0.5, at most 0.5) at fs_cold_lo) |
-| pm | fs_cold_lo | buffer_pm | - | - | not run (met: 76.4428 deg (at least 55) at fs_cold_lo) |
+| drv | fs_cold_lo | drv_match | 3.81847 % | at least -10, at most 10 | met |
+| drv | fs_cold_lo | drv_r | 1429.62 ohm | at least 0, at most 3900 | met |
+| drv | fs_cold_lo | drv_err | 0.0714547 mV | at least 0, at most 1 | met |
+| bufdc | fs_cold_lo | buffer_floor | 0.00626129 mV | at least -0.5, at most 0.5 | met |
+| pm | fs_cold_lo | buffer_pm | 76.4429 deg | at least 55 | met |
 | inject | fs_cold_hi | injection | -0.0547708 fC | at least -0.25, at most 0.25 | met |
-| drv | fs_cold_hi | drv_match | - | - | not run (met: 2.6075 % (at least -10, at most 10) at fs_cold_hi) |
-| drv | fs_cold_hi | drv_r | - | - | not run (met: 1399.45 ohm (at least 0, at most 3900) at fs_cold_hi) |
-| drv | fs_cold_hi | drv_err | - | - | not run (met: 0.0527397 mV (at least 0, at most 1) at fs_cold_hi) |
-| bufdc | fs_cold_hi | buffer_floor | - | - | not run (met: 0.00728897 mV (at least -0.5, at most 0.5) at fs_cold_hi) |
-| pm | fs_cold_hi | buffer_pm | - | - | not run (met: 75.9665 deg (at least 55) at fs_cold_hi) |
+| drv | fs_cold_hi | drv_match | 3.07474 % | at least -10, at most 10 | met |
+| drv | fs_cold_hi | drv_r | 1406.01 ohm | at least 0, at most 3900 | met |
+| drv | fs_cold_hi | drv_err | 0.0653221 mV | at least 0, at most 1 | met |
+| bufdc | fs_cold_hi | buffer_floor | 0.00722695 mV | at least -0.5, at most 0.5 | met |
+| pm | fs_cold_hi | buffer_pm | 75.9661 deg | at least 55 | met |
 | inject | fs_hot_lo | injection | -0.0458389 fC | at least -0.25, at most 0.25 | met |
-| drv | fs_hot_lo | drv_match | - | - | not run (met: 0.230365 % (at least -10, at most 10) at fs_hot_lo) |
-| drv | fs_hot_lo | drv_r | - | - | not run (met: 1502.13 ohm (at least 0, at most 3900) at fs_hot_lo) |
-| drv | fs_hot_lo | drv_err | - | - | not run (met: 0.00699035 mV (at least 0, at most 1) at fs_hot_lo) |
-| bufdc | fs_hot_lo | buffer_floor | - | - | not run (met: 0.00412416 mV (at least -0.5, at most 0.5) at fs_hot_lo) |
-| pm | fs_hot_lo | buffer_pm | - | - | not run (met: 78.6814 deg (at least 55) at fs_hot_lo) |
+| drv | fs_hot_lo | drv_match | 0.781913 % | at least -10, at most 10 | met |
+| drv | fs_hot_lo | drv_r | 1510.44 ohm | at least 0, at most 3900 | met |
+| drv | fs_hot_lo | drv_err | 0.00884389 mV | at least 0, at most 1 | met |
+| bufdc | fs_hot_lo | buffer_floor | 0.00396378 mV | at least -0.5, at most 0.5 | met |
+| pm | fs_hot_lo | buffer_pm | 78.7302 deg | at least 55 | met |
 | inject | fs_hot_hi | injection | -0.0529336 fC | at least -0.25, at most 0.25 | met |
-| drv | fs_hot_hi | drv_match | - | - | not run (met: 0.0606723 % (at least -10, at most 10) at fs_hot_hi) |
-| drv | fs_hot_hi | drv_r | - | - | not run (met: 1470.98 ohm (at least 0, at most 3900) at fs_hot_hi) |
-| drv | fs_hot_hi | drv_err | - | - | not run (met: 0.0114582 mV (at least 0, at most 1) at fs_hot_hi) |
-| bufdc | fs_hot_hi | buffer_floor | - | - | not run (met: 0.00521816 mV (at least -0.5, at most 0.5) at fs_hot_hi) |
-| pm | fs_hot_hi | buffer_pm | - | - | not run (met: 77.9177 deg (at least 55) at fs_hot_hi) |
-| dcerr | ss_hot_hi | dc_err_12p5_stretch | - | - | not run (met: -0.1789 mV (at least -5, at most 5) at ss_hot_hi) |
-| dcerr | ss_hot_hi | dc_err_25_stretch | - | - | not run (met: -0.1375 mV (at least -5, at most 5) at ss_hot_hi) |
-| dcerr | ss_hot_hi | dc_err_50_stretch | - | - | not run (met: -0.1263 mV (at least -5, at most 5) at ss_hot_hi) |
-| dcerr | ss_hot_hi | ripple | - | - | not run (met: 0.6412 mV (at least 0, at most 2) at ss_hot_hi) |
-| dcerr | fs_cold_hi | dc_err_12p5_stretch | - | - | not run (met: -0.2167 mV (at least -5, at most 5) at fs_cold_hi) |
-| dcerr | fs_cold_hi | dc_err_25_stretch | - | - | not run (met: -0.1659 mV (at least -5, at most 5) at fs_cold_hi) |
-| dcerr | fs_cold_hi | dc_err_50_stretch | - | - | not run (met: -0.1513 mV (at least -5, at most 5) at fs_cold_hi) |
-| dcerr | fs_cold_hi | ripple | - | - | not run (met: 0.6529 mV (at least 0, at most 2) at fs_cold_hi) |
-| tau1 | ss_cold_bcs | tau1 | - | - | not run (met: -1.7849 % (at least -3, at most 3) at ss_cold_bcs) |
-| tau1 | ff_hot_wcs | tau1 | - | - | not run (met: 1.0217 % (at least -3, at most 3) at ff_hot_wcs) |
+| drv | fs_hot_hi | drv_match | 0.551091 % | at least -10, at most 10 | met |
+| drv | fs_hot_hi | drv_r | 1478.21 ohm | at least 0, at most 3900 | met |
+| drv | fs_hot_hi | drv_err | 0.0038178 mV | at least 0, at most 1 | met |
+| bufdc | fs_hot_hi | buffer_floor | 0.00507308 mV | at least -0.5, at most 0.5 | met |
+| pm | fs_hot_hi | buffer_pm | 77.9627 deg | at least 55 | met |
+| dcerr | ss_hot_hi | dc_err_12p5_stretch | -0.1883 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | dc_err_25_stretch | -0.1528 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | dc_err_50_stretch | -0.1476 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | ripple | 0.6409 mV | at least 0, at most 2 | met |
+| dcerr | fs_cold_hi | dc_err_12p5_stretch | -0.223 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | dc_err_25_stretch | -0.176 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | dc_err_50_stretch | -0.1647 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | ripple | 0.6529 mV | at least 0, at most 2 | met |
+| tau1 | ss_cold_bcs | tau1 | -1.7849 % | at least -3, at most 3 | met |
+| tau1 | ff_hot_wcs | tau1 | 1.0217 % | at least -3, at most 3 | met |
 | clk | tt_x_hi | nonoverlap | 28.1642 ns | at least 10 | met |
 | clk | ss_cold_x_hi | nonoverlap | 25.8101 ns | at least 10 | met |
 | clk | sf_cold_x_hi | nonoverlap | 21.8893 ns | at least 10 | met |
 | clk | tt_x_lo | nonoverlap | 33.7363 ns | at least 10 | met |
 | clk | ff_hot_x_lo | nonoverlap | 34.8171 ns | at least 10 | met |
 | clk | fs_hot_x_lo | nonoverlap | 40.91 ns | at least 10 | met |
-| lvlshift | tt_x_hi | lvlshift_delay | - | - | not run (met: 2.82812 ns (at most 5) at tt_x_hi vddl=1.08) |
-| lvlshift | tt_x_hi | lvlshift_skew | - | - | not run (met: 0.268581 ns (at most 2) at tt_x_hi vddl=1.08) |
-| lvlshift | ss_cold_x_hi | lvlshift_delay | - | - | not run (met: 3.315826 ns (at most 5) at ss_cold_x_hi vddl=1.08) |
-| lvlshift | ss_cold_x_hi | lvlshift_skew | - | - | not run (met: 0.20956 ns (at most 2) at ss_cold_x_hi vddl=1.08) |
-| lvlshift | sf_cold_x_hi | lvlshift_delay | - | - | not run (met: 3.312183 ns (at most 5) at sf_cold_x_hi vddl=1.08) |
-| lvlshift | sf_cold_x_hi | lvlshift_skew | - | - | not run (met: 0.206116 ns (at most 2) at sf_cold_x_hi vddl=1.08) |
-| sleep | ss_cold_x_hi | hold_step | - | - | not run (met: 0.1133 mV (at least -5, at most 5) at ss_cold_x_hi temp=85) |
-| sleep | ss_cold_x_hi | wake_settle | - | - | not run (met: 1.1983 us (at least 0, at most 10) at ss_cold_x_hi temp=85) |
-| sleep | ss_cold_x_hi | ready | - | - | not run (met: 6.8391 us (at most 10) at ss_cold_x_hi temp=85) |
-| sleep | ss_cold_x_hi | wake_phase | - | - | not run (met: 0.1153 mV (at least -2, at most 2) at ss_cold_x_hi temp=85) |
-| sleep | ss_cold_x_hi | na_hold | - | - | not run (met: 1.1574 mV (at least -2, at most 2) at ss_cold_x_hi temp=85) |
-| sleep | ss_cold_x_hi | sleep_en_off | - | - | not run (met: 0 V (at most 0.1) at ss_cold_x_hi temp=85) |
-| sleep | ff_hot_x_lo | hold_step | - | - | not run (met: 0.0925 mV (at least -5, at most 5) at ff_hot_x_lo temp=85) |
-| sleep | ff_hot_x_lo | wake_settle | - | - | not run (met: 0.8067 us (at least 0, at most 10) at ff_hot_x_lo temp=85) |
-| sleep | ff_hot_x_lo | ready | - | - | not run (met: 6.8391 us (at most 10) at ff_hot_x_lo temp=85) |
-| sleep | ff_hot_x_lo | wake_phase | - | - | not run (met: 0.0917 mV (at least -2, at most 2) at ff_hot_x_lo temp=85) |
-| sleep | ff_hot_x_lo | na_hold | - | - | not run (met: -0.2458 mV (at least -2, at most 2) at ff_hot_x_lo temp=85) |
-| sleep | ff_hot_x_lo | sleep_en_off | - | - | not run (met: 0 V (at most 0.1) at ff_hot_x_lo temp=85) |
+| lvlshift | tt_x_hi vddl=1.08 | lvlshift_delay | 2.82812 ns | at most 5 | met |
+| lvlshift | tt_x_hi vddl=1.08 | lvlshift_skew | 0.268581 ns | at most 2 | met |
+| lvlshift | ss_cold_x_hi vddl=1.08 | lvlshift_delay | 3.315826 ns | at most 5 | met |
+| lvlshift | ss_cold_x_hi vddl=1.08 | lvlshift_skew | 0.20956 ns | at most 2 | met |
+| lvlshift | sf_cold_x_hi vddl=1.08 | lvlshift_delay | 3.312183 ns | at most 5 | met |
+| lvlshift | sf_cold_x_hi vddl=1.08 | lvlshift_skew | 0.206116 ns | at most 2 | met |
+| sleep | ss_cold_x_hi temp=85 | hold_step | 0.1118 mV | at least -5, at most 5 | met |
+| sleep | ss_cold_x_hi temp=85 | wake_settle | 1.1908 us | at least 0, at most 10 | met |
+| sleep | ss_cold_x_hi temp=85 | ready | 6.8391 us | at most 10 | met |
+| sleep | ss_cold_x_hi temp=85 | wake_phase | 0.1138 mV | at least -2, at most 2 | met |
+| sleep | ss_cold_x_hi temp=85 | na_hold | 1.1532 mV | at least -2, at most 2 | met |
+| sleep | ss_cold_x_hi temp=85 | sleep_en_off | 0 V | at most 0.1 | met |
+| sleep | ff_hot_x_lo temp=85 | hold_step | 0.0933 mV | at least -5, at most 5 | met |
+| sleep | ff_hot_x_lo temp=85 | wake_settle | 0.8104 us | at least 0, at most 10 | met |
+| sleep | ff_hot_x_lo temp=85 | ready | 6.8391 us | at most 10 | met |
+| sleep | ff_hot_x_lo temp=85 | wake_phase | 0.0925 mV | at least -2, at most 2 | met |
+| sleep | ff_hot_x_lo temp=85 | na_hold | -0.2464 mV | at least -2, at most 2 | met |
+| sleep | ff_hot_x_lo temp=85 | sleep_en_off | 0 V | at most 0.1 | met |
 
-Lines not met (missed or not run): 94.
+Lines not met (missed or not run): 0.
