@@ -2,7 +2,7 @@ pwmdrv: the drawn lf_pwmdrv alone (extracted): pull-up and pull-down resistance 
 * Two copies, RUNH at VDD and RUNHB at 0 (driving).  XDU: IN high, 10 uA drawn out of OUT, so OUT
 * sits near VDD as when the pull-up drives R_aa (at most VDD / 390 kohm, 9.2 uA at 3.6 V); XDD: IN low,
 * 10 uA pushed into OUT, near 0 as when the pull-down drives.  Rup, Rdn from the operating point,
-* match_pct = 100 (Rup - Rdn) / mean as in benches/drv.sp, r_max_ohm the larger (for information).
+* match_pct = 100 (Rup - Rdn) / mean as in benches/drv.sp, r_max_ohm the larger (row pwmdrv_r).
 
 VDD vdd 0 {vdd}
 VH h 0 {vdd}

@@ -479,3 +479,12 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Fix:** leifilt.measure.waves.read_wrdata keeps the last row of each printed time (the value after
   the event) and still fails where time goes back (tests/test_measure.py).
 - **Run:** `.ci/run` on a clean clone of f2ac290.
+
+## The drawn driver's own bench passed a driver with both legs open
+- **Failed:** with both leg MOS of lf_pwmdrv held off (a copy of its schematic), pwmdrv_match read
+  2.24 % and was met: Rup and Rdn were both about 380 kohm (the bench's 10 uA through the junctions).
+- **Cause:** the match is a ratio; a failure that opens both legs alike leaves it near 0.
+- **Fix:** row pwmdrv_r on the same bench, the larger resistance at most 3900 ohm as drv_r: 1432 /
+  1582 / 1343 ohm on the drawn driver; 381,697 ohm, missed, on the broken copy.
+- **Run:** `signoff sim signoff/lf_pwmdrv.toml pwmdrv --corner tt --schematic` on the copy;
+  `signoff run signoff/lf_pwmdrv.toml`.
