@@ -152,7 +152,10 @@ Run: `.ci/run` on a clean clone of commit bb681bc with an empty HOME (`signoff r
   77.51 / 80.93 / 73.96 deg, bias_start 0.682 / 0.767 / 0.619 us, clkgen_nonoverlap 30.53 /
   30.70 / 29.12 ns, lvlshift_delay 2.667 / 2.912 / 2.410 ns and lvlshift_skew 0.344 / 0.399 /
   0.289 ns at VDDL 1.08 V, pwmdrv_match -0.44 / +4.72 / -4.14 % (tt / ss_cold / ff_hot), each
-  clean in the kit's DRC deck and matched in LVS.
+  clean in the kit's DRC deck and matched in LVS.  Added after that run: row pwmdrv_r (the drawn
+  driver's larger leg resistance, at most 3900 ohm, since a driver with both legs open kept
+  pwmdrv_match near 0): 1432 / 1582 / 1343 ohm, extracted (`signoff run signoff/lf_pwmdrv.toml` on
+  commit 6c62b7b; doc/failures.md).
 - Moved from the schematic leaves (the last run, f104834: lf_core alone drawn, the others
   schematics with estimated wire loads) to all six extracted, tt / ss_cold / ff_hot: buffer_pm
   77.83 / 78.71 / 76.31 to 77.48 / 78.35 / 75.95 deg; nonoverlap 24.99 / 25.09 / 23.73 to 30.53 /
