@@ -47,6 +47,12 @@ class Channel:
             if xs:
                 y = self.y[n]
                 self.d.box("M3", min(xs) - 0.2, y - TRACK_W / 2, max(xs) + 0.2, y + TRACK_W / 2)
+                # two landings' 0.4 pads closer than the Metal3 space (M3.b, 0.21) leave a notch in
+                # the track: fill between them at the pads' height
+                xs = sorted(xs)
+                for a, b in zip(xs, xs[1:]):
+                    if 0 < b - a < 0.4 + 0.21:
+                        self.d.box("M3", a - 0.2, y - 0.2, b + 0.2, y + 0.2)
 
 
 def join(d, lo, hi, net, x):
