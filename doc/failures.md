@@ -488,3 +488,38 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   1582 / 1343 ohm on the drawn driver; 381,697 ohm, missed, on the broken copy.
 - **Run:** `signoff sim signoff/lf_pwmdrv.toml pwmdrv --corner tt --schematic` on the copy;
   `signoff run signoff/lf_pwmdrv.toml`.
+
+## VOUT kicked +32 to +42 mV at wake, on the extracted buffer (design review DL8, W2)
+- **Failed:** with every leaf drawn the sleep bench's VOUT rose +32.5 mV (tt), +21 (ss_cold) and
+  +41.7 mV (ff_hot) within 0.1 us of SLEEP falling and fell to -18 to -23 mV at 0.3 us, 9-12 mV us
+  in all, every run at 85 C (the new rows wake_glitch <= 2 mV and wake_area <= 4 mV us).
+- **Cause:** three things at once at ENH (doc/notes_wake.md, the buffer wake deck at the three
+  corners): X, clamped to 0 V in sleep, took its share of the Miller plate's charge; VBP
+  undershot its settled value by 110-170 mV while lf_bias started, so XM7 gave up to twice its
+  current; the first stage started with its mirror gate near 0 V, and XM2's current reached X
+  through Cc before XM4 could take it.
+- **Fix:** lf_ota wakes in two steps (ENO from a timer on a bias unit, about 0.4 us after ENH): no
+  clamp on X; the first stage balanced on its own mirror until ENO; the output current through
+  same-size dummies of XM7 and XM6 until ENO, then moved to them; XM7's switch at its source.
+  Buffer wake deck: excursion 0.23-0.59 mV, area 1.2-2.3 mV us at the three corners and at -40 C.
+- **Run:** the buffer wake deck (doc/notes_wake.md); `signoff sim signoff/leifilt.toml sleep
+  --corner C --samples 0 -j 1` at tt, ss_cold, ff_hot.
+
+## The wake timer's ENO lagged ENOB by 20 ns
+- **Failed:** with the timer's first cut (two inverters after the timing node) the buffer wake
+  deck gave a 13.3 mV excursion at tt, against 1.5 mV with bench-source edges.
+- **Cause:** the timing node's slow ramp left ENOB's edge slow and ENO one inverter later: XM7 (on
+  at ENOB) ran for about 20 ns before XM6 (on at ENO), 9.5 uA into 10 pF.
+- **Fix:** four inverters, ENOB from the third and ENO from the fourth, sized so that ENO's edge
+  lands within 0.5 ns of ENOB's (tt): excursion 0.40 mV.
+- **Run:** the buffer wake deck at tt, 85 C (schematic lf_ota).
+
+## A notch in a Metal3 track of the redrawn lf_ota (M3.b)
+- **Failed:** KLayout's deck found M3.b (space or notch 0.21 um) twice on the redrawn lf_ota: where
+  an upright from the NMOS row and one from the PMOS row land on the same track (VSS, then VDD)
+  0.56 um apart, their 0.4 um pads leave a 0.16 um notch in the track.
+- **Cause:** leifilt.layout.rows lands each upright with its own pad and draws the track at 0.3 um,
+  so two landings of one net between 0.4 and 0.61 um apart make a notch.
+- **Fix:** Channel.draw fills between two landings of a track closer than 0.61 um at the pads'
+  height (lf_bias redrawn by the same code: SIGNOFF PASS, its landings were all farther apart).
+- **Run:** `bash layout/draw.sh lf_ota && signoff run signoff/lf_ota.toml` (SIGNOFF PASS).
