@@ -4,7 +4,8 @@ leifilt design review: the project's table
 The plan was reviewed before any circuit (faults DR1-DR6), a second review of the plan gave
 three more cases (second review, cases 1-3), the built first cut was reviewed (R1-R9) and the
 revised plan once more (R10-R14); the model and the logic brought M1-M2 and L1-L3; the review of
-the landed design brought LD1-LD9 and the review of the plan beyond the specification G1-G5.  Each
+the landed design brought LD1-LD9, the review of the plan beyond the specification G1-G5, the
+review of the drawn leaves DL1-DL9 and the review of the plan for a quiet wake W1-W5.  Each
 row: the failing case found in the plan, its severity, the fix taken, the test or run that covers
 it, and its status now (done here, planned for the hard macro or the gear, or listed).  Figures
 name their run and source (model: leifilt/design/ladder.py; schematic: the transistor benches with
@@ -277,9 +278,9 @@ named run follow the table.
    * - LD4 wake glitch
      - VOUT moves +-19 mV in the first 0.3 us after SLEEP falls (tt, 85 C), before READY; no figure gives it to the PLL designer
      - moderate
-     - peak and area in the datasheet; aim <= 5 mV by enabling the buffer's output stage after its first stage
-     - sleep bench figures; datasheet
-     - planned with the integration data (the hard macro's issue)
+     - the buffer wakes in two steps (DL8, W2): the output stage's current moves to it from dummies about 0.4 us after ENH, once the bias and the first stage run
+     - project rows wake_glitch, wake_area, ready_valid on the sleep bench; the peak, area and entry step printed beside them
+     - done here for the rows (see DL8 and the results); the datasheet's figures with the integration data
    * - LD5 model phase
      - the transistors' frequency response sits +0.5 to +2.6 deg (about 0.9 T of delay) off the model, 0.02-0.08 dB in gain, unexplained
      - moderate
@@ -340,6 +341,90 @@ named run follow the table.
      - transients with a VDD tone at 1 kHz and 8 kHz, demodulated, D H(f) v_dd taken out; at 100 Hz the model and lf_ota's own .ac
      - recorded runs named in the datasheet
      - planned with the integration data
+   * - DL1 stray file
+     - an empty dbg.sp sits at the root
+     - minor
+     - removed
+     - the before-stop check for empty files
+     - planned: "CI at <= 140 CPU minutes, and a README a new user reads"
+   * - DL2 two row helpers
+     - leifilt/layout/rows.py and tworows.py both place rows of devices, and lf_core and lf_pwmdrv keep their own row code
+     - minor
+     - one row module for every leaf and the macro
+     - each leaf's DRC and LVS, figures unchanged
+     - planned with the hard macro
+   * - DL3 drawn sizes
+     - lf_ota's XM6 was drawn 3 x 13.33 = 39.99 um against 40 um in the schematic; LVS's 1 % hides it
+     - minor
+     - XM6 typed and drawn 3 x 13.3 um (w = 39.9 um: a 10 nm finger, the drawing the better choice); every leaf's MOS (per finger), rppd and MIM sizes compared with its extraction
+     - `signoff extract signoff/leifilt.toml CELL` for the six leaves and a comparison of each device's model, w and l, dummies left out (doc/notes_wake.md)
+     - done here: every drawn device equals its schematic one exactly
+   * - DL4 README
+     - the README runs to 311 lines, most of it CPU notes
+     - minor
+     - the README keeps what a new user needs; the CPU notes move to a document of their own
+     - a clean clone, read as a new user would
+     - planned: "CI at <= 140 CPU minutes, and a README a new user reads"
+   * - DL5 CPU
+     - CI took 183.9 CPU minutes before the macro, the 25 ms sleep and the gear
+     - serious
+     - profile the costliest benches, KLU where it agrees, fewer rejected steps, <= 140 CPU minutes
+     - .ci/run's CPU line
+     - planned: "CI at <= 140 CPU minutes, and a README a new user reads"
+   * - DL6 DC-error budget
+     - dc_err's worst mismatch sample is -4.79 mV, 0.2 mV inside the +-5 mV stretch, with no split by cause
+     - moderate
+     - the DC error by cause from named runs
+     - the datasheet's DC-error budget
+     - planned with the integration data
+   * - DL7 model bench label
+     - the model bench lists lf_tgate and lf_tgiso beside the drawn lf_core, so signoff reports a figure of the extracted core as the schematic's
+     - minor
+     - the cell list names only what the bench reads
+     - signoff's report names the extraction
+     - planned: "CI at <= 140 CPU minutes, and a README a new user reads"
+   * - DL8 wake glitch, extracted
+     - with the leaves extracted VOUT moved +32.5 mV (tt), +-21 (ss_cold), +41.7 / -22.6 mV (ff_hot) within 1 us of SLEEP falling, 10-12 mV us, every run at 85 C
+     - moderate
+     - mechanism read at the three corners (doc/notes_wake.md: X's clamp took plate charge, VBP undershot 110-170 mV while the bias started, the first stage's mirror started from 0 V); lf_ota wakes in two steps: no clamp on X, the first stage balanced on its own mirror and the output current through dummies of XM7's and XM6's gate area until ENO, a timer on a bias unit about 0.4 us after ENH
+     - project rows wake_glitch (<= 2 mV), wake_area (<= 4 mV us), ready_valid (<= 1 mV) on the sleep bench, every corner at 85 C
+     - done here (see the results)
+   * - DL9 crossings' run
+     - doc/crossings.md named its run as a commit "with uncommitted changes"
+     - minor
+     - recorded runs on a committed tree, rerun for every block that changes
+     - the run line of doc/crossings.md
+     - done here: the buffer's, the PWM path's and the sleep bench's crossings rerun on a committed tree (doc/crossings.md names it), the sleep bench also at -40 C
+   * - W1 wake rows
+     - a mend that keeps the output stage off and recovers smoothly reads 0 on an excursion row yet gives 15.9 mV us; at the earliest READY a wake that settles in 5 us passes every row
+     - serious
+     - rows on the area and on VOUT from the earliest READY beside the excursion
+     - project rows wake_area and ready_valid, every corner
+     - done here (see the results)
+   * - W2 X clamp
+     - closing the Miller switch onto X clamped at 0 V takes C_X dX out of Cc's held plate: VOUT -8 mV within 20 ns, whatever the order of release
+     - serious
+     - X is not clamped in sleep (XM6 stays cut off by its source switch); the Miller switch closes onto X at the plate's voltage
+     - wake_glitch
+     - done here
+   * - W3 aborted wake
+     - SLEEP rising again between the two CLK edges of a wake raises READY and EN for one period while SLEEP is high
+     - moderate
+     - READY only after an uninterrupted wake; no wake state survives a CLK stop
+     - a new case in the sequencer bench; the datasheet's minimum SLEEP low time
+     - planned with the hard macro
+   * - W4 NA's leakage
+     - NA drifted 0.53 mV/ms at tt, 85 C (about 48 pA on 90 pF): 13 mV in 25 ms
+     - moderate
+     - NA's leakage found and cut (doc/notes_na_leak.md)
+     - project rows na_leak and n_leak (bench leak), na_hold_long and wake_phase_long (the 25 ms sleep)
+     - see the results and signoff/pending
+   * - W5 CPU
+     - a 25 ms sleep at the bench's 1 us step costs about 12 min a corner; with the allowances the gear would land past 180
+     - serious
+     - the long sleep's step on its own scale (doc/notes_sleep_long.md); the targets of the next steps (<= 140 after the CPU work)
+     - .ci/run's CPU line
+     - in part here (the 25 ms sleep's step and CPU); the <= 140 target planned: "CI at <= 140 CPU minutes, and a README a new user reads"
 
 Results of the named run (generated):
 

@@ -59,3 +59,13 @@ def test_rows_of_an_all_drawn_run_and_their_conditions():
         ("hold_step", "met", "0.1133", "mV", "temp=85", "extracted"),
         ("lvlshift_delay", "missed", "5.5", "ns", "vddl=1.08", "extracted")]
     assert crossings.parse(out, "sleep", "tt", 0)[0]["verdict"] == "not run"    # another corner's lines
+
+
+def test_command_with_conditions():
+    cmd = crossings.command("sleep@temp=-40", "ss_cold")
+    assert cmd[:4] == ["signoff", "sim", "crossings/crossings.toml", "sleep"]
+    assert cmd[-2:] == ["--at", "temp=-40"]
+    assert "build/crossings/sleep.ss_cold.temp-40" in cmd
+    plain = crossings.command("pm", "ss_cold")
+    assert "--at" not in plain and "build/crossings/pm.ss_cold" in plain
+    assert ("sleep@temp=-40", "ss_cold") in crossings.plan()

@@ -36,6 +36,9 @@ X_HI = ("tt_x_hi", "ss_cold_x_hi", "sf_cold_x_hi")
 X_LO = ("tt_x_lo", "ff_hot_x_lo", "fs_hot_x_lo")
 SUPPLY_PAIRS = ([("clk", c) for c in X_HI + X_LO] + [("lvlshift", c) for c in X_HI]
                 + [("sleep", "ss_cold_x_hi"), ("sleep", "ff_hot_x_lo")])
+# the sleep bench once at -40 C as well (design review DL9): BENCH@KEY=VALUE runs the bench with
+# `--at KEY=VALUE` in place of its rows' own conditions
+COLD_SLEEP = [("sleep@temp=-40", "ss_cold")]
 
 # signoff's row line: "met on the schematic: ..." while a listed block has no layout, "met: ..." when
 # every block is drawn; a row run at conditions names them after the corner ("at tt temp=85")
@@ -47,12 +50,14 @@ def plan():
     """The default (bench, corner) list."""
     runs = [(b, c) for c in MAIN_CORNERS for b in ALL_BENCHES]
     runs += [(b, c) for c in SKEW_CORNERS for b in SKEW_BENCHES]
-    return runs + list(WHOLE) + SUPPLY_PAIRS
+    return runs + list(WHOLE) + SUPPLY_PAIRS + COLD_SLEEP
 
 
 def command(bench, corner):
-    return ["signoff", "sim", BENCH_CONFIG.get(bench, CONFIG), bench, "--corner", corner, "--samples", "0", "-j", "1",
-            "--out", f"build/crossings/{bench}.{corner}"]
+    name, _, at = bench.partition("@")
+    return (["signoff", "sim", BENCH_CONFIG.get(name, CONFIG), name, "--corner", corner, "--samples", "0", "-j", "1",
+             "--out", f"build/crossings/{name}.{corner}" + (f".{at.replace('=', '')}" if at else "")]
+            + (["--at", at] if at else []))
 
 
 def parse(text, bench, corner, returncode):
@@ -88,7 +93,7 @@ def parse(text, bench, corner, returncode):
 def run_one(bench, corner):
     cmd = command(bench, corner)
     p = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    log = ROOT / "build" / "crossings" / f"{bench}.{corner}.log"      # what signoff printed, kept
+    log = ROOT / "build" / "crossings" / f"{bench.replace('@', '.').replace('=', '')}.{corner}.log"      # what signoff printed, kept
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(p.stdout + p.stderr)
     return bench, corner, cmd, parse(p.stdout + p.stderr, bench, corner, p.returncode)
@@ -114,7 +119,8 @@ def table(results):
              "own bench); the rows and their limits are the project's own (signoff/leifilt.toml,",
              "signoff/lf_lvlshift.toml and their locked limits), judged by signoff.  The corners *_x_hi",
              "and *_x_lo are design review LD3's supply pairs (VDDL 1.08 V with VDD 3.6 V, 1.32 V with",
-             "3.0 V); the sleep bench runs at 85 C at every corner.  Command for each line:",
+             "3.0 V); the sleep bench runs at 85 C at every corner, and once at -40 C (sleep@temp=-40:",
+             "`--at temp=-40`).  Command for each line:",
              "`signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`.",
              f"Run: `make crossings` on commit {commit()}" + (" with uncommitted changes" if dirty() else "") + ".",
              "",
