@@ -162,9 +162,9 @@ BX = 5.3
 MOS_W, MOS_DW, MOS_L = "0.3u", "0.15u", "0.45u"
 
 
-def gate_tap(d, xc, ypoly_bot, ypad):
-    """Extend a gate poly down to a contact, Metal1 pad and Via1 at (xc, ypad)."""
-    d.box("GatPoly", xc - 0.225, ypad - 0.15, xc + 0.225, ypoly_bot + 0.01)
+def gate_tap(d, xc, ypoly_bot, ypad, length=0.45):
+    """Extend a gate poly (length um long) down to a contact, Metal1 pad and Via1 at (xc, ypad)."""
+    d.box("GatPoly", xc - length / 2, ypad - 0.15, xc + length / 2, ypoly_bot + 0.01)
     d.box("Cont", xc - 0.08, ypad - 0.08, xc + 0.08, ypad + 0.08)
     d.box("M1", xc - 0.15, ypad - 0.15, xc + 0.15, ypad + 0.15)
     d.box("V1", xc - 0.095, ypad - 0.095, xc + 0.095, ypad + 0.095)
@@ -224,28 +224,33 @@ def draw_tgate(d, x0, y0, mirror, ystrap, a_to):
     return xa, X(BX)
 
 
-# The isolation gate (lf_tgiso: A on NA, B to R_aa's end): one NMOS (w 1.2) in the NMOS row and
-# one PMOS (w 2.4) in the PMOS row, no dummies; the same local frame as draw_tgate.  The PMOS grows
-# up out of the row's n-well in its PCell's own well (0.98 um clear of the NMOS row's activ).
-ISO_NW, ISO_PW = "1.2u", "2.4u"
+# The isolation gate (lf_tgiso: A on NA, B to R_aa's end): one NMOS (w 1.2, l 0.6) in the NMOS row
+# and one PMOS (w 1.2, l 0.4) in the PMOS row, no dummies; the same local frame as draw_tgate.  The
+# PMOS grows up out of the row's n-well in its PCell's own well.  Each gate's centre and its drain's
+# contact follow its length: the PCell's source diffusion is 0.34 um, the drain's contact 0.19 um
+# past the gate.
+ISO_NW, ISO_NL = "1.2u", 0.6
+ISO_PW, ISO_PL = "1.2u", 0.4
 
 
 def draw_tgiso(d, x0, y0, ystrap, a_to):
     """lf_tgiso at (x0, y0), the NMOS row at y0; ystrap {'G': y, 'GB': y}; a_to: y of A's stack."""
     yn, yp = y0, y0 + YP
-    d.pcell("nmosHV", x0, yn, w=ISO_NW, l=MOS_L, ng="1")       # MN: S (A) left, D (B) right
-    d.pcell("pmosHV", x0 + 2.4, yp, w=ISO_PW, l=MOS_L, ng="1")  # MP
+    d.pcell("nmosHV", x0, yn, w=ISO_NW, l=f"{ISO_NL}u", ng="1")       # MN: S (A) left, D (B) right
+    d.pcell("pmosHV", x0 + 2.4, yp, w=ISO_PW, l=f"{ISO_PL}u", ng="1")  # MP
     ypad_n, ypad_p = yn - 0.6, yp - 0.6
-    for u, ybot, ypad, g in ((0.565, yn - 0.18, ypad_n, "G"), (2.965, yp - 0.18, ypad_p, "GB")):
+    for u, ybot, ypad, g, gl in ((0.34 + ISO_NL / 2, yn - 0.18, ypad_n, "G", ISO_NL),
+                                 (2.4 + 0.34 + ISO_PL / 2, yp - 0.18, ypad_p, "GB", ISO_PL)):
         xc = x0 + u
-        gate_tap(d, xc, ybot, ypad)
+        gate_tap(d, xc, ybot, ypad, gl)
         d.box("M2", xc - 0.15, ystrap[g] - 0.2, xc + 0.15, ypad)
         d.box("V2", xc - 0.095, ystrap[g] - 0.095, xc + 0.095, ystrap[g] + 0.095)
     # B: Via1 on each drain, Metal2 along both rows to the upright at BX
-    contact_via(d, x0 + 0.98, yn)
-    contact_via(d, x0 + 3.38, yp)
-    d.box("M2", x0 + 0.83, yn, x0 + BX + 0.15, yn + 0.3)
-    d.box("M2", x0 + 3.23, yp, x0 + BX + 0.15, yp + 0.3)
+    xdn, xdp = x0 + 0.34 + ISO_NL + 0.19, x0 + 2.4 + 0.34 + ISO_PL + 0.19
+    contact_via(d, xdn, yn)
+    contact_via(d, xdp, yp)
+    d.box("M2", xdn - 0.15, yn, x0 + BX + 0.15, yn + 0.3)
+    d.box("M2", xdp - 0.15, yp, x0 + BX + 0.15, yp + 0.3)
     d.box("M2", x0 + BX - 0.15, yp, x0 + BX + 0.15, yn + 0.3)
     # A: both sources to a Metal1 upright at u -0.5..-0.3, then Metal2 down to a_to
     d.box("M1", x0 - 0.5, yn, x0 + 0.23, yn + 0.3)

@@ -98,5 +98,5 @@ def test_netlist_isolation_gate_and_ports():
 
 def test_isolation_gate_drawn_as_its_netlist():
     text = (ROOT / "ip" / "lf_tgiso.spice").read_text()
-    assert f"sg13_hv_nmos w={lf_core.ISO_NW} l={lf_core.MOS_L} " in text
-    assert f"sg13_hv_pmos w={lf_core.ISO_PW} l={lf_core.MOS_L} " in text
+    assert f"sg13_hv_nmos w={lf_core.ISO_NW} l={lf_core.ISO_NL}u " in text
+    assert f"sg13_hv_pmos w={lf_core.ISO_PW} l={lf_core.ISO_PL}u " in text
