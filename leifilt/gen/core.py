@@ -45,7 +45,8 @@ def netlist():
     for i in range(RAA_SEGMENTS):
         lines.append(f"XRAA{i+1:02d} {nodes[i]} {nodes[i+1]} VSS rppd w={constants.RAA_W_UM}u l={seg_l:g}u b=0 ps=0.18u")
     lines.append("* isolation: open while RUN is low, so the PWM driver's off-state leakage (261 pA at ff_hot)")
-    lines.append("* does not move NA; 4x the minimum gate: the minimum's nonlinear Ron cost 2.1 mV of DC error at ss_cold")
+    lines.append("* does not move NA; NMOS 1.2/0.6 um, PMOS 1.2/0.4 um: the minimum's nonlinear Ron cost 2.1 mV of DC error at")
+    lines.append("* ss_cold, and a wider PMOS's gate-induced drain leakage moves NA asleep (ip/lf_tgiso.spice)")
     lines.append(f"XTAA NA RA{RAA_SEGMENTS} RUNH RUNHB VDD VSS lf_tgiso")
     lines.append(f"* C_aa: {constants.CAA_UNITS} units at NA")
     lines += [unit(f"CAA{i+1:03d}", "NA") for i in range(constants.CAA_UNITS)]

@@ -488,3 +488,29 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   1582 / 1343 ohm on the drawn driver; 381,697 ohm, missed, on the broken copy.
 - **Run:** `signoff sim signoff/lf_pwmdrv.toml pwmdrv --corner tt --schematic` on the copy;
   `signoff run signoff/lf_pwmdrv.toml`.
+
+## NA's sleep drift read as 48 pA of leakage: the kit capacitor's series resistor in round-off
+- **Failed:** design review W4 read NA's sleep drift (+0.53 mV/ms at tt, 85 C, the sleep bench) as
+  about 48 pA, 13 mV in a 25 ms idle; the first form of the leak bench read NA at 37 pA (tt) and
+  anywhere from -13 to +57 pA as its step cap or solver changed.
+- **Cause:** the kit's cap_cmim is 55 mohm in series with its capacitance, and at a node of V volts
+  ngspice resolves the current through it only to about eps x V / 55 mohm; NA's 180 units sum it
+  each step.  180 bare units left floating at 2.7753 V drift +1.08 mV in 2.1 ms at the sleep
+  bench's 0.5 us step cap, ideal capacitors 0.000 mV (scratch, tt, 85 C).
+- **Fix:** the leak bench runs each judged node in a copy with ngspice's ground at its level
+  (every device voltage unchanged): -5.8e-15 V on the bare units; the extracted core then read NA
+  at 0.21 pA (tt, PWM stopped high), as its copy with ideal capacitors did.  Whole-circuit benches
+  keep the round-off (doc/notes_na_leak.md, left open).
+- **Run:** scratch decks of bare cap_cmim units and of the leak bench's extraction with ideal
+  capacitors; `signoff sim signoff/leifilt.toml leak --samples 0 -j 2 --at temp=85`.
+
+## The isolation PMOS's gate-induced drain leakage moved NA 11.3 pA at ff_hot
+- **Failed:** row na_leak at ff_hot, 85 C, PWM stopped low at 12.5 % duty (NA at 0.0195 VDD): 11.33
+  pA into NA (3.47 mV in 25 ms) against 7 pA, extracted.
+- **Cause:** lf_tgiso's 2.4 um PMOS, its gate at VDD over NA near 0 V, 7.8 pA (7.1 of it
+  gate-induced, in proportion to width); its NMOS's channel from VIN, floated to 2.7 V, 2.6 pA; the
+  first lf_tgate 1.5 pA (operating points of the extraction's device lines, scratch).
+- **Fix:** lf_tgiso NMOS 1.2/0.6 um, PMOS 1.2/0.4 um, drawn alike: 5.83 pA at ff_hot, 1.06 at tt,
+  0.48 at ss_cold; dcerr's stretch figures at tt moved by at most 0.074 mV.
+- **Run:** `signoff sim signoff/leifilt.toml leak --samples 0 -j 2 --at temp=85`; `signoff run
+  signoff/lf_core.toml`; dcerr, dcoff, tau1 at tt (doc/notes_na_leak.md).
