@@ -511,6 +511,7 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   gate-induced, in proportion to width); its NMOS's channel from VIN, floated to 2.7 V, 2.6 pA; the
   first lf_tgate 1.5 pA (operating points of the extraction's device lines, scratch).
 - **Fix:** lf_tgiso NMOS 1.2/0.6 um, PMOS 1.2/0.4 um, drawn alike: 5.83 pA at ff_hot, 1.06 at tt,
-  0.48 at ss_cold; dcerr's stretch figures at tt moved by at most 0.074 mV.
+  0.48 at ss_cold; dcerr's nominal figures moved by at most 0.074 mV at tt and 0.20 mV at
+  ss_cold (50 % duty, -2.20 mV against +-5).
 - **Run:** `signoff sim signoff/leifilt.toml leak --samples 0 -j 2 --at temp=85`; `signoff run
-  signoff/lf_core.toml`; dcerr, dcoff, tau1 at tt (doc/notes_na_leak.md).
+  signoff/lf_core.toml`; dcerr, dcoff, tau1 at tt, dcerr at ss_cold (doc/notes_na_leak.md).
