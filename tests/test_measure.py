@@ -473,3 +473,75 @@ def test_wake_deviation_bad_input_fails():
                 (lad, x_pre, x_stop, float("nan"), xs, means), (lad, x_pre, x_stop, mean_pre, xs[:, :3], means)]:
         with pytest.raises(ValueError):
             waves.wake_deviation(*bad)
+
+
+# ---- WAKE TRANSIENT (DESIGN REVIEW DL8, W1)
+
+def test_falling_crossing_known_and_missing():
+    t = np.linspace(0, 4, 401)
+    v = np.interp(t, [0, 2.45, 2.55, 4], [1, 1, 0, 0])
+    assert waves.falling_crossing(t, v, 0.5, 0.0) == pytest.approx(2.5, abs=1e-9)
+    with pytest.raises(ValueError):
+        waves.falling_crossing(t, v, 0.5, 3.0)
+
+
+def test_peak_deviation_sign_in_both_orders():
+    t = np.linspace(0, 10, 1001)
+    up = np.interp(t, [0, 1, 2, 3, 4, 10], [0, 0.03, 0, -0.01, 0, 0])
+    down = np.interp(t, [0, 1, 2, 3, 4, 10], [0, -0.01, 0, 0.03, 0, 0])
+    assert waves.peak_deviation(t, up, 0.0, 0, 10) == pytest.approx(0.03)
+    assert waves.peak_deviation(t, -up, 0.0, 0, 10) == pytest.approx(-0.03)
+    assert waves.peak_deviation(t, down, 0.0, 0, 10) == pytest.approx(0.03)
+    assert waves.peak_deviation(t, down, 0.0, 0, 2) == pytest.approx(-0.01)
+    assert waves.peak_deviation(t, up + 0.005, 0.005, 0, 10) == pytest.approx(0.03)
+
+
+def test_band_excursion_known_answers():
+    t = np.linspace(0, 10, 1001)
+    # from -9 mV at the wake back to 0 (the value before the sleep): inside the band, 0
+    inside = -0.009 * np.exp(-t / 0.3)
+    assert waves.band_excursion(t, inside, -0.009, 0.0, 0, 10) == 0.0
+    assert waves.band_excursion(t, inside, 0.0, -0.009, 0, 10) == 0.0        # band's ends in either order
+    # overshoot 3 mV above 0, undershoot 5 mV below -9 mV: the larger, 5 mV
+    v = np.interp(t, [0, 1, 2, 3, 10], [-0.009, 0.003, -0.014, 0.0, 0.0])
+    assert waves.band_excursion(t, v, -0.009, 0.0, 0, 10) == pytest.approx(0.005)
+    assert waves.band_excursion(t, v, 0.0, -0.009, 0, 10) == pytest.approx(0.005)
+    # a window that ends on the way up: the interpolated end, 1.8 mV above the band
+    assert waves.band_excursion(t, v, -0.009, 0.0, 0, 0.9) == pytest.approx(0.0018)
+
+
+def test_deviation_area_known_answers():
+    t = np.linspace(0, 10, 101)
+    # a triangle of 30 mV over 2 us: 30 mV us; as a negative pulse: the same area, signed -30
+    tri = np.interp(t, [0, 1, 2, 10], [0, 0.03, 0, 0])
+    assert waves.deviation_area(t, tri, 0.0, 0, 10) == pytest.approx((0.03, 0.03))
+    assert waves.deviation_area(t, -tri + 0.002, 0.002, 0, 10) == pytest.approx((0.03, -0.03))
+    # a line from -1 to +1 crossing at 5 (samples straddle it): |area| = 5, signed 0
+    t2 = np.array([0.0, 4.5, 5.5, 10.0])
+    line = (t2 - 5) / 5
+    assert waves.deviation_area(t2, line, 0.0, 0, 10) == pytest.approx((5.0, 0.0))
+    # only a part of the window
+    assert waves.deviation_area(t, tri, 0.0, 0, 1)[0] == pytest.approx(0.015)
+
+
+def test_largest_step():
+    t = np.array([0.0, 1.0, 1.1, 1.2, 3.0, 3.5])
+    assert waves.largest_step(t, 1.05, 1.15) == pytest.approx(0.1)
+    assert waves.largest_step(t, 1.0, 3.2) == pytest.approx(1.8)
+    with pytest.raises(ValueError):
+        waves.largest_step(t, 3.0, 4.0)
+
+
+@pytest.mark.parametrize("call", [
+    lambda t, v: waves.peak_deviation(t, v, float("nan"), 0, 1),
+    lambda t, v: waves.peak_deviation(t, v, 0.0, 0, 11),
+    lambda t, v: waves.band_excursion(t, v, 0.0, float("inf"), 0, 1),
+    lambda t, v: waves.band_excursion(t, v, 0.0, 0.001, 2, 1),
+    lambda t, v: waves.deviation_area(t, v, 0.0, -1, 1),
+    lambda t, v: waves.deviation_area(t[:-1], v, 0.0, 0, 1),
+    lambda t, v: waves.deviation_area(t, np.where(t > 5, np.nan, v), 0.0, 0, 1),
+])
+def test_wake_measures_bad_input_fails(call):
+    t = np.linspace(0, 10, 101)
+    with pytest.raises(ValueError):
+        call(t, np.sin(t))

@@ -16,6 +16,19 @@ same clock of the frame; restart_slip_periods says where it rose).
   en_asleep_max_v how far the bias and buffer enable is from off while CLK is stopped (once READY
                   fell), read at lf_bias's pins after the EN shifter: the larger of ENH and
                   VDD - ENHB (design review LD2); en_in_asleep_max_v: the 1.2 V EN itself.
+  wake_glitch_mv  VOUT's largest excursion outside the band between its value when SLEEP falls and
+                  v_frozen (VOUT before the sleep: at STOP + 0.9 T, the ladder frozen and the buffer
+                  still on), from SLEEP falling to READY rising; 0 if it stays inside (wake_glitch).
+  wake_area_mvus  the integral of |VOUT - v_frozen| dt from SLEEP falling to 10 us after it (wake_area);
+                  wake_area_signed_mvus the integral of VOUT - v_frozen over the same window.
+  ready_valid_mv  the largest |VOUT - v_frozen| from one clock period after SLEEP falls (the earliest
+                  READY) to 10 us after it (ready_valid).
+  wake_peak_mv    VOUT - v_frozen at its largest magnitude, with its sign, SLEEP falling to 10 us.
+  entry_step_mv   VOUT one clock period after EN falls at sleep entry (EN through VDDL/2, the
+                  buffer off), less v_frozen: the fast step is over within 0.1 T and what follows
+                  is the slow drift of the held output (design review DL8).
+  The wake figures need the record dense over the wake's transient: the post fails if any time
+  step over the first microsecond after SLEEP falls is longer than 0.2 us (wake_max_step_ns).
 Also: held_n3_mv, bias_ready_us (VDD - VBP within 2 % of its running value), buffer_ready_us
 (VOUT - N3 back within 1 mV of its value before sleep), idd_sleep_ua, the restart edge seen.
 """
@@ -36,6 +49,29 @@ RESTART = STOP + 18 * F      # and rises again at this one (the same clock of th
 EARLY = 0.02                 # boundary states are read this many periods before an edge
 FROZEN = STOP + 0.9          # the ladder is frozen, the buffer still on
 ASLEEP = (sched.CLK_STOP + 1, sched.CLK_RESUME - 1)     # CLK stopped and READY low
+WAKE_WINDOW = 10e-6          # wake_area, ready_valid and wake_peak from SLEEP falling to this after it
+DENSE = (1e-6, 0.2e-6)       # over this time after the wake, no record step may be longer than this
+
+
+def wake_figures(t, vout, v_before, wake, ready, en_fall):
+    """The wake's and the entry's figures in volts and volt-seconds (t in clock periods): wake_glitch,
+    wake_area, wake_area_signed, ready_valid, wake_peak, entry_step, wake_max_step (seconds).  Fails
+    (SystemExit) if the record is too sparse over the wake's first microsecond."""
+    end = wake + WAKE_WINDOW / T
+    max_step = waves.largest_step(t, wake, wake + DENSE[0] / T) * T
+    if max_step > DENSE[1]:
+        raise SystemExit(f"sleep: the record steps {1e9 * max_step:.0f} ns within {1e6 * DENSE[0]:g} us "
+                         f"of the wake (at most {1e9 * DENSE[1]:.0f} ns): too sparse for the wake's figures")
+    if not wake < ready < end:
+        raise SystemExit(f"sleep: READY rose {(ready - wake) * T * 1e6:.3f} us after the wake, outside its window")
+    v_wake = float(waves.sample_at(t, vout, [wake])[0])
+    area, signed = waves.deviation_area(t, vout, v_before, wake, end)
+    return {"wake_glitch": waves.band_excursion(t, vout, v_wake, v_before, wake, ready),
+            "wake_area": area * T, "wake_area_signed": signed * T,
+            "ready_valid": abs(waves.peak_deviation(t, vout, v_before, wake + 1.0, end)),
+            "wake_peak": waves.peak_deviation(t, vout, v_before, wake, end),
+            "entry_step": float(waves.sample_at(t, vout, [en_fall + 1.0])[0]) - v_before,
+            "wake_max_step": max_step}
 
 
 def main():
@@ -72,7 +108,12 @@ def main():
     na_stop, na_restart = waves.sample_at(t, na, [FROZEN, before])
     held = waves.window_mean(t, vout, restart - 4.0, before)
     settle = waves.settle_time(t[t < before], vout[t < before], wake, held, 1e-3) * T
-    ready = (waves.rising_crossing(t, rec["v(ready)"], vddl / 2, wake) - wake) * T
+    ready_at = waves.rising_crossing(t, rec["v(ready)"], vddl / 2, wake)
+    ready = (ready_at - wake) * T
+    en_fall = waves.falling_crossing(t, rec["v(en)"], vddl / 2, STOP)
+    if not STOP < en_fall < ASLEEP[0]:
+        raise SystemExit(f"sleep: EN fell at {en_fall:.3f} T, not between the stop and the CLK stop")
+    wf = wake_figures(t, vout, v_frozen, wake, ready_at, en_fall)
     vbp_gap = vdd - rec["v(xana.vbp)"]
     running = waves.window_mean(t, vbp_gap, restart - 4.0, before)
     bias_ready = waves.settle_time(t[t < before], vbp_gap[t < before], wake, running, 0.02 * running) * T
@@ -95,6 +136,13 @@ def main():
     print(f"en_asleep_max_v = {en_max:.6f}")
     print(f"en_in_asleep_max_v = {en_in_max:.6f}")
     print(f"idd_sleep_ua = {1e6 * idd_sleep:.5f}")
+    print(f"wake_glitch_mv = {1e3 * wf['wake_glitch']:.4f}")
+    print(f"wake_area_mvus = {1e9 * wf['wake_area']:.4f}")
+    print(f"wake_area_signed_mvus = {1e9 * wf['wake_area_signed']:.4f}")
+    print(f"ready_valid_mv = {1e3 * wf['ready_valid']:.4f}")
+    print(f"wake_peak_mv = {1e3 * wf['wake_peak']:.4f}")
+    print(f"entry_step_mv = {1e3 * wf['entry_step']:.4f}")
+    print(f"wake_max_step_ns = {1e9 * wf['wake_max_step']:.2f}")
 
 
 if __name__ == "__main__":

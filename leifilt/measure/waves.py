@@ -20,6 +20,11 @@ return a number it could not measure.  Times are in clock periods unless a name 
 - wake_deviation:   frame-mean deviation after a sleep's restart against the orbit that the ladder
                     followed before it, projected through the frame map (design review R3, R4).
 - clock_gaps:       non-overlap gaps of a two-phase clock, valid only with every phase present.
+- falling_crossing: the first falling crossing of a level after an instant.
+- peak_deviation:   the signed largest deviation of a record from a value over a window.
+- band_excursion:   how far a record leaves the band between two values over a window (wake_glitch).
+- deviation_area:   the integral of |v - ref| (and of v - ref) over a window (wake_area).
+- largest_step:     a record's largest time step over a window (is it dense enough there).
 """
 
 from __future__ import annotations
@@ -275,6 +280,12 @@ def rising_crossing(t, v, level, start):
     return float(t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
 
 
+def falling_crossing(t, v, level, start):
+    """First instant after start where v falls through level (rising_crossing of -v)."""
+    t, v = _finite(t, v)
+    return rising_crossing(t, -v, -level, start)
+
+
 def window_mean(t, v, lo, hi):
     """Mean of v over [lo, hi] by the trapezoid rule (same time unit as t)."""
     t, v = _finite(t, v)
@@ -449,3 +460,69 @@ def wake_deviation(lad, x_pre, x_stop, mean_pre, x_after, means_after, slipped=F
         devs.append(float(means_after[-1] + g @ (x - x_after[-2]) - reference(k)))
         x = new_ss + phi @ (x - new_ss)
     return max(devs, key=abs), measured
+
+
+# ---- WAKE TRANSIENT (DESIGN REVIEW DL8, W1)
+
+def _window(t, v, lo, hi):
+    """The samples of v over [lo, hi], with v at lo and hi interpolated (same time unit as t)."""
+    t, v = _finite(t, v)
+    _increasing(t)
+    if not (math.isfinite(lo) and math.isfinite(hi) and lo < hi and t[0] <= lo and hi <= t[-1]):
+        raise ValueError("the window is not inside the record")
+    inside = (t > lo) & (t < hi)
+    tt = np.concatenate([[lo], t[inside], [hi]])
+    vv = np.concatenate([[np.interp(lo, t, v)], v[inside], [np.interp(hi, t, v)]])
+    return tt, vv
+
+
+def _value(x, name):
+    if not math.isfinite(x):
+        raise ValueError(f"{name} must be finite")
+    return float(x)
+
+
+def peak_deviation(t, v, ref, lo, hi):
+    """v - ref at the sample of [lo, hi] farthest from ref (the window's ends interpolated), with
+    its sign; the first such sample if two are as far."""
+    ref = _value(ref, "ref")
+    _, vv = _window(t, v, lo, hi)
+    d = vv - ref
+    return float(d[np.argmax(np.abs(d))])
+
+
+def band_excursion(t, v, a, b, lo, hi):
+    """How far v goes outside the band between the values a and b (either order) over [lo, hi]:
+    the largest of v - max(a, b) and min(a, b) - v over the samples (the ends interpolated), and
+    0 if v stays inside.  The largest over samples: a record must be dense enough to show the
+    peak (the caller checks its steps)."""
+    a, b = _value(a, "a"), _value(b, "b")
+    _, vv = _window(t, v, lo, hi)
+    return float(max(0.0, np.max(vv - max(a, b)), np.max(min(a, b) - vv)))
+
+
+def deviation_area(t, v, ref, lo, hi):
+    """(integral of |v - ref| dt, integral of (v - ref) dt) over [lo, hi], in the units of v times
+    those of t, for v linear between its samples: a segment that crosses ref is split where it
+    crosses, so the absolute integral is exact for the piecewise-linear record."""
+    ref = _value(ref, "ref")
+    tt, vv = _window(t, v, lo, hi)
+    d = vv - ref
+    d0, d1, dt = d[:-1], d[1:], np.diff(tt)
+    signed = float(np.sum(dt * (d0 + d1) / 2))
+    a0, a1 = np.abs(d0), np.abs(d1)
+    cross = d0 * d1 < 0
+    whole = dt * (a0 + a1) / 2
+    split = dt * (d0 ** 2 + d1 ** 2) / (2 * np.where(cross, a0 + a1, 1.0))
+    return float(np.sum(np.where(cross, split, whole))), signed
+
+
+def largest_step(t, lo, hi):
+    """The record's largest time step among the samples over [lo, hi] (the steps that touch the window)."""
+    (t,) = _finite(t, name="time")
+    _increasing(t)
+    if not (lo < hi and t[0] <= lo and hi <= t[-1]):
+        raise ValueError("the window is not inside the record")
+    i0 = max(int(np.searchsorted(t, lo, side="right")) - 1, 0)
+    i1 = min(int(np.searchsorted(t, hi, side="left")), t.size - 1)
+    return float(np.max(np.diff(t[i0:i1 + 1])))
