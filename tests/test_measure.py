@@ -466,10 +466,38 @@ def test_wake_deviation_sign_follows_the_error():
     assert waves.wake_deviation(*up)[0] > 0 > waves.wake_deviation(*down)[0]
 
 
+@pytest.mark.parametrize("na_error", [0.05, -0.02])
+def test_wake_deviation_from_the_restart_state_alone(na_error):
+    # no frame observed after the restart (the 25 ms bench): the projection of the held error
+    # reads the 200 simulated frames' peak, with its sign, and needs nothing from before the stop
+    args, truth = _sleep_case(na_error=na_error, frames_after=0)
+    lad, x_pre, x_stop, mean_pre, xs, means = args
+    assert xs.shape == (1, 4) and means.size == 0 and abs(truth) > 2e-4
+    peak, measured = waves.wake_deviation(lad, None, x_stop, None, xs, means)
+    assert measured == [] and peak == pytest.approx(truth, rel=1e-4)
+    assert peak == pytest.approx(waves.wake_deviation(*_sleep_case(na_error=na_error)[0])[0], rel=1e-4)
+
+
+def test_wake_deviation_from_the_restart_state_alone_fails_where_it_cannot_hold():
+    args, _ = _sleep_case(na_error=0.05, frames_after=0)
+    lad, x_pre, x_stop, mean_pre, xs, means = args
+    with pytest.raises(ValueError):          # a slipped restart needs the frames' own orbit
+        waves.wake_deviation(lad, x_pre, x_stop, mean_pre, xs, means, slipped=True)
+    with pytest.raises(ValueError):          # a state without its frame means
+        waves.wake_deviation(lad, None, x_stop, None, np.vstack([xs, xs]), means)
+    with pytest.raises(ValueError):          # measured frames without the frame before the stop
+        full, _ = _sleep_case(na_error=0.05)
+        waves.wake_deviation(full[0], None, full[2], None, full[4], full[5])
+    with pytest.raises(ValueError):
+        waves.wake_deviation(lad, None, x_stop[:3], None, xs, means)
+
+
 def test_wake_deviation_bad_input_fails():
     args, _ = _sleep_case()
     lad, x_pre, x_stop, mean_pre, xs, means = args
-    for bad in [(lad, x_pre, x_stop, mean_pre, xs[:2], means[:1]), (lad, x_pre, x_stop, mean_pre, xs, means[:1]),
+    with pytest.raises(ValueError):          # one frame: too few for a slipped restart's orbit
+        waves.wake_deviation(lad, x_pre, x_stop, mean_pre, xs[:2], means[:1], slipped=True)
+    for bad in [(lad, x_pre, x_stop, mean_pre, xs, means[:1]),
                 (lad, x_pre, x_stop, float("nan"), xs, means), (lad, x_pre, x_stop, mean_pre, xs[:, :3], means)]:
         with pytest.raises(ValueError):
             waves.wake_deviation(*bad)
@@ -526,8 +554,9 @@ def test_deviation_area_known_answers():
 
 def test_largest_step():
     t = np.array([0.0, 1.0, 1.1, 1.2, 3.0, 3.5])
-    assert waves.largest_step(t, 1.05, 1.15) == pytest.approx(0.1)
+    assert waves.largest_step(t, 1.05, 1.15) == pytest.approx(0.05)     # the window's own stretches
     assert waves.largest_step(t, 1.0, 3.2) == pytest.approx(1.8)
+    assert waves.largest_step(t, 0.9, 1.05) == pytest.approx(0.1)
     with pytest.raises(ValueError):
         waves.largest_step(t, 3.0, 4.0)
 

@@ -75,20 +75,37 @@ SLEEP_END = 693              # RUN rises again at edge 628; two frames observed 
 R13_LATE = 0.9               # design review R13's case: CLK resumed this many periods late
 
 
-def sleep_pwm(t_grid):
-    """PWM of the sleep bench: 50 %, stopped high from SLEEP, resumed at its old phase before the
+def sleep_pwm(t_grid, first_rise=SEQ_PWM_RISE, sleep_at=SLEEP_AT, wake_at=WAKE_AT, end=SLEEP_END):
+    """PWM of a sleep bench: 50 %, stopped high from SLEEP, resumed at its old phase before the
     wake (one long high pulse from the rise before SLEEP to the natural fall of the wake's frame)."""
     highs = []
-    for k in range(int(SLEEP_END // FRAME) + 1):
-        rise = SEQ_PWM_RISE + k * FRAME
-        if SLEEP_AT < rise < WAKE_AT:
+    for k in range(int(end // FRAME) + 1):
+        rise = first_rise + k * FRAME
+        if sleep_at < rise < wake_at:
             continue                               # stuck high: the pulse of SLEEP's frame goes on
-        if rise < SLEEP_AT < rise + FRAME:         # SLEEP's frame: high until the wake frame's fall
-            wake_frame = SEQ_PWM_RISE + ((WAKE_AT - SEQ_PWM_RISE) // FRAME) * FRAME
+        if rise < sleep_at < rise + FRAME:         # SLEEP's frame: high until the wake frame's fall
+            wake_frame = first_rise + ((wake_at - first_rise) // FRAME) * FRAME
             highs.append((rise, wake_frame + FRAME / 2))
-        elif rise < SLEEP_END:
+        elif rise < end:
             highs.append((rise, rise + FRAME / 2))
     return pulses([(t_grid + a * T, t_grid + b * T) for a, b in highs])
+
+
+# The 25 ms sleep bench (design review W4, W5), on the same CLK grid: as few clocked periods as
+# the rows need.  PWM rises 0.25 T after edge 1, so RUN rises at edge 5 (edge 8 above less 3), 3.75 T
+# after the rise as in the 2 ms bench (the same preset); SLEEP rises in PWM's high half at once and
+# RUN falls at edge 7 (stop phase 2); CLK's last edge 9; 201 frames on, CLK runs again 2 periods
+# before the wake, which comes 1 T before a PWM rise (0.75 T before a CLK edge, as above), so READY
+# rises at the wake's second edge, before the frame start that restarts RUN at the stop phase,
+# 6.75 T after the wake.  Nothing after the restart is simulated: the rows read the held state.
+LONG_PWM_RISE = 1.25
+LONG_SLEEP_AT = 5.5
+LONG_CLK_STOP = 10           # last CLK rising edge 9 (RUN fell at 7, READY at 8)
+LONG_FRAMES = 201
+LONG_WAKE_AT = LONG_FRAMES * FRAME + 0.25              # 6432.25: 6426.75 T = 25.10 ms asleep
+LONG_CLK_RESUME = LONG_FRAMES * FRAME - 2              # 6430
+LONG_RESTART = LONG_FRAMES * FRAME + 7                 # 6439: RUN rises again (stop phase 2)
+LONG_END = LONG_RESTART + 1                            # CLK's periods to 6439 (the source's last)
 
 
 def stimuli():
@@ -107,6 +124,8 @@ def stimuli():
         "tau1": [source("VCLK", "clk_s", clock(t_a, 66))],
         "sleep": [source("VCLK", "clk_s", clock(t_b, SLEEP_END, skip=range(CLK_STOP, CLK_RESUME))),
                   source("VPWM", "pwm_s", sleep_pwm(t_b))],
+        "sleep_long": [source("VCLK", "clk_s", clock(t_b, LONG_END, skip=range(LONG_CLK_STOP, LONG_CLK_RESUME))),
+                       source("VPWM", "pwm_s", sleep_pwm(t_b, LONG_PWM_RISE, LONG_SLEEP_AT, LONG_WAKE_AT, LONG_END))],
         # design review R13, run once outside CI (make sleep-r13): CLK comes back 0.9 T late against PWM
         "sleep_r13": [source("VCLK", "clk_s", clock(t_b, SLEEP_END - 1, skip=range(CLK_STOP, CLK_RESUME),
                                                     late=R13_LATE, late_from=CLK_RESUME)),

@@ -418,36 +418,45 @@ def wake_deviation(lad, x_pre, x_stop, mean_pre, x_after, means_after, slipped=F
 
     Boundaries are taken at the clock of the frame where the ladder stopped: x_pre one frame before
     the stop and x_stop at the stop, mean_pre the output's mean over the frame between them; x_after
-    the states at the restart and k = 1, 2, ... frames after it (k >= 2), means_after the output's
-    means over the frames between them (k of them).  The ladder is linear and its input periodic, so
-    two successive boundary states fix the orbit they head for (settled_state), and a frame from x
-    has the mean m + g . (x - x_m) against a measured frame (m from x_m; g: the mean gain).
+    the states at the restart and k = 1, 2, ... frames after it, means_after the output's means over
+    the frames between them (k of them).  The ladder is linear and its input periodic, so two
+    successive boundary states fix the orbit they head for (settled_state), and a frame from x has
+    the mean m + g . (x - x_m) against a measured frame (m from x_m; g: the mean gain).
     Reference: the orbit before the sleep, continued from x_stop.  After the restart: the measured
     frames, then `frames` more.  A restart at the stop's clock (slipped False) leaves the input's
     phase as it was, so the only lasting difference is the state error at the restart, e0 =
-    x_after[0] - x_stop, and frame k deviates by g . Phi^k e0 (no extrapolation of an orbit).  A
-    slipped restart changes the orbit itself: then the last two states' own orbit is carried on,
-    an extrapolation through (I - Phi)^-1 that magnifies any difference between the circuit's
-    frame map and the ladder's.  Returns (peak deviation with its sign, the measured frames'
-    deviations)."""
+    x_after[0] - x_stop, and frame k deviates by g . Phi^k e0 (no extrapolation of an orbit); then
+    k may be 0 (x_after the restart's state alone, means_after empty, x_pre and mean_pre unused and
+    may be None): the deviation is the projection alone, which leaves out what the circuit does in
+    the frames after the restart that the ladder's frame map does not (the measured frames show
+    that).  A slipped restart changes the orbit itself: then the last two states' own orbit is
+    carried on (k >= 2), an extrapolation through (I - Phi)^-1 that magnifies any difference
+    between the circuit's frame map and the ladder's.  Returns (peak deviation with its sign, the
+    measured frames' deviations)."""
     x_after = np.asarray(x_after, float)
-    means_after = np.asarray(means_after, float)
-    if x_after.ndim != 2 or x_after.shape[1] != 4 or x_after.shape[0] < 3 \
-            or means_after.shape != (x_after.shape[0] - 1,) or not np.all(np.isfinite(x_after)) \
-            or not np.all(np.isfinite(means_after)) or not math.isfinite(mean_pre):
-        raise ValueError("wake_deviation takes k+1 >= 3 finite states after the restart and k frame means")
+    means_after = np.asarray(means_after, float).reshape(-1)
+    n = means_after.size
+    if x_after.ndim != 2 or x_after.shape[1] != 4 or x_after.shape[0] != n + 1 or (slipped and n < 2) \
+            or not np.all(np.isfinite(x_after)) or not np.all(np.isfinite(means_after)):
+        raise ValueError("wake_deviation takes k+1 finite states after the restart and k frame means "
+                         "(k >= 2 for a slipped restart)")
+    x_stop = np.asarray(x_stop, float)
+    if x_stop.shape != (4,) or not np.all(np.isfinite(x_stop)):
+        raise ValueError("wake_deviation takes a finite state at the stop")
     phi = ladder.frame_phi(lad, ladder.Pwm(0.0, 0.0, frame=frame))
     g = ladder.mean_gain(lad, frame)
-    x_pre, x_stop = np.asarray(x_pre, float), np.asarray(x_stop, float)
-    ref_ss = ladder.settled_state(phi, x_pre, x_stop)
-    new_ss = ladder.settled_state(phi, x_after[-2], x_after[-1])
+    devs = []
+    if n > 0:
+        if x_pre is None or mean_pre is None or not math.isfinite(mean_pre):
+            raise ValueError("measured frames need the state and the frame mean before the stop")
+        x_pre = np.asarray(x_pre, float)
+        ref_ss = ladder.settled_state(phi, x_pre, x_stop)
 
-    def reference(k):        # the mean of the k-th frame from the stop, had there been no sleep
-        x = ref_ss + np.linalg.matrix_power(phi, k) @ (x_stop - ref_ss)
-        return mean_pre + g @ (x - x_pre)
+        def reference(k):        # the mean of the k-th frame from the stop, had there been no sleep
+            x = ref_ss + np.linalg.matrix_power(phi, k) @ (x_stop - ref_ss)
+            return mean_pre + g @ (x - x_pre)
 
-    n = len(means_after)
-    devs = [float(m - reference(k)) for k, m in enumerate(means_after)]
+        devs = [float(m - reference(k)) for k, m in enumerate(means_after)]
     measured = list(devs)
     if not slipped:
         e = np.linalg.matrix_power(phi, n) @ (x_after[0] - x_stop)
@@ -455,6 +464,7 @@ def wake_deviation(lad, x_pre, x_stop, mean_pre, x_after, means_after, slipped=F
             devs.append(float(g @ e))
             e = phi @ e
         return max(devs, key=abs), measured
+    new_ss = ladder.settled_state(phi, x_after[-2], x_after[-1])
     x = x_after[-1]
     for k in range(n, n + frames):
         devs.append(float(means_after[-1] + g @ (x - x_after[-2]) - reference(k)))
@@ -518,11 +528,11 @@ def deviation_area(t, v, ref, lo, hi):
 
 
 def largest_step(t, lo, hi):
-    """The record's largest time step among the samples over [lo, hi] (the steps that touch the window)."""
+    """The longest stretch of [lo, hi] without a sample: the largest gap between successive points
+    of lo, the samples inside (lo, hi), and hi (same time unit as t)."""
     (t,) = _finite(t, name="time")
     _increasing(t)
     if not (lo < hi and t[0] <= lo and hi <= t[-1]):
         raise ValueError("the window is not inside the record")
-    i0 = max(int(np.searchsorted(t, lo, side="right")) - 1, 0)
-    i1 = min(int(np.searchsorted(t, hi, side="left")), t.size - 1)
-    return float(np.max(np.diff(t[i0:i1 + 1])))
+    points = np.concatenate([[lo], t[(t > lo) & (t < hi)], [hi]])
+    return float(np.max(np.diff(points)))

@@ -199,6 +199,13 @@ Run: `.ci/run` on a clean clone of commit bb681bc with an empty HOME (`signoff r
 - Crossings (`make crossings`, once, outside CI): doc/crossings.md, every drawn leaf extracted,
   with design review LD3's supply pairs (VDDL 1.08 V with VDD 3.6 V, 1.32 V with 3.0 V) for the
   clock path, the drawn shifter's own bench and the sleep bench.
+- The 25 ms sleep (bench sleep_long, rows hold_long, wake_phase_long, na_hold_long; design review
+  W4, W5): about 20 clocked periods and 25.1 ms asleep with the step capped at 20 us, 32-34 s of
+  ngspice a corner (`signoff sim signoff/leifilt.toml sleep_long --corner CORNER`, not yet in a CI
+  run).  Its held figures, and the 2 ms bench's, follow the step cap through the kit's 55 mohm in
+  series with each MIM unit (NA 0.07-0.47 mV/ms at tt for caps of 0.5-50 us; 0.005 mV/ms at either
+  cap with the resistor taken out, scratch): doc/notes_sleep_long.md, doc/failures.md,
+  signoff/pending.
 - Design review R13, run once (`make sleep-r13`, on the extracted core with schematic leaves, before
   this issue): the restart came 0.1 T early against PWM's edges, wake_dev_mv 0.43 mV; a listed case:
   the contract fixes PWM's edges against CLK.

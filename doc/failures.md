@@ -488,3 +488,41 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   1582 / 1343 ohm on the drawn driver; 381,697 ohm, missed, on the broken copy.
 - **Run:** `signoff sim signoff/lf_pwmdrv.toml pwmdrv --corner tt --schematic` on the copy;
   `signoff run signoff/lf_pwmdrv.toml`.
+
+## The held nodes' drift followed the simulator's step, not the circuit (measurement; open)
+- **Failed:** the 25 ms sleep bench at tt, 85 C gave NA's drift as 0.343, 0.068, 0.466, 0.267 and
+  0.395 mV/ms with the step capped at 0.5, 2, 10, 20 and 50 us, and N1-N3 between -0.03 and +0.08
+  mV/ms, each steady over its run; na_hold_long read 1.7-11.7 mV and hold_long -0.35-1.99 mV.
+  The single switched units S1-S3 and VOUT agreed within 3 %.  reltol 1e-5 and abstol 1e-15 did
+  not move them.  The 2 ms bench's na_drift_mv moved 1.150 -> 0.895 mV with a 20 us cap.
+- **Cause:** the kit's cap_cmim: 55 mohm in series with each MIM unit.  With every cap_cmim of the
+  run's netlist replaced by the kit's cmim_core alone (same capacitance), the figures are the same
+  at 2 and 20 us to the last digit: NA 0.0046 mV/ms (0.4 pA on 90 pF, not design review W4's 48
+  pA), na_hold_long 0.11 mV, hold_long 0.03 mV at tt.  Likely mechanism (not proved): the units'
+  pA leakage through 18 S conductances between nodes near 2 V is resolved only to the rounding of
+  the solved voltages, and the remainder over the parallel units is a bias of tens of pA that
+  follows the step pattern.
+- **Fix:** none yet in the benches: signoff builds the netlist from the extraction with the kit's
+  model, and a deck cannot redefine cap_cmim (ngspice ignores a second definition).  The rows stand
+  on the kit's model; na_hold_long and wake_phase_long are pending with this reason, and the
+  held-node benches need a decision on the series resistance (doc/notes_sleep_long.md).
+- **Run:** `signoff sim signoff/leifilt.toml sleep_long --corner tt --samples 0 -j 1` and scratch
+  copies of its run folder with the tran line, the options or cells.spice changed (the notes).
+
+## The first 25 ms run ran at 27 C
+- **Failed:** the first `signoff sim ... sleep_long --corner tt` ran its deck at 27 C (`.temp 27` in
+  its run.sp), where NA moved 9.1 mV.
+- **Cause:** signoff runs a bench at the temperatures its rows name (`at = { temp = [85] }`); the
+  bench had no row yet, so it ran at the corner's own temperature.
+- **Fix:** the rows (hold_long, wake_phase_long, na_hold_long) before any run that counts; each
+  run folder's name carries `_temp_85`.
+- **Run:** the same command, before and after the rows.
+
+## The wake's density check read the step before the wake (measurement)
+- **Failed:** the 25 ms post's first run failed with "the record steps 388 ns within 1 us of the
+  wake" on a record whose samples over the wake's first microsecond were at most 107 ns apart.
+- **Cause:** waves.largest_step counted the whole step that ends just inside the window, from the
+  last sample before the wake (388 ns before it) to the first after it (printed 0.5 ps after it).
+- **Fix:** largest_step is the longest stretch of the window itself without a sample (the window's
+  ends and the samples inside); its test has a window that starts inside a long step.
+- **Run:** `python3 -m leifilt.measure.sleep_long_post` on that run's folder; tests/test_measure.py.
