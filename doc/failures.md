@@ -498,7 +498,8 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Cause:** the kit's cap_cmim: 55 mohm in series with each MIM unit.  With every cap_cmim of the
   run's netlist replaced by the kit's cmim_core alone (same capacitance), the figures are the same
   at 2 and 20 us to the last digit: NA 0.0046 mV/ms (0.4 pA on 90 pF, not design review W4's 48
-  pA), na_hold_long 0.11 mV, hold_long 0.03 mV at tt.  Likely mechanism (not proved): the units'
+  pA), na_hold_long 0.11 mV, hold_long 0.03 mV at tt; on the 2 ms bench (0.5 us) na_drift_mv 0.0041
+  mV against 1.1498 and step_mv 0.0029 against 0.0202, the other figures within 1 %.  Likely mechanism (not proved): the units'
   pA leakage through 18 S conductances between nodes near 2 V is resolved only to the rounding of
   the solved voltages, and the remainder over the parallel units is a bias of tens of pA that
   follows the step pattern.

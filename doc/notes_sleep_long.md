@@ -13,8 +13,8 @@ prints it, else user + sys of the whole `signoff sim` (it adds about 4 s of sign
 ## The schedule
 
 The 2 ms bench spends 50 clocked periods before its stop (one frame before it, for the orbit that
-wake_phase compares with) and 108 after its wake (the wake half a frame before a PWM edge, the
-restart 44 periods later, two frames observed).  The 25 ms bench keeps only what its rows read:
+wake_phase compares with) and 108 after its wake (the wake in PWM's high half, 28 periods before
+the next PWM rise, the restart 44 periods after the wake, then two frames observed).  The 25 ms bench keeps only what its rows read:
 
 - PWM rises 0.25 T after edge 1 (not 4): RUN rises at edge 5, 3.75 T after PWM's rise, so the states
   take the same preset (lf_state_p50s) as in the 2 ms bench;
@@ -46,6 +46,7 @@ About 20 clocked periods in all (10 before the sleep, 10 around the wake), again
 | 25 ms bench, reltol 1e-5 | scratch copy, `.option ... reltol=1e-5` | tt, 85 C | 20 us | 57.9 s | 16,602 | step study |
 | 25 ms bench, abstol 1e-15 | scratch copies, `.option ... abstol=1e-15` | tt, 85 C | 20, 2 us | 41.3 / 63.5 s | 8,818 / 20,087 | step study |
 | 25 ms bench, MIM without its series R | scratch copies, below | tt, ss_cold, ff_hot (20 us), tt (2 us) | 20, 2 us | 27.6 / 27.5 / 27.5 / 48.0 s | 8,795 / - / - / 20,070 | the cause |
+| 2 ms bench, MIM without its series R | scratch copy of the first row's run folder, below | tt, 85 C | 0.5 us | 356 s (user + sys) | - | the cause, 2 ms |
 
 The first 25 ms run ran at 27 C (34.7 s): signoff runs a bench at the temperatures its rows name,
 and the bench had no row yet (doc/failures.md).
@@ -128,6 +129,12 @@ at 2 us and 20 us to the last digit printed:
 (the drifts over the second half of the sleep, as the committed post reads them; the longest
 sleep extrapolates N3's drift of under 0.01 mV/ms far past the run, and N3 is still relaxing at
 ss_cold, so it says only "far beyond 25 ms"; these scratch runs are diagnostics, not the rows.)
+The 2 ms bench the same way (scratch copy of the run folder of `signoff sim ... sleep --corner tt`,
+0.5 us cap, cmim_core alone; 351 s of user time): na_drift_mv 0.0041 (1.1498 with the kit's
+cap_cmim), step_mv 0.0029 (0.0202), wake_dev_mv 0.0098 (0.0194), ready_valid_mv 0.0027 (0.0183),
+while the figures that are not held moved by less than 1 %: settle_us 0.9749 (0.9751),
+wake_glitch_mv 32.466 (32.468), wake_area_mvus 10.459 (10.575), entry_step_mv -6.2730 (-6.2728).
+
 So
 NA's real leakage in the kit's models is about 0.4 pA at tt, 85 C (0.005 mV/ms on 90 pF), not the
 48 pA of design review W4: 0.53 mV/ms came from the 2 ms bench's step pattern.  N3 relaxes after
