@@ -8,6 +8,7 @@ SHELL := /bin/bash
 #   make seq-rtl seq-gl    the sequencer's Icarus bench on the RTL and on the gate netlist
 #   make layout  the drawn blocks, build/gds/<block>.gds (every layout/lf_*.py)
 #   make crossings, make sleep-r13    runs made once, outside CI (doc/crossings.md)
+#   make bufwake    the buffer's wake alone at the corners (doc/notes_wake.md), outside CI
 
 PYTHON ?= python3
 # signoff runs at most this many simulations at once: on this 8-vCPU machine eight ngspice runs side
@@ -107,6 +108,14 @@ sleep-r13: deps seq-cosim layout
 	    benches/sleep.sp > build/r13/sleep_r13.sp
 	grep -q 'clk_late = 0.9' build/r13/sleep_r13.sp && grep -q stim_sleep_r13 build/r13/sleep_r13.sp
 	signoff sim crossings/crossings.toml sleep_r13 --corner tt --samples 0
+
+# the buffer's wake alone (benches/bufwake.sp, doc/notes_wake.md): three corners at 85 C and two
+# duties, and ss_cold at -40 C; about 1 s of CPU each.  Run outside CI.
+.PHONY: bufwake
+bufwake:
+	@set -e; for c in tt ss_cold ff_hot; do for d in 0.125 0.5; do \
+	  signoff sim crossings/crossings.toml bufwake --corner $$c --at temp=85 --at dinp=$$d --samples 0 -j 1 --out build/bufwake/$$c.$$d | head -1; \
+	done; done; signoff sim crossings/crossings.toml bufwake --corner ss_cold --at temp=-40 --samples 0 -j 1 --out build/bufwake/ss_cold.cold | head -1
 
 .PHONY: crossings
 crossings:

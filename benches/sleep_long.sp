@@ -1,72 +1,74 @@
-leifilt sleep_long: hold through 25 ms of sleep at 85 C with CLK and PWM stopped, the whole circuit with the sequencer
-* The 2 ms sleep bench (benches/sleep.sp) for the long quiet of low-power idle (the plan, Integration
-* data; design review W4, W5): the same circuit, sources and sequencer in d_cosim, with as few clocked
-* periods as the rows need.  Times in clock periods T of the CLK grid, rising edges at tg + n T,
-* tg = 1 us (leifilt/gen/stimuli.py holds the schedule, LONG_*):
-*   RST_N low until 0.5 us; PWM 50 %, rising at 1.25 T + 32 k T; READY at edge 1, RUN at edge 5 (3.75 T
-*   after PWM's rise, so the states are preset to the same periodic state as in the 2 ms bench);
-*   SLEEP rises at 5.5 T in PWM's high half: RUN falls at edge 7 (stop phase 2), EN and READY at
-*   edge 8; CLK stops after edge 9; PWM stays high from SLEEP (NA's worst case) until the natural
-*   fall of the frame before the wake's; CLK runs again from edge 6430; SLEEP falls at 6432.25 T
-*   (6426.75 T = 25.10 ms asleep, 1 T before a PWM rise); READY at edge 6434; the frame start
-*   restarts the ladder at edge 6439 (the stop phase), where the run ends.
-* The step cap (tran's tmax, 20 us) is on the sleep's own scale: ngspice caps every step at tmax, and
-* the PWL sources' breakpoints still force steps at every CLK and PWM edge; at the 2 ms bench's
-* 0.5 us the 25 ms would take 50,000 steps (design review W5).  doc/notes_sleep_long.md has the runs.
-* leifilt/measure/sleep_long_post.py prints hold_long_mv, na_drift_long_mv, wake_dev_long_mv, each
-* held node's drift per ms, the longest sleep that keeps 5 mV, and the wake's figures.  85 C.
+leifilt sleep_long: hold through 25 ms of sleep at 85 C with CLK and PWM stopped, two copies of the analog part
+* The long quiet of low-power idle (the plan, Integration data; design review W4, W5).  Each copy is
+* lf_analog into its 10 pF, with CLK, RUN and EN from bench sources through its own level shifters
+* (as func and dcerr: the 2 ms bench covers the sequencer's stop and restart), PWM stopped low,
+* 12.5 % duty.  Times in clock periods T of the CLK grid, rising edges at t0 + n T, t0 = 4 us
+* (leifilt/gen/stimuli.py holds the schedule, LONG_*):
+*   states preset at edge 0 to the periodic state with PWM rising 4.25 T later (lf_stateg_p125e);
+*   RUN high at edge 0, low at edge 2 (2.25 T before the frame's PWM rise: NA at its lowest,
+*   0.025 VDD, where the isolation gate leaks most, design review W4), EN low at edge 3, CLK's last
+*   edge 4; PWM stays low; CLK again from edge 6428; EN high (the wake) at 6430.25 T (6427.25 T =
+*   25.106 ms off); RUN high again at edge 6434, the stop's clock of the frame (PWM would rise
+*   again at its old phase at 6436.25 T, after the run's end).  Nothing after the restart is run.
+* GROUND AT THE HELD LEVEL.  The kit's cap_cmim puts 55 mohm in series with each unit, and ngspice's
+* round-off then moves a node of many units in proportion to its potential: 180 bare units at
+* 2.78 V drift +9.7 mV in 25 ms, at 0.41 V +1.4 mV, at 0.064 V +0.2 mV (doc/notes_sleep_long.md),
+* which in the 2 ms bench reads as NA's 0.53 mV/ms (design review W4).  So each copy puts its VSS
+* below ngspice's ground by the level of the nodes it is judged on: copy a by NA's (0.025 VDD: NA,
+* na_hold_long), copy b by the ladder's (0.125 VDD: N1-N3 and VOUT, hold_long and wake_phase_long);
+* every voltage across every device is as in a copy on ground.
+* The step cap (tran's tmax, 20 us) is on the sleep's own scale; the PWL sources' breakpoints still
+* force steps at every edge (design review W5).  leifilt/measure/sleep_long_post.py prints the rows'
+* figures against each copy's VSS.  85 C.
 
 .include benches/presets.inc
 .include benches/stim_sleep_long.inc
 
 .include benches/constants.inc
-.param tg = 1u
-.csparam tg = {tg}
+.param t0 = 4u
+.csparam t0 = {t0}
+.param ra = 0.025
+.param rb = 0.125
 
-VDD vdd 0 pwl(0 0 0.2u {vdd})
-VDDL vddl 0 pwl(0 0 0.2u {vddl})
-* CLK and PWM (VCLK, VPWM): benches/stim_sleep_long.inc
+* one copy: the analog part on its own supplies (VDDX, VDDLX against VSSX), its bench inputs
+* through 1 kohm and 100 fF of wire, PWM held low, the VCO's 10 pF
+.subckt long_copy vddx vssx vddlx clk_s run_s en_s vout
 RCLK clk_s clk 1k
-* RST_N pulses low from 0.35 us to 0.5 us: d_cosim hands the logic no level before its first change
-VRST rst_s 0 pwl(0 0 0.25u 0 0.251u {vddl} 0.35u {vddl} 0.351u 0 0.5u 0 0.501u {vddl})
-RRST rst_s rst_n 1k
-VSLP slp_s 0 pwl(0 0 {tg+5.5*tck} 0 {tg+5.5*tck+1n} {vddl} {tg+6432.25*tck} {vddl} {tg+6432.25*tck+1n} 0)
-RSLP slp_s sleep 1k
-RPWM pwm_s pwm 1k
-CWCLK clk 0 100f
-CWRST rst_n 0 100f
-CWSLP sleep 0 100f
-CWPWM pwm 0 100f
-
-XANA vdd 0 vddl clk pwm en run vout lf_analog
-CLOAD vout 0 10p
-* SEQUENCER (logic in Icarus)
-* one threshold: an input between two would read X, and 0-X-1 is two rising edges in Verilog
-.model seq_in adc_bridge(in_low={0.5*vddl} in_high={0.5*vddl})
-.model seq_out dac_bridge(out_low=0 out_high={vddl} t_rise=1n t_fall=1n)
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/lf_seq/lf_seq_cosim"]
-ASEQIN [clk rst_n sleep pwm] [dclk drst dslp dpwm] seq_in
-ASEQ [dclk drst dslp dpwm] [den drun drdy] seq_logic
-ASEQOUT [den drun drdy] [en_s run_s ready_s] seq_out
-REN en_s en 1k
 RRUN run_s run 1k
-RRDY ready_s ready 1k
-CWEN en 0 20f
-CWRUN run 0 20f
-* READY goes to the user's logic: one gate input and its route
-CREADY ready 0 5f
+REN en_s en 1k
+RPWM vssx pwm 1k
+CWCLK clk vssx 100f
+CWRUN run vssx 100f
+CWEN en vssx 100f
+CWPWM pwm vssx 100f
+XANA vddx vssx vddlx clk pwm en run vout lf_analog
+CLOAD vout vssx 10p
+.ends long_copy
 
-XPRE xana.xch.xcore.na xana.xch.n1 xana.xch.n2 xana.xch.n3 xana.xch.xcore.s1 xana.xch.xcore.s2 xana.xch.xcore.s3 vdd lf_state_p50s
+* the copies' rails, VSS ramped below ground with the supplies (all nodes start at 0 V, uic)
+VSSA vssa 0 pwl(0 0 0.2u {-ra*vdd})
+VDDA vdda vssa pwl(0 0 0.2u {vdd})
+VDDLA vddla vssa pwl(0 0 0.2u {vddl})
+VSSB vssb 0 pwl(0 0 0.2u {-rb*vdd})
+VDDB vddb vssb pwl(0 0 0.2u {vdd})
+VDDLB vddlb vssb pwl(0 0 0.2u {vddl})
+* CLK, RUN and EN of each copy (VCLKA, VRUNA, VENA, ...): benches/stim_sleep_long.inc
+XA vdda vssa vddla clk_sa run_sa en_sa vouta long_copy
+XB vddb vssb vddlb clk_sb run_sb en_sb voutb long_copy
+XPREA xa.xana.xch.xcore.na xa.xana.xch.n1 xa.xana.xch.n2 xa.xana.xch.n3 xa.xana.xch.xcore.s1 xa.xana.xch.xcore.s2 xa.xana.xch.xcore.s3 vdda vssa lf_stateg_p125e
+XPREB xb.xana.xch.xcore.na xb.xana.xch.n1 xb.xana.xch.n2 xb.xana.xch.n3 xb.xana.xch.xcore.s1 xb.xana.xch.xcore.s2 xb.xana.xch.xcore.s3 vddb vssb lf_stateg_p125e
 
-.save v(vout) v(xana.xch.xcore.na) v(xana.xch.n1) v(xana.xch.n2) v(xana.xch.n3) v(xana.xch.xcore.s1) v(xana.xch.xcore.s2) v(xana.xch.xcore.s3) v(run) v(ready) v(en) i(vdd) i(vddl)
+.save v(vssa) v(xa.xana.xch.xcore.na) v(xa.run)
+.save v(vssb) v(voutb) v(xb.xana.xch.xcore.na) v(xb.xana.xch.n1) v(xb.xana.xch.n2) v(xb.xana.xch.n3)
+.save v(xb.xana.xch.xcore.s1) v(xb.xana.xch.xcore.s2) v(xb.xana.xch.xcore.s3) v(xb.run) v(xb.en)
 
 .control
 set wr_singlescale
 set wr_vecnames
-* to 6439.3 T on the CLK grid: just past RUN's rise at edge 6439
-tran 1u 25.1545m 0 20u uic
+* to 6434.3 T on the CLK grid: just past RUN's rise at edge 6434
+tran 1u 25.138m 0 20u uic
 rusage all
-let t0v = tg + 0*time
-wrdata sleep_long_rec.txt v(vout) v(xana.xch.xcore.na) v(xana.xch.n1) v(xana.xch.n2) v(xana.xch.n3) v(xana.xch.xcore.s1) v(xana.xch.xcore.s2) v(xana.xch.xcore.s3) v(run) v(ready) v(en) i(vdd) i(vddl) t0v
+let t0v = t0 + 0*time
+wrdata sleep_long_rec.txt v(vssa) v(xa.xana.xch.xcore.na) v(xa.run) v(vssb) v(voutb) v(xb.xana.xch.xcore.na) v(xb.xana.xch.n1) v(xb.xana.xch.n2) v(xb.xana.xch.n3) v(xb.xana.xch.xcore.s1) v(xb.xana.xch.xcore.s2) v(xb.xana.xch.xcore.s3) v(xb.run) v(xb.en) t0v
 .endc
 .end

@@ -30,9 +30,15 @@ XM6 OUT X SN VSS sg13_hv_nmos w=39.9u l=1.5u ng=3
 * source switch from ENO, ~0.4 kOhm on; one finger (each drawn finger is a device to simulate)
 XMSN SN ENO VSS VSS sg13_hv_nmos w=8u l=1u ng=1
 * current source: 7 bias units (9.5 uA at tt)
-XM7 OUT VBP S7 VDD sg13_hv_pmos w=28u l=2u ng=7
-* source switch from ENO: at the source, so no drain node swings onto OUT when it closes
+XM7 M7 VBP S7 VDD sg13_hv_pmos w=28u l=2u ng=7
+* source switch from ENO: XM7 stays off until then, while XM7D carries the current
 XMSP S7 ENOB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+* drain switch from ENH: narrow, so that OUT carries 1 um of p+ junction in sleep, not XM7's seven
+* drains (XM7's drains on OUT: VOUT rose 5.5 mV/ms asleep at ff_hot, 12.5 % duty; with this switch
+* it falls 0.80 mV/ms, buffer wake bench of doc/notes_wake.md, extracted); closed from ENH, while XM7
+* is still off at its source, so the drain node that leaked up to VDD in sleep meets OUT before the
+* output stage runs (at ENO it gave +2.7 mV at ff_hot)
+XMSD OUT ENHB M7 VDD sg13_hv_pmos w=1u l=1u ng=1
 
 * OUTPUT DUMMIES (from ENH to ENO)
 * XM7's size, drawn as XM7 (7 bias units): carries its current to VSS until ENO, so VBP gives

@@ -28,7 +28,7 @@ def main():
 
 def draw(d):
     ch = Channel(d, 0.0, ["VSS", "SNE", "SND", "TC", "SN", "XC", "A1", "A2", "ENO", "ENOB", "ENH", "D1",
-                          "X1", "X", "OUT", "ENHB", "INN", "INP", "CS", "S7", "S7D", "VBP", "VDD"])
+                          "X1", "X", "OUT", "ENHB", "INN", "INP", "CS", "M7", "S7", "S7D", "VBP", "VDD"])
     top = max(ch.y.values())
 
     # ---- NMOS ROW (under the channel): mirror ABBA between dummies, second stage, switches
@@ -60,12 +60,13 @@ def draw(d):
     # ---- PMOS ROW, VDD WELL: the 4/2 units (XM7 x 7, XMT x 2) between dummies, then XMSP
     pr = Row(d, ch, "p", top + EDGE_GAP, -1)
     units = ["D", "7", "7", "7", "T", "7", "T", "7", "7", "7", "D"] + ["d"] * 7 + ["I", "D"]
-    nets = {"D": ("VDD", "VDD", "VDD"), "7": ("S7", "VBP", "OUT"), "T": ("VDD", "VBP", "CS"),
+    nets = {"D": ("VDD", "VDD", "VDD"), "7": ("S7", "VBP", "M7"), "T": ("VDD", "VBP", "CS"),
             "d": ("S7D", "VBP", "VSS"), "I": ("VDD", "VBP", "TC")}
     x = 0.0
     for u in units:
         x = pr.dev(x, 4.0, 2.0, *nets[u]) + G
     x = pr.dev(x, 4.0, 0.45, "VDD", "ENOB", "S7") + G               # XMSP
+    x = pr.dev(x, 1.0, 1.0, "M7", "ENHB", "OUT") + G                # XMSD
     x = pr.dev(x, 4.0, 0.45, "VDD", "ENO", "S7D") + G               # XMSPD
     for w, gate, out in ((1.0, "TC", "A1"), (2.0, "A1", "A2"), (4.0, "A2", "ENOB"), (4.0, "ENOB", "ENO")):
         x = pr.dev(x, w, 0.45, "VDD", gate, out) + G                # XI1P .. XI4P

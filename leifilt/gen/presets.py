@@ -26,7 +26,10 @@ CASES = {
     "p50": (0.5, 0.0),
     "p40o": (0.4, 0.37),     # off the clock grid: 12.8 clocks high, rising 0.37 T after a CK edge
     "p50s": (0.5, 28.25),    # the sequencer's start: PWM rose 3.75 T before the first phi1 (sleep, idd)
+    "p125e": (0.125, 4.25),  # the frame's end: PWM rises 4.25 T after the first phi1's edge (sleep_long)
 }
+# cases that a bench presets on a copy whose VSS is not ngspice's ground (lf_stateg_<case>)
+GROUND_CASES = ("p125e",)
 
 POWERUP = """\
 * POWER-UP (bench side, not part of the IP)
@@ -38,6 +41,10 @@ POWERUP = """\
 .subckt lf_preset N VDD p=0
 BPRE N 0 i = 1m * (v(N) - {p} * v(VDD)) * max(0, min(1, (1u - time) / 0.1u))
 .ends lf_preset
+* lf_presetg: the same against the copy's own VSS, for a bench whose VSS is not ngspice's ground
+.subckt lf_presetg N VDD VSS p=0
+BPRE N VSS i = 1m * (v(N) - v(VSS) - {p} * (v(VDD) - v(VSS))) * max(0, min(1, (1u - time) / 0.1u))
+.ends lf_presetg
 """
 
 
@@ -70,6 +77,11 @@ def states():
                   f"XS2 S2 VDD lf_preset p={v2}",
                   f"XS3 S3 VDD lf_preset p={v3}",
                   f".ends lf_state_{name}"]
+        if name in GROUND_CASES:
+            lines += [f".subckt lf_stateg_{name} NA N1 N2 N3 S1 S2 S3 VDD VSS"]
+            lines += [f"X{n} {n} VDD VSS lf_presetg p={v}" for n, v in
+                      (("NA", va), ("N1", v1), ("N2", v2), ("N3", v3), ("S1", v1), ("S2", v2), ("S3", v3))]
+            lines += [f".ends lf_stateg_{name}"]
     return "\n".join(lines) + "\n"
 
 

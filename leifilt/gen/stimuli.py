@@ -51,8 +51,8 @@ def pwm(t0, frames, high_periods, rise=0.0):
     return pulses(out)
 
 
-def source(name, node, pts):
-    lines, cur = [], f"{name} {node} 0 pwl("
+def source(name, node, pts, ref="0"):
+    lines, cur = [], f"{name} {node} {ref} pwl("
     for t, v in pts:
         item = f"{t:.12g} {v} "
         if len(cur) + len(item) > 100:
@@ -91,21 +91,51 @@ def sleep_pwm(t_grid, first_rise=SEQ_PWM_RISE, sleep_at=SLEEP_AT, wake_at=WAKE_A
     return pulses([(t_grid + a * T, t_grid + b * T) for a, b in highs])
 
 
-# The 25 ms sleep bench (design review W4, W5), on the same CLK grid: as few clocked periods as
-# the rows need.  PWM rises 0.25 T after edge 1, so RUN rises at edge 5 (edge 8 above less 3), 3.75 T
-# after the rise as in the 2 ms bench (the same preset); SLEEP rises in PWM's high half at once and
-# RUN falls at edge 7 (stop phase 2); CLK's last edge 9; 201 frames on, CLK runs again 2 periods
-# before the wake, which comes 1 T before a PWM rise (0.75 T before a CLK edge, as above), so READY
-# rises at the wake's second edge, before the frame start that restarts RUN at the stop phase,
-# 6.75 T after the wake.  Nothing after the restart is simulated: the rows read the held state.
-LONG_PWM_RISE = 1.25
-LONG_SLEEP_AT = 5.5
-LONG_CLK_STOP = 10           # last CLK rising edge 9 (RUN fell at 7, READY at 8)
+# The 25 ms sleep bench (design review W4, W5): EN and RUN from bench sources through the real level
+# shifters (as func and dcerr), no sequencer, as few clocked periods as the rows need, on a CLK grid
+# from t0 = 4 us (edge 0).  12.5 % duty, PWM rising 4.25 T after edge 0 + 32 k T: the states are
+# preset to that phase's periodic state (lf_state(g)_p125e) and RUN rises at edge 0; RUN falls at
+# edge 2, 2.25 T before the frame's PWM rise, where NA sits lowest (0.024 VDD), and PWM stays low
+# from there (stopped low: the isolation gate's worst leakage, design review W4); EN falls at edge 3
+# (the sequencer's one clock); CLK's last edge 4.  201 frames on, CLK runs again from edge 6428, EN
+# rises (the wake) at 6430.25 T (0.75 T before a CLK edge, as the 2 ms bench's wake), and RUN rises
+# again at edge 6434, the stop's clock of the frame; PWM's next rise, at its old phase, would come
+# at 6436.25 T, after the run's end.  Nothing after the restart is simulated.
+LONG_T0 = 4e-6
+LONG_STOP = 2                # RUN falls at this CLK edge
+LONG_EN_OFF = 3              # EN falls (the buffer and the bias off)
+LONG_CLK_STOP = 5            # last CLK rising edge 4
 LONG_FRAMES = 201
-LONG_WAKE_AT = LONG_FRAMES * FRAME + 0.25              # 6432.25: 6426.75 T = 25.10 ms asleep
-LONG_CLK_RESUME = LONG_FRAMES * FRAME - 2              # 6430
-LONG_RESTART = LONG_FRAMES * FRAME + 7                 # 6439: RUN rises again (stop phase 2)
-LONG_END = LONG_RESTART + 1                            # CLK's periods to 6439 (the source's last)
+LONG_RESTART = LONG_STOP + LONG_FRAMES * FRAME         # 6434: RUN rises again
+LONG_WAKE_AT = LONG_RESTART - 3.75                     # 6430.25: EN rises, 6427.25 T = 25.106 ms after it fell
+LONG_CLK_RESUME = LONG_RESTART - 6                     # 6428
+LONG_END = LONG_RESTART + 1                            # CLK's periods to edge 6434 (the source's last)
+LONG_EDGE = 0.3e-9           # RUN and EN change this long after their CLK edge (a flop's clock-to-output)
+
+
+def steps(t0, changes, start=None):
+    """PWL points of a 0/{vddl} level that starts low (or rises to high over the supplies' 0.2 us
+    ramp, start="high") and toggles at each time in changes (periods from t0, a 1 ns edge each)."""
+    pts, level = [(0.0, "0")], "0"
+    if start == "high":
+        pts, level = [(0.0, "0"), (0.2e-6, "{vddl}")], "{vddl}"
+    for c in changes:
+        t = t0 + c * T
+        new = "{vddl}" if level == "0" else "0"
+        pts += [(t, level), (t + EDGE, new)]
+        level = new
+    return pts
+
+
+def long_sources(copy):
+    """CLK, RUN and EN of one copy of the 25 ms bench, against the copy's own VSS (vss<copy>)."""
+    ref = f"vss{copy}"
+    t0 = LONG_T0
+    return [source(f"VCLK{copy.upper()}", f"clk_s{copy}", clock(t0, LONG_END, skip=range(LONG_CLK_STOP, LONG_CLK_RESUME)), ref),
+            source(f"VRUN{copy.upper()}", f"run_s{copy}",
+                   steps(t0 + LONG_EDGE, [0, LONG_STOP, LONG_RESTART]), ref),
+            source(f"VEN{copy.upper()}", f"en_s{copy}",
+                   steps(t0 + LONG_EDGE, [LONG_EN_OFF, LONG_WAKE_AT], start="high"), ref)]
 
 
 def stimuli():
@@ -124,8 +154,7 @@ def stimuli():
         "tau1": [source("VCLK", "clk_s", clock(t_a, 66))],
         "sleep": [source("VCLK", "clk_s", clock(t_b, SLEEP_END, skip=range(CLK_STOP, CLK_RESUME))),
                   source("VPWM", "pwm_s", sleep_pwm(t_b))],
-        "sleep_long": [source("VCLK", "clk_s", clock(t_b, LONG_END, skip=range(LONG_CLK_STOP, LONG_CLK_RESUME))),
-                       source("VPWM", "pwm_s", sleep_pwm(t_b, LONG_PWM_RISE, LONG_SLEEP_AT, LONG_WAKE_AT, LONG_END))],
+        "sleep_long": long_sources("a") + long_sources("b"),
         # design review R13, run once outside CI (make sleep-r13): CLK comes back 0.9 T late against PWM
         "sleep_r13": [source("VCLK", "clk_s", clock(t_b, SLEEP_END - 1, skip=range(CLK_STOP, CLK_RESUME),
                                                     late=R13_LATE, late_from=CLK_RESUME)),

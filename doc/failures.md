@@ -493,7 +493,7 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Failed:** with every leaf drawn the sleep bench's VOUT rose +32.5 mV (tt), +21 (ss_cold) and
   +41.7 mV (ff_hot) within 0.1 us of SLEEP falling and fell to -18 to -23 mV at 0.3 us, 9-12 mV us
   in all, every run at 85 C (the new rows wake_glitch <= 2 mV and wake_area <= 4 mV us).
-- **Cause:** three things at once at ENH (doc/notes_wake.md, the buffer wake deck at the three
+- **Cause:** three things at once at ENH (doc/notes_wake.md, the buffer wake bench at the three
   corners): X, clamped to 0 V in sleep, took its share of the Miller plate's charge; VBP
   undershot its settled value by 110-170 mV while lf_bias started, so XM7 gave up to twice its
   current; the first stage started with its mirror gate near 0 V, and XM2's current reached X
@@ -501,18 +501,19 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Fix:** lf_ota wakes in two steps (ENO from a timer on a bias unit, about 0.4 us after ENH): no
   clamp on X; the first stage balanced on its own mirror until ENO; the output current through
   same-size dummies of XM7 and XM6 until ENO, then moved to them; XM7's switch at its source.
-  Buffer wake deck: excursion 0.23-0.59 mV, area 1.2-2.3 mV us at the three corners and at -40 C.
-- **Run:** the buffer wake deck (doc/notes_wake.md); `signoff sim signoff/leifilt.toml sleep
+  Buffer wake bench (this first form, drain switch not yet added): excursion 0.23-0.59 mV, area
+  1.2-2.3 mV us at the three corners and at -40 C.
+- **Run:** the buffer wake bench (doc/notes_wake.md); `signoff sim signoff/leifilt.toml sleep
   --corner C --samples 0 -j 1` at tt, ss_cold, ff_hot.
 
 ## The wake timer's ENO lagged ENOB by 20 ns
 - **Failed:** with the timer's first cut (two inverters after the timing node) the buffer wake
-  deck gave a 13.3 mV excursion at tt, against 1.5 mV with bench-source edges.
+  bench gave a 13.3 mV excursion at tt, against 1.5 mV with bench-source edges.
 - **Cause:** the timing node's slow ramp left ENOB's edge slow and ENO one inverter later: XM7 (on
   at ENOB) ran for about 20 ns before XM6 (on at ENO), 9.5 uA into 10 pF.
 - **Fix:** four inverters, ENOB from the third and ENO from the fourth, sized so that ENO's edge
   lands within 0.5 ns of ENOB's (tt): excursion 0.40 mV.
-- **Run:** the buffer wake deck at tt, 85 C (schematic lf_ota).
+- **Run:** the buffer wake bench at tt, 85 C (schematic lf_ota).
 
 ## A notch in a Metal3 track of the redrawn lf_ota (M3.b)
 - **Failed:** KLayout's deck found M3.b (space or notch 0.21 um) twice on the redrawn lf_ota: where
@@ -589,3 +590,18 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Fix:** largest_step is the longest stretch of the window itself without a sample (the window's
   ends and the samples inside); its test has a window that starts inside a long step.
 - **Run:** `python3 -m leifilt.measure.sleep_long_post` on that run's folder; tests/test_measure.py.
+
+## VOUT rose 5.5 mV/ms asleep at ff_hot, 12.5 % duty, once XM7's drains sat on OUT
+- **Failed:** the mended buffer (XM7's switch moved to its source) let VOUT drift +0.72 mV/ms (tt)
+  and +5.5 mV/ms (ff_hot) asleep at 12.5 % duty, 85 C, against -0.66 and -0.73 mV/ms for the
+  drawing of 465c022 (buffer wake bench, extracted); the 25 ms bench read VOUT +126 mV at the wake at
+  ff_hot.  No row judges the drift (hold_long reads VOUT after the buffer has restored it); the
+  first 25 ms runs on the mended buffer showed it.
+- **Cause:** XM7's seven p+ drains, reverse-biased by VDD - VOUT (3.15 V at ff_hot, 12.5 %), leaked
+  into OUT; at 50 % duty they nearly balanced XM6's n+ drains (+0.03 mV/ms at tt).
+- **Fix:** a 1/1 um drain switch (XMSD) between XM7 and OUT as well as the source switch.  Closed at
+  ENO it kicked VOUT +2.5 to +2.7 mV at ff_hot (the drain node had leaked up to VDD in sleep);
+  closed at ENH, while XM7 is still off at its source, the node meets OUT while the output stage is
+  off and the step stays inside wake_glitch's band: drift -0.36 to -1.15 mV/ms, excursion
+  0.32-0.44 mV at both duties and the three corners (buffer wake bench, extracted).
+- **Run:** the buffer wake bench (doc/notes_wake.md) at 12.5 % and 50 % of VDD, three corners.

@@ -1,16 +1,67 @@
 # Notes: the 25 ms sleep bench and its CPU (design review W4, W5)
 
-The runs that chose the 25 ms sleep bench (benches/sleep_long.sp, post
-leifilt/measure/sleep_long_post.py, rows hold_long, wake_phase_long, na_hold_long) and its step cap,
-with the CPU of each.  Every run is on the extraction (all six drawn leaves extracted, capacitance
-only) with the sequencer's gate netlist in d_cosim, at 85 C, reltol 1e-4, gear, SPARSE 1.3 (no
-KLU).  Runs were made on commit 4e89231 plus the bench of this issue (the final three on the tree
-committed with this note; the deck did not change between), on a machine
-shared with two other workers (one or two of my simulations at a time): CPU per run moves with the
-load by up to about 15 %.  "CPU" is ngspice's "Total analysis time" from `rusage all` where the deck
-prints it, else user + sys of the whole `signoff sim` (it adds about 4 s of signoff's own work).
+## The committed bench: two copies, each with its ground at its held level
 
-## The schedule
+The first form of the bench (below, from "The schedule" on: the sequencer in d_cosim, 50 % duty,
+PWM stopped high, ngspice's ground at VSS) showed that its held figures follow the step cap, not
+the circuit: the kit's cap_cmim puts 55 mohm in series with each MIM unit, and a node of many units
+moves by ngspice's round-off in proportion to its potential.  Measured on a bare node of 180
+cap_cmim units, floating after a hold, 25 ms at 85 C, tmax 20 us, gear, reltol 1e-4 (a scratch deck
+run in plain ngspice with the kit's cornerCAP.lib cap_typ): +9.65 mV at 2.78 V, +1.43 mV at 0.41 V,
++0.22 mV at 0.064 V, -0.63 mV with the node at 0 V and the plates' other side at -2.78 V; method=trap
++14.8 mV, maxord=1 worse, vntol, chgtol, pivrel, gmin, rshunt unchanged; KLU -0.5 mV at 20 us but
++12.2 mV at 5 us.  No solver setting removes it.
+
+So the committed bench (benches/sleep_long.sp) is built so that its judged nodes sit near ngspice's
+ground, and so that it costs little:
+- two copies of the analog part, each on its own rails: copy a with its VSS 0.025 VDD below ground
+  (NA near 0 V: na_hold_long), copy b with its VSS 0.125 VDD below ground (N1-N3 and VOUT near
+  0 V: hold_long, wake_phase_long); every voltage across every device is as on ground;
+- 12.5 % duty, PWM stopped low 2.25 T before the frame's rise, where NA sits lowest (0.025 VDD):
+  the isolation gate's worst leakage (its PMOS's gate-induced drain leakage with NA near 0 V,
+  doc/notes_na_leak.md), and the level where both copies' nodes are near their grounds;
+- CLK, RUN and EN from bench sources through each copy's own level shifters (as func and dcerr):
+  RUN high at edge 0 (the states preset to the periodic state with PWM rising 4.25 T later), low at
+  edge 2, EN low at edge 3, CLK's last edge 4; CLK again from edge 6428, EN high at 6430.25 T (25.106
+  ms off), RUN high at edge 6434, the stop's clock; the sequencer's stop and restart are the 2 ms
+  bench's (its rows ready, wake_phase, na_hold), which keeps it;
+- the restart's frame-mean deviation is the state error at the restart projected through the
+  ladder's frame map, with the switched units' own error folded in (leifilt/measure/sleep_long_post.py,
+  units_error: a unit off by d_k at the first phi1 acts as its phi1 partner off by Cs d_k / C_partner,
+  exactly): at ff_hot the units S1-S3 drift 2.1-3.0 mV/ms against 0.02-0.03 for N1-N3, and they
+  double the deviation (0.60 mV from the nodes alone, 1.03 mV with them).
+
+Figures of the committed bench (`signoff sim signoff/leifilt.toml sleep_long --corner C --samples 0
+-j 1`, 85 C, every leaf extracted, the buffer of this issue; runs of 06:05, six simulations side by
+side; the deviation recomputed by the committed post on the same records):
+
+| figure (row) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| hold_long_mv (hold_long, +-5) | 0.0734 | 0.0425 | 0.4227 |
+| na_drift_long_mv (na_hold_long, +-2) | 0.2559 | 0.1155 | 1.6880 |
+| wake_dev_long_mv (wake_phase_long, +-2) | 0.2341 | 0.1531 | 1.0252 |
+| wake_dev_nodes_long_mv (nodes alone) | 0.1000 | 0.0586 | 0.5952 |
+| NA / N1 / N2 / N3 drift, mV/ms | 0.0101 / 0.0047 / 0.0058 / 0.0027 | 0.0045 / 0.0032 / 0.0033 / 0.0015 | 0.0668 / 0.0333 / 0.0334 / 0.0163 |
+| S1 / S2 / S3 drift, mV/ms | 0.63 / 0.74 / 1.00 | 0.48 / 0.49 / 0.72 | 2.07 / 2.70 / 3.00 |
+| VOUT drift with the buffer off, mV/ms | -0.232 | -0.095 | -0.470 |
+| longest sleep that keeps 5 mV (from N3's drift) | 1.8 s | 3.4 s | 0.31 s |
+| entry step | -9.30 mV | -9.21 mV | -9.68 mV |
+| wake peak (VOUT at the wake against before) | -17.2 mV | -13.7 mV | -23.8 mV |
+| wake excursion (wake_glitch's measure), area | 2.38 mV, 4.84 mV us | 0.52 mV, 3.34 mV us | 13.4 mV, 13.0 mV us |
+| ngspice analysis time (six runs side by side) | 60.3 s | 57.2 s | 56.0 s |
+
+NA's 1.69 mV at ff_hot is the real leakage: 5.8 pA on 90 pF for 25.1 ms is 1.63 mV (the leak bench,
+doc/notes_na_leak.md).  The wake after 25 ms is not judged (its rows are the 2 ms bench's): at ff_hot
+the buffer's X, isolated from the plate in sleep, leaks from 0.57 to 0.12 V over 25 ms, its charge
+share with the plate at the wake moves the point that the second stage restores VOUT to, and VOUT
+overshoots by 13 mV before the first stage trims it within about 1 us (the buffer wake bench run for
+25 ms at ff_hot, 12.5 %: 13.2 mV).  Refreshing X from a replica of the output stage before the
+Miller switch closes would remove it; it is listed in signoff/pending.
+
+CPU: 42 s of ngspice analysis at tt alone, 56-60 s with six simulations side by side, so about 2.3
+to 2.5 CPU minutes for the three corners in CI, within the 3 minutes allowed.
+
+## The first form of the bench: the schedule
 
 The 2 ms bench spends 50 clocked periods before its stop (one frame before it, for the orbit that
 wake_phase compares with) and 108 after its wake (the wake in PWM's high half, 28 periods before
@@ -146,10 +197,10 @@ carry this bias: na_hold_long and wake_phase_long miss at some corners (signoff/
 of hold_long, na_hold_long, wake_phase_long nor the drifts per ms is a figure of the circuit until
 that is settled (the 2 ms bench's hold_step, na_hold and wake_phase are in the same case).
 
-## Rows and figures of the committed bench (step cap 20 us, kit's models)
+## Rows and figures of the first form (step cap 20 us, kit's models; the buffer of 465c022)
 
 `signoff sim signoff/leifilt.toml sleep_long --corner CORNER --samples 0 -j 1`, at 85 C, on the
-committed deck and post (the same simulation as the runs in the CPU table; these three ran one at
+first form's deck and post (the same simulation as the runs in the CPU table; these three ran one at
 a time: ngspice analysis 33.8 / 32.3 / 32.0 s, user + sys of signoff 37.3 / 36.9 / 36.3 s, 110.5 s
 for the three).  Every figure below is from the extraction with the kit's cap_cmim, so the held
 ones carry the bias above.
@@ -173,14 +224,12 @@ After 25 ms the wake's area holds the held output's offset for the whole 10 us (
 at tt), so it reads more than after 2 ms; the excursion itself is the same buffer transient
 (+33.5 mV at tt against +32.5 mV after 2 ms).
 
-## Left open
+## Left open (as the first form left it, and what the committed bench did with it)
 
-- The held nodes' numerical bias (above): needs a decision on cap_cmim's 55 mohm in the held-node
-  benches (a netlist with it lumped once a node, or the unit's model without it, with the reason),
-  then every held figure rerun, the 2 ms bench's too.  NA's leakage work (design review W4) should
-  start from the figures without it (0.4 pA at tt).
-- The switched units' own drift (S1-S3, 0.3-0.7 mV/ms, robust) is not in wake_phase_long's
-  projection, which takes the boundary state (NA, N1-N3); its effect on the frame means is a few
-  percent of it (0.5 pF against the nodes' tens of pF).
+- The held nodes' numerical bias: the committed bench puts each judged node near ngspice's ground
+  (above).  The 2 ms bench keeps its ground at VSS, so its held figures (na_hold 1.15 mV at tt)
+  still carry it: with cmim_core alone its na_drift read 0.004 mV (the first form's scratch run).
+- The switched units' own drift: folded into wake_phase_long's projection (units_error); at ff_hot
+  it is not a few percent but about as large as the nodes' own error (above).
 - No frame after the restart is simulated: what the circuit does in the frames after the restart
   that the ladder's frame map does not is seen by the 2 ms bench only.
