@@ -9,6 +9,7 @@ SHELL := /bin/bash
 #   make layout  the drawn blocks, build/gds/<block>.gds (every layout/lf_*.py)
 #   make crossings, make sleep-r13    runs made once, outside CI (doc/crossings.md)
 #   make bufwake    the buffer's wake alone at the corners (doc/notes_wake.md), outside CI
+#   make check-sizes    every drawn leaf's device sizes against its schematic, exactly, outside CI
 
 PYTHON ?= python3
 # signoff runs at most this many simulations at once: on this 8-vCPU machine eight ngspice runs side
@@ -108,6 +109,14 @@ sleep-r13: deps seq-cosim layout
 	    benches/sleep.sp > build/r13/sleep_r13.sp
 	grep -q 'clk_late = 0.9' build/r13/sleep_r13.sp && grep -q stim_sleep_r13 build/r13/sleep_r13.sp
 	signoff sim crossings/crossings.toml sleep_r13 --corner tt --samples 0
+
+# drawn against schematic sizes, exactly (design review DL3): every drawn leaf's extraction against its
+# schematic, by device model, width and length (leifilt/layout/sizes.py).  Outside CI.
+DRAWN := lf_bias lf_ota lf_clkgen lf_lvlshift lf_pwmdrv lf_core
+.PHONY: check-sizes
+check-sizes: layout
+	signoff extract signoff/leifilt.toml $(DRAWN)
+	$(PYTHON) -m leifilt.layout.sizes $(DRAWN)
 
 # the buffer's wake alone (benches/bufwake.sp, doc/notes_wake.md): three corners at 85 C and two
 # duties, and ss_cold at -40 C; about 1 s of CPU each.  Run outside CI.

@@ -357,8 +357,8 @@ named run follow the table.
      - lf_ota's XM6 was drawn 3 x 13.33 = 39.99 um against 40 um in the schematic; LVS's 1 % hides it
      - minor
      - XM6 typed and drawn 3 x 13.3 um (w = 39.9 um: a 10 nm finger, the drawing the better choice); every leaf's MOS (per finger), rppd and MIM sizes compared with its extraction
-     - `signoff extract signoff/leifilt.toml CELL` for the six leaves and a comparison of each device's model, w and l, dummies left out (doc/notes_wake.md)
-     - done here: every drawn device equals its schematic one exactly
+     - `make check-sizes` (leifilt/layout/sizes.py, tested: each drawn leaf's extraction against its schematic by device model, w and l to 0.1 nm, fingers split by ng, dummies left out); outside CI
+     - done here: all six leaves equal exactly (`make check-sizes` on the tree of this issue's closing run)
    * - DL4 README
      - the README runs to 311 lines, most of it CPU notes
      - minor
@@ -416,15 +416,15 @@ named run follow the table.
    * - W4 NA's leakage
      - NA drifted 0.53 mV/ms at tt, 85 C (about 48 pA on 90 pF): 13 mV in 25 ms
      - moderate
-     - NA's leakage found and cut (doc/notes_na_leak.md)
-     - project rows na_leak and n_leak (bench leak), na_hold_long and wake_phase_long (the 25 ms sleep)
-     - see the results and signoff/pending
+     - the 0.53 mV/ms was mostly ngspice's round-off on the kit's cap_cmim (55 mohm in series with each unit; a node of many units drifts in proportion to its potential): NA's real leakage was 1.95 pA at tt, 11.3 pA at ff_hot with PWM stopped low (the isolation gate's PMOS, gate-induced drain leakage); lf_tgiso resized (NMOS 1.2/0.6, PMOS 1.2/0.4 um): 5.8 pA at ff_hot (doc/notes_na_leak.md); the 25 ms bench judges each held node on a copy whose ngspice ground sits at its level (doc/notes_sleep_long.md)
+     - project rows na_leak and n_leak (bench leak, ground at the judged node), na_hold_long, wake_phase_long and hold_long (bench sleep_long), every corner at 85 C
+     - done here (see the results); the 2 ms bench's na_hold still carries the round-off (ground at VSS)
    * - W5 CPU
      - a 25 ms sleep at the bench's 1 us step costs about 12 min a corner; with the allowances the gear would land past 180
      - serious
      - the long sleep's step on its own scale (doc/notes_sleep_long.md); the targets of the next steps (<= 140 after the CPU work)
      - .ci/run's CPU line
-     - in part here (the 25 ms sleep's step and CPU); the <= 140 target planned: "CI at <= 140 CPU minutes, and a README a new user reads"
+     - in part here: the 25 ms sleep at a 20 us step cap, EN and RUN from bench sources, about 20 clocked periods for its two copies (42-60 s of ngspice a corner); the 2 ms bench at the long step moved na_hold, wake_area and ready_valid past their bars and stays at 0.5 us (hold_step moved 0.14 mV); the <= 140 target planned: "CI at <= 140 CPU minutes, and a README a new user reads"
 
 Results of the named run (generated):
 

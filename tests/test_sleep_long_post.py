@@ -9,6 +9,9 @@ import math
 import numpy as np
 import pytest
 
+import postrun
+from postrun import write_record
+
 from leifilt.design import ladder
 from leifilt.gen import stimuli as sched
 from leifilt.measure import sleep_long_post as post
@@ -57,20 +60,11 @@ def record(path, drift=DRIFT, restart=RESTART, garble=False, wake=WAKE):
             "v(xb.xana.xch.xcore.s1)": VSSB + nodes[:, 1], "v(xb.xana.xch.xcore.s2)": VSSB + nodes[:, 2],
             "v(xb.xana.xch.xcore.s3)": VSSB + n3, "v(xb.run)": VSSB + run,
             "v(xb.en)": VSSB + level([(0, EN_FALL), (wake, 1e9)]), "t0v": np.full_like(t, TG)}
-    lines = ["time " + " ".join(cols)]
-    lines += [" ".join(f"{a:.14g}" for a in row) for row in zip(TG + t * T, *cols.values())]
-    if garble:
-        lines[50] = lines[50].replace(" ", " x ", 1)
-    path.write_text("\n".join(lines) + "\n")
+    write_record(path, TG + t * T, cols, 50 if garble else None)
 
 
 def run_post(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
-    post.main()
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return {k: float(v) for k, v in out.items()}
+    return postrun.run_post(post, tmp_path, monkeypatch, capsys, VDD, VDDL)
 
 
 def true_deviation(e, frames=200):

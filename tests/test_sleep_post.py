@@ -5,6 +5,9 @@ records that must fail (too sparse over the wake, garbled, missing)."""
 import numpy as np
 import pytest
 
+import postrun
+from postrun import write_record
+
 from leifilt.design import ladder
 from leifilt.gen import stimuli as sched
 from leifilt.measure import sleep_post as post
@@ -62,20 +65,11 @@ def record(path, kick=KICK, entry=-9.0, dense_step_us=0.001, garble=False):
             "v(xana.vbp)": np.full_like(t, VDD - 1.0), "v(xana.enh)": np.zeros_like(t),
             "v(xana.enhb)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -1e-9),
             "i(vddl)": np.zeros_like(t), "t0v": np.full_like(t, TG), "latev": np.zeros_like(t)}
-    lines = ["time " + " ".join(cols)]
-    lines += [" ".join(f"{a:.14g}" for a in row) for row in zip(TG + t * T, *cols.values())]
-    if garble:
-        lines[100] = lines[100].replace(" ", " x ", 1)
-    path.write_text("\n".join(lines) + "\n")
+    write_record(path, TG + t * T, cols, 100 if garble else None)
 
 
 def run_post(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
-    monkeypatch.setenv("SIGNOFF_VDDL", str(VDDL))
-    post.main()
-    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    return {k: float(v) for k, v in out.items()}
+    return postrun.run_post(post, tmp_path, monkeypatch, capsys, VDD, VDDL)
 
 
 def abs_area(kick, lo_us, hi_us, n=2_000_001):

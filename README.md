@@ -196,16 +196,20 @@ Run: `.ci/run` on a clean clone of commit bb681bc with an empty HOME (`signoff r
   about 8 s of CPU a clock period.  The idd bench (leifilt/measure/idd.py) runs the analog part
   with the sequencer in d_cosim for VDD and the shifters' VDDL (17.798 and 0.009 uA at tt) and the
   sequencer's transistors alone over four running periods for its own VDDL (0.134 uA).
-- Crossings (`make crossings`, once, outside CI): doc/crossings.md, every drawn leaf extracted,
-  with design review LD3's supply pairs (VDDL 1.08 V with VDD 3.6 V, 1.32 V with 3.0 V) for the
-  clock path, the drawn shifter's own bench and the sleep bench.
+- Crossings (`make crossings`, once, outside CI, on commit 2d77ab7): doc/crossings.md, 133 lines,
+  all met, every drawn leaf extracted, with design review LD3's supply pairs (VDDL 1.08 V with VDD
+  3.6 V, 1.32 V with 3.0 V) for the clock path, the drawn shifter's own bench and the sleep bench,
+  and the sleep bench once at -40 C (design review DL9).
+- The quiet wake (rows wake_glitch, wake_area, ready_valid on the 2 ms sleep bench; design review
+  DL8, W1, W2): lf_ota wakes in two steps, the output stage's current moving from same-size dummies
+  to it about 0.4 us after EN (doc/notes_wake.md; the buffer alone: `make bufwake`).
 - The 25 ms sleep (bench sleep_long, rows hold_long, wake_phase_long, na_hold_long; design review
-  W4, W5): about 20 clocked periods and 25.1 ms asleep with the step capped at 20 us, 32-34 s of
-  ngspice a corner (`signoff sim signoff/leifilt.toml sleep_long --corner CORNER`, not yet in a CI
-  run).  Its held figures, and the 2 ms bench's, follow the step cap through the kit's 55 mohm in
-  series with each MIM unit (NA 0.07-0.47 mV/ms at tt for caps of 0.5-50 us; 0.005 mV/ms at either
-  cap with the resistor taken out, scratch): doc/notes_sleep_long.md, doc/failures.md,
-  signoff/pending.
+  W4, W5): two copies of the analog part, each with ngspice's ground at the level of the nodes it
+  is judged on, since the kit's 55 mohm in series with each MIM unit makes a node of many units
+  drift in ngspice's round-off in proportion to its potential; 12.5 % duty, PWM stopped low, CLK
+  stopped, the step capped at 20 us, EN and RUN from bench sources (doc/notes_sleep_long.md).  NA's
+  leakage (bench leak, rows na_leak and n_leak): the isolation gate's PMOS at ff_hot, cut from
+  11.3 to 5.8 pA by resizing lf_tgiso (doc/notes_na_leak.md).
 - Design review R13, run once (`make sleep-r13`, on the extracted core with schematic leaves, before
   this issue): the restart came 0.1 T early against PWM's edges, wake_dev_mv 0.43 mV; a listed case:
   the contract fixes PWM's edges against CLK.

@@ -7,106 +7,107 @@ are defined in crossings/crossings.toml (and crossings/lf_lvlshift.toml for the 
 own bench); the rows and their limits are the project's own (signoff/leifilt.toml,
 signoff/lf_lvlshift.toml and their locked limits), judged by signoff.  The corners *_x_hi
 and *_x_lo are design review LD3's supply pairs (VDDL 1.08 V with VDD 3.6 V, 1.32 V with
-3.0 V); the sleep bench runs at 85 C at every corner.  Command for each line:
+3.0 V); the sleep bench runs at 85 C at every corner, and once at -40 C (sleep@temp=-40:
+`--at temp=-40`).  Command for each line:
 `signoff sim CONFIG BENCH --corner CORNER --samples 0 -j 1`.
-Run: `make crossings` on commit 6c2f061 with uncommitted changes.
+Run: `make crossings` on commit 2d77ab7.
 
 | bench | corner | row | figure | limit | verdict |
 |---|---|---|---|---|---|
-| pm | ss_cold | buffer_pm | 78.3484 deg | at least 55 | met |
-| startup | ss_cold | bias_startup | 0.7764 us | at least 0, at most 10 | met |
+| pm | ss_cold | buffer_pm | 75.5798 deg | at least 55 | met |
+| startup | ss_cold | bias_startup | 0.8378 us | at least 0, at most 10 | met |
 | startup | ss_cold | bias_itail | 1 | at least 0.7 | met |
 | clk | ss_cold | nonoverlap | 30.6992 ns | at least 10 | met |
 | inject | ss_cold | injection | -0.0534148 fC | at least -0.25, at most 0.25 | met |
 | drv | ss_cold | drv_match | 4.72206 % | at least -10, at most 10 | met |
 | drv | ss_cold | drv_r | 1581.74 ohm | at least 0, at most 3900 | met |
 | drv | ss_cold | drv_err | 0.101273 mV | at least 0, at most 1 | met |
-| bufdc | ss_cold | buffer_floor | 0.00499533 mV | at least -0.5, at most 0.5 | met |
-| pm | ff_hot_lo | buffer_pm | 76.7312 deg | at least 55 | met |
-| startup | ff_hot_lo | bias_startup | 0.7218 us | at least 0, at most 10 | met |
+| bufdc | ss_cold | buffer_floor | 0.00218617 mV | at least -0.5, at most 0.5 | met |
+| pm | ff_hot_lo | buffer_pm | 73.8089 deg | at least 55 | met |
+| startup | ff_hot_lo | bias_startup | 0.7603 us | at least 0, at most 10 | met |
 | startup | ff_hot_lo | bias_itail | 1 | at least 0.7 | met |
 | clk | ff_hot_lo | nonoverlap | 34.8165 ns | at least 10 | met |
 | inject | ff_hot_lo | injection | -0.0458584 fC | at least -0.25, at most 0.25 | met |
 | drv | ff_hot_lo | drv_match | -3.78357 % | at least -10, at most 10 | met |
 | drv | ff_hot_lo | drv_r | 1370.98 ohm | at least 0, at most 3900 | met |
 | drv | ff_hot_lo | drv_err | 0.0849938 mV | at least 0, at most 1 | met |
-| bufdc | ff_hot_lo | buffer_floor | 0.00203513 mV | at least -0.5, at most 0.5 | met |
-| pm | ss_cold_bcs | buffer_pm | 75.3391 deg | at least 55 | met |
-| startup | ss_cold_bcs | bias_startup | 0.7967 us | at least 0, at most 10 | met |
+| bufdc | ff_hot_lo | buffer_floor | -0.00525819 mV | at least -0.5, at most 0.5 | met |
+| pm | ss_cold_bcs | buffer_pm | 71.8863 deg | at least 55 | met |
+| startup | ss_cold_bcs | bias_startup | 0.8517 us | at least 0, at most 10 | met |
 | startup | ss_cold_bcs | bias_itail | 1 | at least 0.7 | met |
 | clk | ss_cold_bcs | nonoverlap | 26.7079 ns | at least 10 | met |
 | inject | ss_cold_bcs | injection | -0.0499144 fC | at least -0.25, at most 0.25 | met |
 | drv | ss_cold_bcs | drv_match | 5.54922 % | at least -10, at most 10 | met |
 | drv | ss_cold_bcs | drv_r | 1351.37 ohm | at least 0, at most 3900 | met |
 | drv | ss_cold_bcs | drv_err | 0.105754 mV | at least 0, at most 1 | met |
-| bufdc | ss_cold_bcs | buffer_floor | 0.00400398 mV | at least -0.5, at most 0.5 | met |
-| pm | ff_hot_wcs | buffer_pm | 78.9264 deg | at least 55 | met |
-| startup | ff_hot_wcs | bias_startup | 0.5958 us | at least 0, at most 10 | met |
+| bufdc | ss_cold_bcs | buffer_floor | 1.34e-05 mV | at least -0.5, at most 0.5 | met |
+| pm | ff_hot_wcs | buffer_pm | 76.8198 deg | at least 55 | met |
+| startup | ff_hot_wcs | bias_startup | 0.6316 us | at least 0, at most 10 | met |
 | startup | ff_hot_wcs | bias_itail | 1 | at least 0.7 | met |
 | clk | ff_hot_wcs | nonoverlap | 33.661 ns | at least 10 | met |
 | inject | ff_hot_wcs | injection | -0.0565367 fC | at least -0.25, at most 0.25 | met |
 | drv | ff_hot_wcs | drv_match | -3.51424 % | at least -10, at most 10 | met |
 | drv | ff_hot_wcs | drv_r | 1578.32 ohm | at least 0, at most 3900 | met |
 | drv | ff_hot_wcs | drv_err | 0.108536 mV | at least 0, at most 1 | met |
-| bufdc | ff_hot_wcs | buffer_floor | 0.00516522 mV | at least -0.5, at most 0.5 | met |
+| bufdc | ff_hot_wcs | buffer_floor | 0.00132254 mV | at least -0.5, at most 0.5 | met |
 | inject | sf_cold_lo | injection | -0.05462 fC | at least -0.25, at most 0.25 | met |
 | drv | sf_cold_lo | drv_match | -0.368179 % | at least -10, at most 10 | met |
 | drv | sf_cold_lo | drv_r | 1387.82 ohm | at least 0, at most 3900 | met |
 | drv | sf_cold_lo | drv_err | 0.0137082 mV | at least 0, at most 1 | met |
-| bufdc | sf_cold_lo | buffer_floor | 0.00401704 mV | at least -0.5, at most 0.5 | met |
-| pm | sf_cold_lo | buffer_pm | 76.4937 deg | at least 55 | met |
+| bufdc | sf_cold_lo | buffer_floor | 0.00123233 mV | at least -0.5, at most 0.5 | met |
+| pm | sf_cold_lo | buffer_pm | 74.0377 deg | at least 55 | met |
 | inject | sf_cold_hi | injection | -0.0595488 fC | at least -0.25, at most 0.25 | met |
 | drv | sf_cold_hi | drv_match | -1.25139 % | at least -10, at most 10 | met |
 | drv | sf_cold_hi | drv_r | 1375.22 ohm | at least 0, at most 3900 | met |
 | drv | sf_cold_hi | drv_err | 0.0372544 mV | at least 0, at most 1 | met |
-| bufdc | sf_cold_hi | buffer_floor | 0.00518624 mV | at least -0.5, at most 0.5 | met |
-| pm | sf_cold_hi | buffer_pm | 75.8188 deg | at least 55 | met |
+| bufdc | sf_cold_hi | buffer_floor | 0.00303312 mV | at least -0.5, at most 0.5 | met |
+| pm | sf_cold_hi | buffer_pm | 73.5838 deg | at least 55 | met |
 | inject | sf_hot_lo | injection | -0.0497133 fC | at least -0.25, at most 0.25 | met |
 | drv | sf_hot_lo | drv_match | -4.22068 % | at least -10, at most 10 | met |
 | drv | sf_hot_lo | drv_r | 1518.87 ohm | at least 0, at most 3900 | met |
 | drv | sf_hot_lo | drv_err | 0.0989211 mV | at least 0, at most 1 | met |
-| bufdc | sf_hot_lo | buffer_floor | -0.00042856 mV | at least -0.5, at most 0.5 | met |
-| pm | sf_hot_lo | buffer_pm | 79.0083 deg | at least 55 | met |
+| bufdc | sf_hot_lo | buffer_floor | -0.00867617 mV | at least -0.5, at most 0.5 | met |
+| pm | sf_hot_lo | buffer_pm | 76.2122 deg | at least 55 | met |
 | inject | sf_hot_hi | injection | -0.0570596 fC | at least -0.25, at most 0.25 | met |
 | drv | sf_hot_hi | drv_match | -4.48202 % | at least -10, at most 10 | met |
 | drv | sf_hot_hi | drv_r | 1488.46 ohm | at least 0, at most 3900 | met |
 | drv | sf_hot_hi | drv_err | 0.12376 mV | at least 0, at most 1 | met |
-| bufdc | sf_hot_hi | buffer_floor | 0.00147908 mV | at least -0.5, at most 0.5 | met |
-| pm | sf_hot_hi | buffer_pm | 78.0161 deg | at least 55 | met |
+| bufdc | sf_hot_hi | buffer_floor | -0.0044811 mV | at least -0.5, at most 0.5 | met |
+| pm | sf_hot_hi | buffer_pm | 75.5095 deg | at least 55 | met |
 | inject | fs_cold_lo | injection | -0.0506467 fC | at least -0.25, at most 0.25 | met |
 | drv | fs_cold_lo | drv_match | 3.81847 % | at least -10, at most 10 | met |
 | drv | fs_cold_lo | drv_r | 1429.62 ohm | at least 0, at most 3900 | met |
 | drv | fs_cold_lo | drv_err | 0.0714547 mV | at least 0, at most 1 | met |
-| bufdc | fs_cold_lo | buffer_floor | 0.00626129 mV | at least -0.5, at most 0.5 | met |
-| pm | fs_cold_lo | buffer_pm | 76.4429 deg | at least 55 | met |
+| bufdc | fs_cold_lo | buffer_floor | 0.0038256 mV | at least -0.5, at most 0.5 | met |
+| pm | fs_cold_lo | buffer_pm | 73.7069 deg | at least 55 | met |
 | inject | fs_cold_hi | injection | -0.0547708 fC | at least -0.25, at most 0.25 | met |
 | drv | fs_cold_hi | drv_match | 3.07474 % | at least -10, at most 10 | met |
 | drv | fs_cold_hi | drv_r | 1406.01 ohm | at least 0, at most 3900 | met |
 | drv | fs_cold_hi | drv_err | 0.0653221 mV | at least 0, at most 1 | met |
-| bufdc | fs_cold_hi | buffer_floor | 0.00722695 mV | at least -0.5, at most 0.5 | met |
-| pm | fs_cold_hi | buffer_pm | 75.9661 deg | at least 55 | met |
+| bufdc | fs_cold_hi | buffer_floor | 0.00518993 mV | at least -0.5, at most 0.5 | met |
+| pm | fs_cold_hi | buffer_pm | 73.4186 deg | at least 55 | met |
 | inject | fs_hot_lo | injection | -0.0458389 fC | at least -0.25, at most 0.25 | met |
 | drv | fs_hot_lo | drv_match | 0.781913 % | at least -10, at most 10 | met |
 | drv | fs_hot_lo | drv_r | 1510.44 ohm | at least 0, at most 3900 | met |
 | drv | fs_hot_lo | drv_err | 0.00884389 mV | at least 0, at most 1 | met |
-| bufdc | fs_hot_lo | buffer_floor | 0.00396378 mV | at least -0.5, at most 0.5 | met |
-| pm | fs_hot_lo | buffer_pm | 78.7302 deg | at least 55 | met |
+| bufdc | fs_hot_lo | buffer_floor | -0.00271088 mV | at least -0.5, at most 0.5 | met |
+| pm | fs_hot_lo | buffer_pm | 75.6452 deg | at least 55 | met |
 | inject | fs_hot_hi | injection | -0.0529336 fC | at least -0.25, at most 0.25 | met |
 | drv | fs_hot_hi | drv_match | 0.551091 % | at least -10, at most 10 | met |
 | drv | fs_hot_hi | drv_r | 1478.21 ohm | at least 0, at most 3900 | met |
 | drv | fs_hot_hi | drv_err | 0.0038178 mV | at least 0, at most 1 | met |
-| bufdc | fs_hot_hi | buffer_floor | 0.00507308 mV | at least -0.5, at most 0.5 | met |
-| pm | fs_hot_hi | buffer_pm | 77.9627 deg | at least 55 | met |
-| dcerr | ss_hot_hi | dc_err_12p5_stretch | -0.1883 mV | at least -5, at most 5 | met |
-| dcerr | ss_hot_hi | dc_err_25_stretch | -0.1528 mV | at least -5, at most 5 | met |
-| dcerr | ss_hot_hi | dc_err_50_stretch | -0.1476 mV | at least -5, at most 5 | met |
-| dcerr | ss_hot_hi | ripple | 0.6409 mV | at least 0, at most 2 | met |
-| dcerr | fs_cold_hi | dc_err_12p5_stretch | -0.223 mV | at least -5, at most 5 | met |
-| dcerr | fs_cold_hi | dc_err_25_stretch | -0.176 mV | at least -5, at most 5 | met |
-| dcerr | fs_cold_hi | dc_err_50_stretch | -0.1647 mV | at least -5, at most 5 | met |
-| dcerr | fs_cold_hi | ripple | 0.6529 mV | at least 0, at most 2 | met |
-| tau1 | ss_cold_bcs | tau1 | -1.7849 % | at least -3, at most 3 | met |
-| tau1 | ff_hot_wcs | tau1 | 1.0217 % | at least -3, at most 3 | met |
+| bufdc | fs_hot_hi | buffer_floor | -0.00024851 mV | at least -0.5, at most 0.5 | met |
+| pm | fs_hot_hi | buffer_pm | 75.1342 deg | at least 55 | met |
+| dcerr | ss_hot_hi | dc_err_12p5_stretch | -0.2539 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | dc_err_25_stretch | -0.2557 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | dc_err_50_stretch | -0.3253 mV | at least -5, at most 5 | met |
+| dcerr | ss_hot_hi | ripple | 0.6392 mV | at least 0, at most 2 | met |
+| dcerr | fs_cold_hi | dc_err_12p5_stretch | -0.2508 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | dc_err_25_stretch | -0.2185 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | dc_err_50_stretch | -0.2652 mV | at least -5, at most 5 | met |
+| dcerr | fs_cold_hi | ripple | 0.652 mV | at least 0, at most 2 | met |
+| tau1 | ss_cold_bcs | tau1 | -1.6833 % | at least -3, at most 3 | met |
+| tau1 | ff_hot_wcs | tau1 | 1.1115 % | at least -3, at most 3 | met |
 | clk | tt_x_hi | nonoverlap | 28.1642 ns | at least 10 | met |
 | clk | ss_cold_x_hi | nonoverlap | 25.8101 ns | at least 10 | met |
 | clk | sf_cold_x_hi | nonoverlap | 21.8893 ns | at least 10 | met |
@@ -119,17 +120,32 @@ Run: `make crossings` on commit 6c2f061 with uncommitted changes.
 | lvlshift | ss_cold_x_hi vddl=1.08 | lvlshift_skew | 0.20956 ns | at most 2 | met |
 | lvlshift | sf_cold_x_hi vddl=1.08 | lvlshift_delay | 3.312183 ns | at most 5 | met |
 | lvlshift | sf_cold_x_hi vddl=1.08 | lvlshift_skew | 0.206116 ns | at most 2 | met |
-| sleep | ss_cold_x_hi temp=85 | hold_step | 0.1118 mV | at least -5, at most 5 | met |
-| sleep | ss_cold_x_hi temp=85 | wake_settle | 1.1908 us | at least 0, at most 10 | met |
+| sleep | ss_cold_x_hi temp=85 | hold_step | 0.0785 mV | at least -5, at most 5 | met |
+| sleep | ss_cold_x_hi temp=85 | wake_settle | 0.9095 us | at least 0, at most 10 | met |
 | sleep | ss_cold_x_hi temp=85 | ready | 6.8391 us | at most 10 | met |
-| sleep | ss_cold_x_hi temp=85 | wake_phase | 0.1138 mV | at least -2, at most 2 | met |
-| sleep | ss_cold_x_hi temp=85 | na_hold | 1.1532 mV | at least -2, at most 2 | met |
+| sleep | ss_cold_x_hi temp=85 | wake_phase | 0.0955 mV | at least -2, at most 2 | met |
+| sleep | ss_cold_x_hi temp=85 | na_hold | 1.139 mV | at least -2, at most 2 | met |
+| sleep | ss_cold_x_hi temp=85 | wake_glitch | 0.3539 mV | at most 2 | met |
+| sleep | ss_cold_x_hi temp=85 | wake_area | 2.9671 mV*us | at most 4 | met |
+| sleep | ss_cold_x_hi temp=85 | ready_valid | 0.0735 mV | at most 1 | met |
 | sleep | ss_cold_x_hi temp=85 | sleep_en_off | 0 V | at most 0.1 | met |
-| sleep | ff_hot_x_lo temp=85 | hold_step | 0.0933 mV | at least -5, at most 5 | met |
-| sleep | ff_hot_x_lo temp=85 | wake_settle | 0.8104 us | at least 0, at most 10 | met |
+| sleep | ff_hot_x_lo temp=85 | hold_step | 0.0786 mV | at least -5, at most 5 | met |
+| sleep | ff_hot_x_lo temp=85 | wake_settle | 0.3633 us | at least 0, at most 10 | met |
 | sleep | ff_hot_x_lo temp=85 | ready | 6.8391 us | at most 10 | met |
-| sleep | ff_hot_x_lo temp=85 | wake_phase | 0.0925 mV | at least -2, at most 2 | met |
-| sleep | ff_hot_x_lo temp=85 | na_hold | -0.2464 mV | at least -2, at most 2 | met |
+| sleep | ff_hot_x_lo temp=85 | wake_phase | 0.0803 mV | at least -2, at most 2 | met |
+| sleep | ff_hot_x_lo temp=85 | na_hold | -0.275 mV | at least -2, at most 2 | met |
+| sleep | ff_hot_x_lo temp=85 | wake_glitch | 0.5391 mV | at most 2 | met |
+| sleep | ff_hot_x_lo temp=85 | wake_area | 2.4854 mV*us | at most 4 | met |
+| sleep | ff_hot_x_lo temp=85 | ready_valid | 0.0743 mV | at most 1 | met |
 | sleep | ff_hot_x_lo temp=85 | sleep_en_off | 0 V | at most 0.1 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | hold_step | -0.0431 mV | at least -5, at most 5 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | wake_settle | 0.7717 us | at least 0, at most 10 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | ready | 6.8391 us | at most 10 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | wake_phase | -0.0419 mV | at least -2, at most 2 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | na_hold | 1.1812 mV | at least -2, at most 2 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | wake_glitch | 0.3508 mV | at most 2 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | wake_area | 2.4883 mV*us | at most 4 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | ready_valid | 0.0466 mV | at most 1 | met |
+| sleep@temp=-40 | ss_cold temp=-40.0 | sleep_en_off | 0 V | at most 0.1 | met |
 
 Lines not met (missed or not run): 0.

@@ -222,15 +222,31 @@ and the README.
 | RUN falls | 2nd CLK rising edge after SLEEP rises | the switches and the isolation gate open and the PWM driver turns three-state: the ladder, NA included, holds its state; the frame's clock count is kept as the stop phase |
 | EN, READY fall | one clock later | bias and buffer off; VOUT floats on its load |
 | CLK, PWM | after READY is low | may stop (CLK) or stop high or low or keep running (PWM); until then both run unchanged (below) |
-| SLEEP falls | wake | EN rises at once: VBP within 2 % of its running value in 0.19-0.22 us (bias_ready_us of the sleep bench), VOUT within 1 mV of the held value in 0.82-1.16 us (row wake_settle) |
+| SLEEP falls | wake | EN rises at once: the bias and the buffer's first stage start, the output stage's current runs through dummies; about 0.4 us later (a timer on a bias unit in lf_ota) the output stage takes over and brings VOUT back to its value before the sleep; VOUT within 1 mV of the held value in 0.67-0.79 us (row wake_settle) |
 | READY rises | 2nd CLK rising edge after SLEEP falls (3.9-7.8 us) | output valid: 6.84 us in the run below (row ready) |
 | RUN rises | at the stop phase of the first full frame after READY (at most two frames) | the ladder resumes at the clock of the frame where it stopped; with no PWM edge within 40 clocks of READY, RUN rises then |
 
-In the run of the table (after 2.1 ms asleep at 85 C, PWM stopped high through the sleep): VOUT
-after the wake differs from its value at the stop by 0.020-0.107 mV (row hold_step), the node NA by
--0.33 to 1.15 mV (na_hold), and the output's frame means after the restart from the orbit before
-the sleep by at most 0.107 mV (wake_phase).  Supply current asleep (VDD and VDDL, 85 C, printed by
-the same sleep runs): 3.5 nA at tt, 0.44 nA at ss, 23.5 nA at ff, 3.6 V.
+In the run of the table (after 2.1 ms asleep at 85 C, PWM stopped high through the sleep, 50 %
+duty): VOUT after the wake differs from its value at the stop by 0.006-0.086 mV (row hold_step),
+the node NA by -0.32 to 1.13 mV (na_hold; most of it is ngspice's round-off on the kit's MIM model,
+doc/notes_sleep_long.md), and the output's frame means after the restart from the orbit before the
+sleep by at most 0.089 mV (wake_phase).  The wake itself (rows wake_glitch, wake_area,
+ready_valid; tt / ss_cold / ff_hot): VOUT steps -9.1 / -9.0 / -9.5 mV at sleep entry and drifts
+about -0.5 to -1.2 mV/ms while the buffer is off (85 C; the buffer wake bench, doc/notes_wake.md);
+at the wake it returns without leaving the band between its value at the wake and its value
+before the sleep by more than 0.31 / 0.40 / 0.46 mV, 2.12 / 3.06 / 2.36 mV us of |VOUT - VOUT
+before the sleep| in the first 10 us, and within 0.002 / 0.07 / 0.08 mV of its value before the
+sleep from the earliest READY on.  Supply current asleep (VDD and VDDL, 85 C, printed by the same
+sleep runs): 3.6 nA at tt, 0.46 nA at ss, 23.8 nA at ff, 3.6 V.
+
+**After 25 ms asleep** (bench sleep_long: 85 C, CLK stopped, PWM stopped low at 12.5 % duty, each
+held node judged on a copy of the analog part whose ngspice ground sits at its level; tt / ss_cold
+/ ff_hot): VOUT returns within 0.07 / 0.04 / 0.42 mV of its value before the sleep (hold_long), NA
+within 0.26 / 0.12 / 1.69 mV (na_hold_long: NA's leakage, 5.8 pA at ff_hot, is the isolation
+gate's), the frame means after the restart within 0.23 / 0.15 / 1.03 mV (wake_phase_long).  Held
+nodes' drift per ms: NA 0.010 / 0.005 / 0.067 mV, N3 0.003 / 0.0015 / 0.016 mV; the output would
+keep 5 mV for 1.8 / 3.4 / 0.31 s asleep (from N3's drift).  VOUT with the buffer off drifts -0.23 /
+-0.10 / -0.47 mV/ms, and the wake after 25 ms overshoots by 2.4 / 0.5 / 13.4 mV (Known limitations).
 
 ## Output noise
 
@@ -284,6 +300,12 @@ circuit's total), so the estimate integrates the output spectrum and never uses 
 - **Switched-node wiring** (design review DR3): each switched node carries 11.6 fF of its own
   wiring against a 5 fF budget (row cs_unshared, extracted); its effect on the ratio is trimmed
   out in the drawn unit (cs_eff_err_pct -0.17 %) and the time-constant rows are met with it.
+- **The wake after a long sleep at ff_hot.**  After 25 ms asleep at 85 C, fast MOS, 3.6 V (12.5 %
+  duty), VOUT overshoots its value before the sleep by 13.4 mV at the wake and is back within 1 mV
+  about 1 us later (13.0 mV us over 10 us; tt 2.4 mV, ss_cold 0.5 mV; bench sleep_long): the
+  buffer's X node, isolated in sleep, leaks from 0.57 to 0.12 V and takes its share of the Miller
+  plate's charge at the wake.  After 2 ms the excursion is 0.31-0.46 mV (rows wake_glitch,
+  wake_area).  Listed in signoff/pending.
 - Noise is an estimate (above); the PWM driver's and the source's noise are not included.
 
 ## How the figures are made

@@ -91,7 +91,7 @@ The narrow drain switch XMSD brings it back to the old buffer's size and sign:
 
 The area is now mostly the 0.4 us that VOUT waits at its value at wake before ENO; the entry step
 is larger than before the mend (-6.2 mV) by the drain switch's opening, and the wake recovers it.
-The buffer's own rows on the new drawing: ota_pm 71.6 deg at tt (`signoff run
+The buffer's own rows on the new drawing: ota_pm 74.9 / 77.8 / 71.6 deg (`signoff run
 signoff/lf_ota.toml`), buffer_pm 74.9 deg, buffer_floor 0.0006 mV, bias_startup 0.735 us and
 bias_itail 1 at tt (`signoff sim signoff/leifilt.toml BENCH --corner tt`); LVS matched and DRC
 clean.  The whole circuit's figures are in the results of the closing run.
