@@ -124,7 +124,9 @@ def wake(rec_path, label, out):
     dv = (rec["v(vout)"] - before) * 1e3
     sleep = np.where(t < wake_at, 1.2, 0.0)
     fig, axes = plt.subplots(2, 2, figsize=(7.2, 4.2), sharex="col", gridspec_kw={"height_ratios": [1, 1.3]})
-    for col, (lo, hi) in enumerate(((-2, 12), (-10, 200))):
+    # the zoom shows the whole wake (VOUT's step at entry and its drift asleep included), the long
+    # view the hold to 3 mV
+    for col, (lo, hi, ylim) in enumerate(((-2, 12, (-15, 3)), (-10, 200, (-3, 3)))):
         win = (us >= lo) & (us <= hi)
         ax = axes[0, col]
         for k, (name, v) in enumerate((("SLEEP", sleep), ("EN", rec["v(en)"]), ("READY", rec["v(ready)"]),
@@ -135,7 +137,7 @@ def wake(rec_path, label, out):
         ax.grid(alpha=0.3)
         ax = axes[1, col]
         ax.plot(us[win], dv[win], lw=0.7)
-        ax.set_ylim(-3, 3)
+        ax.set_ylim(*ylim)
         ax.set_xlabel("time from SLEEP falling (us)")
         ax.grid(alpha=0.3)
     axes[1, 0].set_ylabel("VOUT - VOUT at the stop (mV)")
