@@ -308,7 +308,9 @@ wake curves from that run's files).
   - docs/ - results table, datasheet, crossings, the plots, make main's progress lines.
   - layout/ - kit.py (the kit's layers and the drawer the layout scripts share), rules.py (the kit
     rules LU.b and wide-line spacing, measured on a drawn block), parasitics.py (each switched
-    node's wiring and N3's coupling, from the core's extraction).
+    node's wiring and N3's coupling, from the core's extraction), rows.py and tworows.py (rows of
+    devices facing a channel of tracks), sizes.py (each drawn leaf's device sizes against its
+    schematic, `make check-sizes`).
 - layout/ - the KLayout scripts, one a drawn block (lf_core.py, ...), and png.py (the pictures).
 - benches/ - plain ngspice decks; constants.inc, presets.inc (the whole-circuit decks' one
   include), states.inc, stim_*.inc and drv.sp are generated (leifilt.gen).
@@ -322,9 +324,12 @@ wake curves from that run's files).
   slacks); the figures from its reports are leifilt/measure/flow_figures.py.
 - curves/ - the datasheet's once-only decks (frequency response on the extracted core, the
   buffer's noise) and their configuration (not run by CI).
-- crossings/ - the configuration of the crossings' corners (not run by CI).
+- crossings/ - the configuration of the crossings' corners, and the buffer wake bench's entry for
+  `make bufwake` (not run by CI).
 - tests/ - pytest of the design, measurement and layout code; tests/faults/ the planted faults;
   tests/cases/ inputs written here.
 - signoff/ - the locked limits (copies), leifilt.toml and lf_core.toml (cells, benches, the
   project's rows, faults), pending (what is open).
-- doc/ - datasheet.md, blocks.md, design_review.rst, failures.md, crossings.md, plots.
+- doc/ - datasheet.md, blocks.md, design_review.rst, failures.md, crossings.md, the notes of the
+  buffer's wake (notes_wake.md), the 25 ms sleep (notes_sleep_long.md) and NA's leakage
+  (notes_na_leak.md), plots.
