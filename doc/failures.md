@@ -605,3 +605,17 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   off and the step stays inside wake_glitch's band: drift -0.36 to -1.15 mV/ms, excursion
   0.32-0.44 mV at both duties and the three corners (buffer wake bench, extracted).
 - **Run:** the buffer wake bench (doc/notes_wake.md) at 12.5 % and 50 % of VDD, three corners.
+
+## A replica refresh of X made the 2 ms wake's area 4-5 mV us
+- **Failed:** to stop X's leak in a 25 ms sleep from moving the wake's restore point (13.4 mV of
+  overshoot at ff_hot, signoff/pending), XM7D and XM6D were joined onto X (XM6D diode-connected, fed
+  by XM7D) so that X settles at the output stage's operating point before ENO, with the Miller
+  switch moved to ENO.  In the buffer wake bench (schematic lf_ota, 85 C) the 2 ms wake's area rose
+  to 4.1-5.1 mV us at the three corners and both duties (against 1.5-2.7), past wake_area's 4, and
+  the 25 ms overshoot at ff_hot stayed 13.2 mV.
+- **Cause:** not settled: with XM6D's and XM7D's drains on X, X's sleep leakage and VOUT's drift
+  changed sign, and with the Miller switch at ENO the first stage's output, X and the plate meet at
+  one instant.
+- **Fix:** none taken; the drawing of this issue keeps the dummies' drains on VDD and VSS and the
+  Miller switch at ENH.  The 25 ms overshoot stays listed in signoff/pending.
+- **Run:** the buffer wake bench with a 25 ms copy of its schedule (scratch), tt, ss_cold, ff_hot.
