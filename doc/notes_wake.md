@@ -60,8 +60,9 @@ Attempts on the way, each in the buffer wake bench at tt, 85 C, schematic OTA, e
 shifter (excursion / area): the drawing of 465c022 +18 / 7.5 (schematic); X not clamped and the
 Miller switch held closed +23.7 / 5.6 (XM6 then conducts into its source node in sleep: VOUT -23.7
 mV at wake); a bench-source ENO 2 us late 155 / 128 (the first stage alone drives VOUT through Cc);
-ENO at 0.3 us with the first stage on its mirror 5.0 / 2.9, then with XM7's switch at its source
-5.0 / 2.9 and the dip at ENO from VBP's kick; with the two dummies 1.5 / 0.84 (bench-source ENO);
+a bench-source ENO 2 us late with the first stage on its mirror 6.2 / 9.1; at 0.3 us with XM7's
+switch at its source 5.0 / 2.9 (a dip at ENO from VBP's kick as XM7 took its gate charge); 2 pF on
+VBP slowed the bias past the 0.3 us, 92 / 60; with the two dummies 1.5 / 0.84 (bench-source ENO);
 with the timer's first two inverters 13.3 / 3.0 (ENOB led ENO by about 20 ns: XM7 on before XM6);
 with four 0.41 / 1.8; XM7's drain switch closed at ENO 2.7 / 2.8 (ff_hot, 12.5 %, extracted), at
 ENH 0.44 / 1.5.
