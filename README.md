@@ -232,7 +232,9 @@ Run: Results, `.ci/run` on a clean clone of commit b092177 with an empty HOME (`
 CI must stay within 200 CPU minutes (design review R8, R14, G3); `.ci/run` prints its total.  The
 clean-clone run of the results above (commit b092177, an empty HOME): `make test` 2960 s (49 min) on
 8 cores, 178.3 CPU minutes in all (about 89 minutes on a 2-core machine), against 183.9 for the
-last run (bb681bc); this issue's bar was 185 with the 25 ms rows.  What moved: the 25 ms sleep
+last run (bb681bc); this issue's bar was 185 with the 25 ms rows.  A second clean-clone run of the
+same circuit code (33ce056, docs and one plot after b092177) took 3115 s and 190.3 CPU minutes, its
+27 dcerr runs 110.8 minutes against 96.5: this machine's spread on identical runs.  What moved: the 25 ms sleep
 (sleep_long, 2.6 min) and the leak bench (0.2 min) came in; the buffer with its wake dummies and
 timer (lf_ota 56 devices against 29) made the whole-circuit benches no slower: dcerr 96.5 against
 99.5 min in all, func 520-562 against 548-565 s a run, sleep 412-462 against 433-459 s a run.  `make test` lets signoff run four simulations at once
