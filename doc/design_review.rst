@@ -346,7 +346,7 @@ named run follow the table.
      - minor
      - removed
      - the before-stop check for empty files
-     - planned: "CI at <= 140 CPU minutes, and a README a new user reads"
+     - done here (dbg.sp removed; nothing referred to it)
    * - DL2 two row helpers
      - leifilt/layout/rows.py and tworows.py both place rows of devices, and lf_core and lf_pwmdrv keep their own row code
      - minor
