@@ -257,6 +257,12 @@ named run follow the table.
        deck's 13 global density and 800 x 800 um coverage findings apart (drc_density): those
        rules read a chip, not a 140 um block
      - built
+   * - L4 PWM's return
+     - PWM held high past the wake's first frame start hides its edge: RUN rises at the time-out, off the stop phase
+     - serious
+     - datasheet: PWM runs its frames again by READY
+     - none (documents only)
+     - done here
    * - LD1 flow figure
      - the flow's setup slack (975 ns) was the asynchronous SLEEP -> EN path built from the input delay T/2 and the output delay T/4; the register-to-register paths never set it, so the row could not move
      - moderate

@@ -5,7 +5,8 @@ Ethernet PHY, on IHP SG13G2 with sg13_hv MOS: 3.0-3.6 V, -40...85 C, clocked at 
 -3 dB corner at 100 Hz and a unity-gain buffer into the VCO's 10 pF control input.  In
 low-power idle its switches open and its bias, buffer and clocks stop while the ladder, the
 anti-alias node included, holds the loop state; READY (output valid) rises within 10 us of wake,
-and the ladder's clocks restart at the clock of the PWM frame where they stopped.
+and the ladder's clocks restart at the clock of the PWM frame where they stopped, when PWM
+runs its frames again by READY.
 
 Each ladder resistor is one 0.5 pF MIM unit switched by transmission gates (R = T/Cu = 7.8 Mohm),
 so every time constant is the clock period times a ratio of identical units.  A continuous

@@ -26,7 +26,7 @@ estimate (section Output noise).
 - DC error within +-2.3 mV at every corner (nominal) and +-5.9 mV over 24 mismatch samples
   (extracted), against +-15 mV specified.
 - Unity-gain buffer (two-stage Miller OTA, PMOS input pair) into 10 pF, phase margin above 73 deg.
-- 17 uA active supply (VDD and VDDL together, tt); a few nA asleep.
+- 17 uA active supply (VDD and VDDL together, tt).
 - Sleep/wake sequencer in standard cells: frame-aligned stop and restart, the anti-alias node held,
   READY 6.8 us after wake.
 - Quiet wake: after 2 ms asleep VOUT returns to its value before the sleep without leaving the band
@@ -74,11 +74,11 @@ about 0.321 mm^2 (the core 0.304 mm^2), before the sequencer and the wiring betw
 
 | pin | domain | direction | function | load / drive |
 |---|---|---|---|---|
-| VDD | supply | - | 3.0-3.6 V analog supply; stays up in sleep | 17 uA active (with VDDL, tt), nA asleep |
+| VDD | supply | - | 3.0-3.6 V analog supply; stays up in sleep | 17 uA active (with VDDL, tt) |
 | VSS | ground | - | ground of both domains | |
 | VDDL | supply | - | 1.2 V logic supply (sequencer, level-shifter inputs); stays up in sleep | |
 | CLK | VDDL | in | 256 kHz, 50 % clock; rising edges define the ladder's clock periods; may stop once READY is low | gates of the sequencer and the CLK shifter (the benches drive it through 1 kohm with 100 fF of wire) |
-| PWM | VDDL | in | phase detector output: high for duty x 125 us from each frame start (the rising edge); runs unchanged until READY falls | sequencer synchroniser and the PWM shifter |
+| PWM | VDDL | in | phase detector output: high for duty x 125 us from each frame start (the rising edge); runs unchanged until READY falls and runs its frames again by READY after a wake | sequencer synchroniser and the PWM shifter |
 | SLEEP | VDDL | in | high: enter low-power idle (stop at the second CLK rising edge); low: wake (EN rises at once) | sequencer |
 | RST_N | VDDL | in | active-low reset; acts as a wake with stop phase 0 | sequencer |
 | VOUT | VDD | out | filtered output, duty x VDD, to the VCO control input; floating (held by its load) while asleep | 10 pF load; buffer phase margin above 73 deg into it |
@@ -237,10 +237,10 @@ and the README.
 | SLEEP rises | any time | |
 | RUN falls | 2nd CLK rising edge after SLEEP rises | the switches and the isolation gate open and the PWM driver turns three-state: the ladder, NA included, holds its state; the frame's clock count is kept as the stop phase |
 | EN, READY fall | one clock later | bias and buffer off; VOUT floats on its load |
-| CLK, PWM | after READY is low | may stop (CLK) or stop high or low or keep running (PWM); until then both run unchanged (below) |
+| CLK, PWM | after READY is low | may stop (CLK) or stop high or low or keep running (PWM); until then both run unchanged (below).  After the wake PWM must run its frames again by READY (low outside its pulses), so that a frame start comes within 40 clocks of READY. |
 | SLEEP falls | wake | EN rises at once: the bias and the buffer's first stage start, the output stage's current runs through dummies; about 0.4 us later (a timer on a bias unit in lf_ota) the output stage takes over and brings VOUT back to its value before the sleep; VOUT within 1 mV of the held value in 0.67-0.79 us (row wake_settle) |
 | READY rises | 2nd CLK rising edge after SLEEP falls (3.9-7.8 us) | output valid: 6.84 us in the run below (row ready) |
-| RUN rises | at the stop phase of the first full frame after READY (at most two frames) | the ladder resumes at the clock of the frame where it stopped; with no PWM edge within 40 clocks of READY, RUN rises then |
+| RUN rises | at the stop phase of the first full frame after READY (at most two frames) | the ladder resumes at the clock of the frame where it stopped; with no PWM rising edge within 40 clocks of READY (a PWM held high past the first frame start after the wake gives none), RUN rises then, at another clock of the frame: the restart slips, and the output's frame means move as with a CLK slip (Known limitations) |
 
 In the run of the table (after 2.1 ms asleep at 85 C, PWM stopped high through the sleep, 50 %
 duty): VOUT after the wake differs from its value at the stop by 0.006-0.086 mV (row hold_step),
@@ -252,8 +252,10 @@ about -0.5 to -1.2 mV/ms while the buffer is off (85 C; the buffer wake bench, d
 at the wake it returns without leaving the band between its value at the wake and its value
 before the sleep by more than 0.31 / 0.40 / 0.46 mV, 2.12 / 3.06 / 2.36 mV us of |VOUT - VOUT
 before the sleep| in the first 10 us, and within 0.002 / 0.07 / 0.08 mV of its value before the
-sleep from the earliest READY on.  Supply current asleep (VDD and VDDL, 85 C, printed by the same
-sleep runs): 3.6 nA at tt, 0.46 nA at ss, 23.8 nA at ff, 3.6 V.
+sleep from the earliest READY on.  Supply current asleep of the analog part (VDD and VDDL, 85 C,
+the sequencer run as logic): 3.6 nA at tt, 0.46 nA at ss, 23.8 nA at ff, 3.6 V.  The sequencer's
+standard cells stay powered from VDDL in sleep; their leakage is not in these figures and
+dominates the sleep current.
 
 **After 25 ms asleep** (bench sleep_long: 85 C, CLK stopped, PWM stopped low at 12.5 % duty, each
 held node judged on a copy of the analog part whose ngspice ground sits at its level; tt / ss_cold

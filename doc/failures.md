@@ -619,3 +619,34 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
 - **Fix:** none taken; the drawing of this issue keeps the dummies' drains on VDD and VSS and the
   Miller switch at ENH.  The 25 ms overshoot stays listed in signoff/pending.
 - **Run:** the buffer wake bench with a 25 ms copy of its schedule (scratch), tt, ss_cold, ff_hot.
+
+## The datasheet let PWM stay high past the first frame start after a wake (documents)
+- **Failed:** the Sleep and wake table let PWM stop high once READY was low and said nothing of its
+  return.  A PWM held high past the first frame start after the wake, as a phase detector whose
+  state is frozen in sleep holds it, gives the sequencer no rising edge there: RUN rose at the
+  time-out, at another clock of the frame than the stop phase, and the output's frame means after
+  the restart moved, so the loop state held through the sleep was lost at the restart.
+- **Cause:** lf_seq takes a frame start only from a PWM rising edge, and its time-out (40 clocks
+  after READY) is shorter than the wait for the next frame start when the first one after the wake
+  is hidden (up to two frames from the wake).  The sleep bench lets PWM fall at the natural end of
+  the frame that holds the wake, so no run of the project met a later return.
+- **Fix:** in the documents alone: the datasheet (Sleep and wake table, rows "CLK, PWM" and "RUN
+  rises"; Pins, PWM) and the README's first paragraph ask PWM to run its frames again by READY (low
+  outside its pulses) and say that a PWM held high past the first frame start gives no edge and the
+  restart slips.  No circuit, bench or row changed.
+- **Run:** none of the project's: found by a whole-circuit run (every analog leaf extracted,
+  lf_seq's gate netlist on transistors, tt) and by the RTL and gate netlist around a ladder model,
+  reported with issue 22; not rerun here.
+
+## The datasheet's sleep current left out the sequencer (documents)
+- **Failed:** the datasheet gave "a few nA asleep" (Features), "nA asleep" (Pins, VDD) and the
+  supply current asleep of the sleep runs as the circuit's.
+- **Cause:** the sleep bench runs lf_seq as logic through d_cosim, so the leakage of its standard
+  cells, which stay powered from VDDL through the sleep, is not in the VDD and VDDL currents its
+  post prints (idd_sleep_ua).  A run with lf_seq's gate netlist on transistors, reported with issue
+  22 and not rerun here, found that leakage to dominate the sleep current.
+- **Fix:** in the documents alone: "a few nA asleep" and "nA asleep" withdrawn; the Sleep and wake
+  figures are named as the analog part's, with the sequencer's leakage said to be left out.  No
+  requirement limits the sleep current; the sleep current with the sequencer's leakage is part of
+  the plan's integration data, not built yet.
+- **Run:** none here (documents only).
