@@ -47,7 +47,7 @@ def main():
     (run / ".spiceinit").write_text(spiceinit(env.get("PDK_ROOT", "")))
     runs = {}
     for deck, names in DECKS.items():
-        log = run_ngspice(run, deck, place_deck(ROOT / "benches" / deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]))
+        log = run_ngspice(run, deck, place_deck(ROOT / "benches" / deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], run))
         runs[deck] = figures(log, names)
     for name, value in total(runs, float(env["SIGNOFF_VDDL"])).items():
         print(f"{name} = {value:.4f}")

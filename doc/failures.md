@@ -650,3 +650,18 @@ Each entry: what failed, the cause, the fix, and the run that showed it.
   requirement limits the sleep current; the sleep current with the sequencer's leakage is part of
   the plan's integration data, not built yet.
 - **Run:** none here (documents only).
+
+## The idd bench ran without its sequencer in a checkout whose path has capitals (measurement)
+- **Failed:** `.ci/run` on a clean clone of 4f2b54f in /tmp/ci.UhC6 ended SIGNOFF FAIL: row idd gave
+  no value ("idd_vdd.sp: RUN fell to -0.000 V in the window: the sequencer is not running").  Its
+  log reads "/tmp/ci.uhc6/leifilt/build/lf_seq/lf_seq_cosim: Unable to open input file." and
+  "mismatched XSPICE/co-simulator input counts: 4/0"; ngspice ran on with no sequencer and exited 0.
+- **Cause:** ngspice lowercases a d_cosim model's sim_args; leifilt.measure.ngspice.place_deck put
+  the checkout's full path there, so a path with capitals named a file that does not exist.  The
+  sleep bench, which signoff runs itself, names its copy ./cosimNNNNN in the run folder and passed.
+  run_ngspice did not count either message as a failure, so only the post's RUN check caught it.
+- **Fix:** place_deck links a file named in sim_args as $ROOT/... into the run folder and names it
+  ./NAME there (it fails without a run folder, or on a capital in the file's name); run_ngspice fails
+  on both messages; tests/test_ngspice.py.  No bench, circuit or row changed.
+- **Run:** `signoff sim signoff/leifilt.toml idd --corner tt --samples 0 -j 1` in that clone with the
+  fix: idd 16.7289 uA (schematic lf_seq, the analog part extracted), as in the run of the table.
