@@ -44,11 +44,17 @@ def test_run_ngspice_fails_on_an_error_in_its_log(tmp_path):
         ngspice.run_ngspice(tmp_path, "bad.sp", "title\n.include nofile.inc\n.end\n")
 
 
-def test_place_deck_links_a_cosim_file_into_the_run_folder(tmp_path):
-    # ngspice lowercases sim_args: a checkout path with capitals must not reach it
+def cosim_deck(tmp_path, path):
+    """A deck whose d_cosim model names path (as the bench writes it) in its sim_args."""
     deck = tmp_path / "d.sp"
     deck.write_text('title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n'
-                    '.model s d_cosim simulation="ivlng" sim_args=["$ROOT/build/lf_seq/lf_seq_cosim"]\n.end\n')
+                    f'.model s d_cosim simulation="ivlng" sim_args=["{path}"]\n.end\n')
+    return deck
+
+
+def test_place_deck_links_a_cosim_file_into_the_run_folder(tmp_path):
+    # ngspice lowercases sim_args: a checkout path with capitals must not reach it
+    deck = cosim_deck(tmp_path, "$ROOT/build/lf_seq/lf_seq_cosim")
     run = tmp_path / "Run_Folder"
     run.mkdir()
     text = ngspice.place_deck(deck, "/a/h.spice", "/a/c.spice", run)
@@ -59,19 +65,21 @@ def test_place_deck_links_a_cosim_file_into_the_run_folder(tmp_path):
 
 
 def test_place_deck_with_a_cosim_file_and_no_run_folder_fails(tmp_path):
-    deck = tmp_path / "d.sp"
-    deck.write_text('title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n'
-                    '.model s d_cosim simulation="ivlng" sim_args=["$ROOT/build/x"]\n.end\n')
     with pytest.raises(ValueError):
-        ngspice.place_deck(deck, "/a/h.spice", "/a/c.spice")
+        ngspice.place_deck(cosim_deck(tmp_path, "$ROOT/build/x"), "/a/h.spice", "/a/c.spice")
 
 
 def test_place_deck_with_a_capital_in_the_cosim_name_fails(tmp_path):
-    deck = tmp_path / "d.sp"
-    deck.write_text('title\n.include $SIGNOFF_HEADER\n.include $SIGNOFF_NETLIST\n'
-                    '.model s d_cosim simulation="ivlng" sim_args=["$ROOT/build/Seq"]\n.end\n')
     with pytest.raises(ValueError):
-        ngspice.place_deck(deck, "/a/h.spice", "/a/c.spice", tmp_path)
+        ngspice.place_deck(cosim_deck(tmp_path, "$ROOT/build/Seq"), "/a/h.spice", "/a/c.spice", tmp_path)
+
+
+def logging_run(monkeypatch, log):
+    """ngspice replaced by a stand-in that writes log and exits 0."""
+    def fake_run(args, cwd, stdout, stderr):
+        stdout.write(log)
+        return subprocess.CompletedProcess(args, 0)
+    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
 
 
 @pytest.mark.parametrize("line", ["./lf_seq_cosim: Unable to open input file.",
@@ -79,17 +87,11 @@ def test_place_deck_with_a_capital_in_the_cosim_name_fails(tmp_path):
 def test_run_ngspice_fails_when_the_cosim_file_did_not_load(tmp_path, monkeypatch, line):
     # ngspice runs on, exit 0, with a co-simulator it could not load (no inputs, no outputs): the run
     # must fail.  The log is written by a stand-in: ngspice itself may hang on a missing cosim file.
-    def fake_run(args, cwd, stdout, stderr):
-        stdout.write(f"{line}\nNo. of Data Rows : 80\n")
-        return subprocess.CompletedProcess(args, 0)
-    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    logging_run(monkeypatch, f"{line}\nNo. of Data Rows : 80\n")
     with pytest.raises(RuntimeError):
         ngspice.run_ngspice(tmp_path, "cosim.sp", "title\n.end\n")
 
 
 def test_run_ngspice_passes_a_clean_log(tmp_path, monkeypatch):
-    def fake_run(args, cwd, stdout, stderr):
-        stdout.write("Instance: aseq   Message: WARNING: output scheduled with impossible delay\nNo. of Data Rows : 80\n")
-        return subprocess.CompletedProcess(args, 0)
-    monkeypatch.setattr(ngspice.subprocess, "run", fake_run)
+    logging_run(monkeypatch, "Instance: aseq   Message: WARNING: output scheduled with impossible delay\nNo. of Data Rows : 80\n")
     assert "Data Rows" in ngspice.run_ngspice(tmp_path, "ok.sp", "title\n.end\n")
